@@ -1,0 +1,47 @@
+Supply current from VDD while oscillating, codes 0 and 15
+
+.include benches/nartune_dut.inc
+
+VDDD vddd_ref 0 {vddd}
+VBAND0 band0_src 0 0
+VBAND1 band1_src 0 0
+VBAND2 band2_src 0 0
+VBAND3 band3_src 0 0
+RBAND0 band0_src band0 100
+RBAND1 band1_src band1 100
+RBAND2 band2_src band2 100
+RBAND3 band3_src band3 100
+VEN en_src 0 {vdd}
+REN en_src en 100
+VTUNE vtune_src 0 0.6
+RTUNE vtune_src vtune 1k
+IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 100u 0.3n 0)
+
+.option method=gear reltol=1e-4
+.control
+op
+let logic_high = v(vddd_ref)
+set logic_level = "$&logic_high"
+destroy all
+save i(VDD) v(tankp) v(tankn)
+
+* code 0
+tran 7p 60n 0 7p
+meas tran idd avg i(VDD) from=40n to=60n
+let idd_ma = -idd * 1000
+echo idd_ma = $&idd_ma
+echo idd_code0_ma = $&idd_ma
+destroy all
+
+* code 15
+alter VBAND0 dc = $logic_level
+alter VBAND1 dc = $logic_level
+alter VBAND2 dc = $logic_level
+alter VBAND3 dc = $logic_level
+tran 7p 60n 0 7p
+meas tran idd avg i(VDD) from=40n to=60n
+let idd_ma = -idd * 1000
+echo idd_ma = $&idd_ma
+echo idd_code15_ma = $&idd_ma
+.endc
+.end

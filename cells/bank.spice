@@ -1,0 +1,63 @@
+* Four-bit binary cap_cmim bank, 15 equal units and the shared plate-bias divider
+
+.subckt bank TANKP TANKN B0 B1 B2 B3 VDD VSS
+
+* plate-bias divider, VDD/2 at 10 uA
+XR1 VDD VMID VSS rppd w=0.5u l=115u      ; 60 kohm
+XR2 VMID VSS VSS rppd w=0.5u l=115u
+XC1 VMID VSS cap_cmim w=20u l=20u        ; 600 fF holds VMID against plate coupling
+
+* fixed tank capacitance
+XCF TANKP TANKN cap_cmim w=22.9u l=22.9u  ; 0.79 pF puts 2.4 GHz between codes 5 and 6 at 0.6 V
+
+* bit 0, 1 unit
+XU1 TANKP TANKN B0 VMID VDD VSS bank_unit
+
+* bit 1, 2 units
+XU2 TANKP TANKN B1 VMID VDD VSS bank_unit
+XU3 TANKP TANKN B1 VMID VDD VSS bank_unit
+
+* bit 2, 4 units
+XU4 TANKP TANKN B2 VMID VDD VSS bank_unit
+XU5 TANKP TANKN B2 VMID VDD VSS bank_unit
+XU6 TANKP TANKN B2 VMID VDD VSS bank_unit
+XU7 TANKP TANKN B2 VMID VDD VSS bank_unit
+
+* bit 3, 8 units
+XU8 TANKP TANKN B3 VMID VDD VSS bank_unit
+XU9 TANKP TANKN B3 VMID VDD VSS bank_unit
+XU10 TANKP TANKN B3 VMID VDD VSS bank_unit
+XU11 TANKP TANKN B3 VMID VDD VSS bank_unit
+XU12 TANKP TANKN B3 VMID VDD VSS bank_unit
+XU13 TANKP TANKN B3 VMID VDD VSS bank_unit
+XU14 TANKP TANKN B3 VMID VDD VSS bank_unit
+XU15 TANKP TANKN B3 VMID VDD VSS bank_unit
+
+.ends
+
+* unit cell, about 73 fF across the tank when on
+
+.subckt bank_unit TANKP TANKN SW VMID VDD VSS
+
+* unit capacitors
+XC1 TANKP PLATEP cap_cmim w=9.8u l=9.8u          ; 144 fF, two in series give a 72 fF on-state branch
+XC2 TANKN PLATEN cap_cmim w=9.8u l=9.8u
+
+* differential switch
+XM1 PLATEP SW PLATEN VSS sg13_lv_nmos w=46u l=0.13u ng=23   ; about 22 ohm on, keeps the branch Q near 40
+
+* plate pull-downs, fast settling when the unit turns on
+XM2 PLATEP SW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XM3 PLATEN SW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* plate bias, VMID while off and VSS while on
+XM4 BIAS SW VMID VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XM5 BIAS SW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XR1 PLATEP BIAS VSS rhigh w=0.5u l=37u             ; 100 kohm, loads an off plate by 10 uS
+XR2 PLATEN BIAS VSS rhigh w=0.5u l=37u
+
+* bottom-plate and wiring estimate, removed once drawn
+CP1 PLATEP VSS 8f
+CP2 PLATEN VSS 8f
+CW1 BIAS VSS 2f
+.ends

@@ -1,0 +1,51 @@
+* Nartune top level: tank, core, bank, varactor, clock path and band-code drivers, with wire loads
+
+.subckt vco_tank TANKP TANKN VDD VSS IREF EN VTUNE B0 B1 B2 B3 CLKP CLKN DIV8
+
+* resonator
+XL TANKP TANKN VDD VSS coil
+XCORE TANKP TANKN EN IREF IVB VDD VSS core
+XBANK TANKP TANKN B0 B1 B2 B3 VDD VSS bank
+XVAR TANKP TANKN VTUNE IVB EN VDD VSS varactor
+
+* clock path, CLKN loaded by a copy of the first divider stage
+XBUF TANKP TANKN CLKP CLKN VDD VSS buffer
+XDIV CLKP DIV8 VDD VSS prescaler
+XDUMMY CLKN VDD VSS prescaler_dummy
+
+* wire loads between blocks
+CTP TANKP VSS 40f
+CTN TANKN VSS 40f
+CBP0 TANKP VSS 10f
+CBN0 TANKN VSS 10f
+CBP1 TANKP VSS 10f
+CBN1 TANKN VSS 10f
+CBP2 TANKP VSS 10f
+CBN2 TANKN VSS 10f
+CBP3 TANKP VSS 10f
+CBN3 TANKN VSS 10f
+CVP TANKP VSS 10f
+CVN TANKN VSS 10f
+CW1 IVB VSS 5f
+CW2 EN VSS 5f
+CW3 IREF VSS 5f
+CW4 VTUNE VSS 5f
+CW5 B0 VSS 5f
+CW6 B1 VSS 5f
+CW7 B2 VSS 5f
+CW8 B3 VSS 5f
+CW9 CLKP VSS 5f
+CW10 CLKN VSS 5f
+CW11 DIV8 VSS 5f
+.ends
+
+.subckt nartune_vco VDD VSS IREF EN VTUNE BAND0 BAND1 BAND2 BAND3 CLKP CLKN DIV8 TANKP TANKN
+
+* band-code drivers
+XD0 B0 BAND0 VDD VSS sg13g2_buf_1
+XD1 B1 BAND1 VDD VSS sg13g2_buf_1
+XD2 B2 BAND2 VDD VSS sg13g2_buf_2
+XD3 B3 BAND3 VDD VSS sg13g2_buf_4
+
+XTANK TANKP TANKN VDD VSS IREF EN VTUNE B0 B1 B2 B3 CLKP CLKN DIV8 vco_tank
+.ends

@@ -1,0 +1,195 @@
+// Band search for the Nartune VCO.
+// On start the bank code is set by a 4-bit binary search in which each trial
+// counts DIV8 edges over 16 reference cycles and keeps its bit when the count
+// reaches 96 (2.4 GHz). The first window waits for the PLL's ready, and at the
+// end the code of c and c + 1 whose count lies nearer 96 is chosen, with one
+// extra window only when the search falls to code 0.
+
+`timescale 1ns / 1ps
+
+module nartune_cal #(
+    parameter int unsigned TARGET = 96,
+    parameter int unsigned SETTLE_CYCLES = 2,
+    parameter int unsigned WINDOW_CYCLES = 16,
+    parameter int unsigned READ_CYCLES = 2
+) (
+    input  logic       clk_ref,
+    input  logic       clk_div,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       ready,
+    output logic [3:0] band,
+    output logic       hold,
+    output logic       done,
+    output logic [7:0] count
+);
+
+    localparam int unsigned WINDOW_OPEN = SETTLE_CYCLES - 1;
+    localparam int unsigned WINDOW_CLOSE = WINDOW_OPEN + WINDOW_CYCLES;
+    localparam int unsigned TRIAL_LAST = WINDOW_CLOSE + READ_CYCLES;
+    localparam logic [3:0] FIRST_TRIAL = 4'd8;
+    localparam logic [7:0] TARGET_COUNT = 8'(TARGET);
+
+    typedef enum logic [1:0] {
+        IDLE,
+        WAIT_READY,
+        MEASURE,
+        FINISH
+    } state_t;
+
+    state_t     state;
+    logic [4:0] tick;
+    logic [3:0] trial_bit;
+    logic [3:0] result;
+    logic       last_window;
+    logic [7:0] kept_count;
+    logic [7:0] rejected_count;
+    logic       start_seen;
+    logic [1:0] ready_sync;
+    logic       window;
+    logic       clear;
+
+    // DIV8 domain
+    logic [1:0] window_sync;
+    logic [7:0] edge_count;
+
+    // The counter and its synchroniser are reset from the reference domain by
+    // the registered clear. It is released while the window is still low, so
+    // the counter flops see no data change near the release.
+    always_ff @(posedge clk_div or posedge clear) begin
+        if (clear) begin
+            window_sync <= 2'b00;
+            edge_count  <= 8'd0;
+        end else begin
+            window_sync <= {window_sync[0], window};
+            if (window_sync[1])
+                edge_count <= edge_count + 8'd1;
+        end
+    end
+
+    // reference domain inputs
+    // start is taken as synchronous to clk_ref and only edge detected, while
+    // ready comes from the PLL and is synchronised.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            ready_sync <= 2'b00;
+            start_seen <= 1'b0;
+        end else begin
+            ready_sync <= {ready_sync[0], ready};
+            start_seen <= start;
+        end
+    end
+
+    // trial decision
+    // edge_count crosses without a synchroniser. It stops two DIV8 edges after
+    // the window closes and is read READ_CYCLES reference cycles later, so it
+    // is still when sampled (a false path for timing).
+    logic       trial_kept;
+    logic [3:0] result_next;
+    assign trial_kept  = edge_count >= TARGET_COUNT;
+    assign result_next = trial_kept ? band : result;
+
+    // nearer of c and c + 1
+    logic [7:0] kept_distance;
+    logic [7:0] rejected_distance;
+    logic       take_upper;
+    assign kept_distance = (kept_count >= TARGET_COUNT) ? kept_count - TARGET_COUNT
+                                                        : TARGET_COUNT - kept_count;
+    assign rejected_distance = (rejected_count >= TARGET_COUNT) ? rejected_count - TARGET_COUNT
+                                                                : TARGET_COUNT - rejected_count;
+    assign take_upper = (result != 4'd15) && (rejected_distance < kept_distance);
+
+    // search sequencer
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= IDLE;
+            tick           <= 5'd0;
+            trial_bit      <= 4'd0;
+            result         <= 4'd0;
+            last_window    <= 1'b0;
+            kept_count     <= 8'd0;
+            rejected_count <= 8'd0;
+            window         <= 1'b0;
+            clear          <= 1'b1;
+            // rest on the first trial code, so a start does not switch the bank
+            band           <= FIRST_TRIAL;
+            hold           <= 1'b0;
+            done           <= 1'b0;
+            count          <= 8'd0;
+        end else if (start && !start_seen) begin
+            state          <= WAIT_READY;
+            tick           <= 5'd0;
+            trial_bit      <= FIRST_TRIAL;
+            result         <= 4'd0;
+            last_window    <= 1'b0;
+            kept_count     <= 8'd0;
+            rejected_count <= 8'd0;
+            window         <= 1'b0;
+            clear          <= 1'b1;
+            band           <= FIRST_TRIAL;
+            hold           <= 1'b1;
+            done           <= 1'b0;
+            count          <= 8'd0;
+        end else begin
+            // The clear rises one cycle after each read, so the edge that
+            // samples edge_count never sees it change.
+            clear <= (state != MEASURE) || (tick == 5'd0);
+
+            case (state)
+                IDLE: ;
+
+                WAIT_READY:
+                    if (ready_sync[1]) begin
+                        state <= MEASURE;
+                        tick  <= 5'd0;
+                    end
+
+                MEASURE: begin
+                    tick <= tick + 5'd1;
+                    if (tick == 5'(WINDOW_OPEN))
+                        window <= 1'b1;
+                    if (tick == 5'(WINDOW_CLOSE))
+                        window <= 1'b0;
+
+                    if (tick == 5'(TRIAL_LAST)) begin
+                        tick  <= 5'd0;
+                        count <= edge_count;
+
+                        if (last_window) begin
+                            // code 0, counted on its own
+                            kept_count <= edge_count;
+                            state      <= FINISH;
+                        end else begin
+                            result <= result_next;
+                            if (trial_kept)
+                                kept_count <= edge_count;
+                            else
+                                rejected_count <= edge_count;
+
+                            if (trial_bit != 4'd1) begin
+                                trial_bit <= trial_bit >> 1;
+                                band      <= result_next | (trial_bit >> 1);
+                            end else if (result_next == 4'd0) begin
+                                last_window <= 1'b1;
+                                band        <= 4'd0;
+                            end else begin
+                                state <= FINISH;
+                            end
+                        end
+                    end
+                end
+
+                FINISH: begin
+                    state <= IDLE;
+                    band  <= take_upper ? result + 4'd1 : result;
+                    count <= take_upper ? rejected_count : kept_count;
+                    hold  <= 1'b0;
+                    done  <= 1'b1;
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule
