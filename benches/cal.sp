@@ -25,7 +25,7 @@ VRST rst_src 0 pwl(0 0 40n 0 40.1n {vddd})
 RRST rst_src rst_a 100
 VSTART start_src 0 pwl(0 0 326n 0 326.1n {vddd} 366n {vddd} 366.1n 0)
 RSTART start_src start_a 100
-VREADY ready_src 0 pwl(0 0 526n 0 526.1n {vddd})
+VREADY ready_src 0 pwl(0 0 406n 0 406.1n {vddd})
 RREADY ready_src ready_a 100
 
 * band search logic, input vector's top bit first
@@ -51,12 +51,14 @@ BPLL pll 0 V = v(done_a) > vddd/2 ? (v(timer) < 0.06 ? 0.3 : 0.9) : (v(hold_a) >
 RLOOP pll vtune 500
 CLOOP vtune 0 10p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
-save v(tankp) v(tankn) v(done_a) v(hold_a) v(band0) v(band1) v(band2) v(band3) v(timer) v(vtune)
+save v(xdut.xtank.xvar.gatep) v(xdut.xtank.ivb) v(tankp) v(tankn) v(done_a) v(hold_a) v(band0) v(band1) v(band2) v(band3) v(timer) v(vtune)
 stop when v(timer) gt 0.125
 tran 7p 3u 0 7p
 let vd = v(tankp) - v(tankn)
+let precharge = v(xdut.xtank.xvar.gatep) - v(xdut.xtank.ivb)
+meas tran gate_error find precharge at=299n
 meas tran t_done when v(done_a)=0.6 rise=1
 let t30 = t_done + 25n
 let t90 = t_done + 85n
@@ -72,6 +74,8 @@ let f30 = 60 / p30 / 1e6
 let f90 = 60 / p90 / 1e6
 let margin_mhz = min(2400 - f30, f90 - 2400)
 let done_us = t_done * 1e6
+let gate_error_mv = abs(gate_error) * 1000
+echo gate_error_mv = $&gate_error_mv
 echo band = $&band
 echo done_us = $&done_us
 echo f30_mhz = $&f30

@@ -14,10 +14,11 @@ RBAND3 band3_src band3 100
 VEN en_src 0 {vdd}
 REN en_src en 100
 VTUNE vtune_src 0 0.6
-RTUNE vtune_src vtune 1k
+RTUNE vtune_src vtune 100
+CTUNE vtune 0 20p
 IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 100u 0.3n 0)
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 op
 let logic_high = v(vddd_ref)
@@ -33,7 +34,8 @@ echo idd_ma = $&idd_ma
 echo idd_code0_ma = $&idd_ma
 destroy all
 
-* code 15
+* code 15, after a reset because a second transient starts from stale device charge
+reset
 alter VBAND0 dc = $logic_level
 alter VBAND1 dc = $logic_level
 alter VBAND2 dc = $logic_level

@@ -13,4 +13,5 @@ RBAND1 band1_src band1 100
 RBAND2 band2_src band2 100
 RBAND3 band3_src band3 100
 VTUNE vtune_src 0 {vtune}
-RTUNE vtune_src vtune 1k
+RTUNE vtune_src vtune 100
+CTUNE vtune 0 20p

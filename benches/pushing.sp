@@ -13,10 +13,11 @@ RBAND3 band3_src band3 100
 VEN en_src 0 {vdd}
 REN en_src en 100
 VTUNE vtune_src 0 0.6
-RTUNE vtune_src vtune 1k
+RTUNE vtune_src vtune 100
+CTUNE vtune 0 20p
 IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 100u 0.3n 0)
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 op
 let supply = v(vdd)
@@ -35,6 +36,8 @@ meas tran period_high trig vd val=0 td=30n rise=1 targ vd val=0 td=30n rise=41
 set period_high = "$&period_high"
 destroy all
 
+* reset, because a second transient starts from stale device charge
+reset
 alter VDD dc = $low
 tran 7p 50n 0 7p
 let vd = v(tankp) - v(tankn)

@@ -12,7 +12,7 @@ REN en_src en 100
 .param kick_sigma = 1u
 IKICK tankp tankn dc 0 ac 1 trrandom(2 10p 0 {kick_sigma} 0)
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 * kick size from the tank noise, core still off
 op

@@ -39,17 +39,18 @@ def code_deck(header, netlist, stdcells, code, temperature):
 {levels}
 VEN en_src 0 {{vdd}}
 REN en_src en 100
-VTUNE vtune_src 0 pwl(0 0.3 31n 0.3 32n 0.6 49n 0.6 50n 0.9)
-RTUNE vtune_src vtune 1k
+VTUNE vtune_src 0 pwl(0 0.3 31n 0.3 32n 0.6 51n 0.6 52n 0.9)
+RTUNE vtune_src vtune 100
+CTUNE vtune 0 20p
 IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 100u 0.3n 0)
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 save v(tankp) v(tankn)
-tran 7p 66n 0 7p
+tran 7p 72n 0 7p
 let vd = v(tankp) - v(tankn)
-meas tran p30 trig vd val=0 td=22n rise=1 targ vd val=0 td=22n rise=21
-meas tran p60 trig vd val=0 td=40n rise=1 targ vd val=0 td=40n rise=21
-meas tran p90 trig vd val=0 td=58n rise=1 targ vd val=0 td=58n rise=21
+meas tran p30 trig vd val=0 td=20n rise=1 targ vd val=0 td=20n rise=21
+meas tran p60 trig vd val=0 td=41n rise=1 targ vd val=0 td=41n rise=21
+meas tran p90 trig vd val=0 td=62n rise=1 targ vd val=0 td=62n rise=21
 let f30 = 20 / p30 / 1e6
 let f60 = 20 / p60 / 1e6
 let f90 = 20 / p90 / 1e6

@@ -1,0 +1,84 @@
+Nartune datasheet
+=================
+
+Nartune is a 2.4 GHz LC VCO with its own band search, for the clock PLL of an
+accelerator chip on IHP SG13G2. It runs from 1.2 V thin-oxide devices only. After a
+start-up search of about 2 us, 2.4 GHz lies inside the PLL's locked window of VTUNE
+(0.3 to 0.9 V) at any process corner from 1.08 to 1.32 V and -40 to 125 C.
+
+Every figure below is from a simulation of the schematic with estimated wire loads.
+Nothing is drawn yet, so no figure is from an extracted layout, and none is from the
+model, which is not built yet.
+
+Operation
+---------
+
+The core is an NMOS cross-coupled pair on a centre-tapped 2 nH coil whose centre tap
+sits on VDD. Its tail is a 57:1 NMOS mirror fed with 100 uA at IREF, switched by EN
+through a series NMOS while the mirror gate stays biased, so the tail turns on within
+a nanosecond. A 4-bit bank of 15 equal switched cap_cmim units sets the band. Each unit
+is two capacitors and a differential NMOS switch, with its plates at VDD/2 while off and
+at VSS while on. Code 0 is the highest band.
+
+Fine tuning uses two inversion-mode NMOS varactors, AC-coupled to the tank through
+12.4 pF of cap_cmim, with their sources and drains on VTUNE. Their gates sit at VB
+through 500 kOhm of rhigh. VB comes from a diode-connected replica of the varactor
+device standing on rppd and fed with 100 uA from the core, so the middle of the C-V
+curve tracks the threshold and stays near VTUNE = 0.6 V. While EN is low, two small
+PMOS switches short the bias resistors, so the gates are charged to VB before the
+core starts (the bias resistors alone would take microseconds).
+
+Two AC-coupled self-biased inverters and their drivers turn the tank swing into the
+full-swing CLKP and CLKN. CLKP drives three TSPC divide-by-2 stages (DIV8), and CLKN a
+copy of the first stage so that both tank nodes see the same load.
+
+Band search
+-----------
+
+The PLL pulses ``start`` and then forces VTUNE to 0.6 V while ``hold`` is high. Once it
+asserts ``ready`` (VTUNE settled and DIV8 running), the search tries codes 8, then 4 or
+12, and so on. For each trial it waits 2 reference cycles, counts rising DIV8 edges over
+16 cycles of the 50 MHz reference (96 counts at 2.4 GHz), and keeps the bit when the
+count is 96 or more. At the end it takes whichever of c and c + 1 counted nearer 96, so
+four windows are enough, and a fifth is spent only when every trial was rejected. Then
+``hold`` falls and ``done`` rises. A typical search takes 1.66 us after ``start``, and
+2.06 us with the fifth window.
+
+Ports
+-----
+
+=========  =========  ===================================================
+Port       Direction  Meaning
+=========  =========  ===================================================
+VDD        supply     1.2 V (1.08 to 1.32 V)
+VSS        ground
+IREF       input      100 uA reference current sunk by the tail mirror
+EN         input      oscillator enable, active high
+VTUNE      input      fine tuning, 0.3 to 0.9 V locked
+BAND[3:0]  input      band code from the search, 0 is the highest band
+CLKP/CLKN  output     full-swing clocks at the VCO frequency
+DIV8       output     CLKP divided by 8
+=========  =========  ===================================================
+
+The band search ``nartune_cal`` has the inputs ``clk_ref``, ``clk_div`` (DIV8),
+``rst_n``, ``start`` and ``ready``, and the outputs ``band[3:0]``, ``hold``, ``done``
+and ``count[7:0]``.
+
+Results
+-------
+
+The results table and the band map are filled from a whole ``signoff run`` and are
+given in the README. The band map at tt comes from the ``range`` bench:
+
+.. image:: band_map.png
+
+Known limits
+------------
+
+* Supply pushing is about 300 MHz/V at tt (``pushing`` bench), against the stretch aim of
+  100 MHz/V. The tank amplitude follows VDD and the varactor's large-signal capacitance
+  follows the amplitude. The amplitude-control loop of later work is the cure.
+* The pair's negative conductance is 1.6 times the tank loss at ss_hot, code 15, not
+  the 2 the plan aimed at, although start-up still takes 10 ns there.
+* The largest swing is 1.54 V peak differential at ff_cold, code 0, and the device
+  stress run has not been made.

@@ -1,0 +1,48 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix.
+Figures come from schematic simulations run with ``signoff sim`` at the corner named.
+
+Tank far above 2.4 GHz
+----------------------
+
+The first small-signal run of the tank put code 5 at 3.56 GHz at 0.6 V (tt). The bank
+and varactor had been sized for their steps and range only, so the tank held about
+1.0 pF against the 2.2 pF that 2 nH needs. A fixed cap_cmim across the tank, now in the
+bank cell, makes up the difference. The swarm sets its size.
+
+No start-up at ss_hot, code 15
+------------------------------
+
+With a 40 um pair the net conductance across the tank at ss_hot, code 15 was positive
+(+1.3 mS), so the core could not start. The pair ran at 58 uA/um with a gate overdrive
+near 0.3 V, which left gm/ID at 6.8 and pushed the tail node down to 0.32 V, where the
+mirror was close to triode. We widened the pair and doubled the mirror and enable
+switch. The swarm then took the pair to 160 um and the tail to 5.7 mA, which gives a
+ratio of negative conductance to tank loss of 1.6 at that case. The plan's ratio of 2
+is not reached, but start-up takes 10 ns there (``startup`` at ss_hot).
+
+Small-signal C-V gave the wrong half spans
+------------------------------------------
+
+An AC run at fixed VTUNE sees the sharp small-signal C-V curve of the varactor, and
+said the upper half window (0.6 to 0.9 V) held 4.5 band steps and the lower 1.1. A
+transient at the same sizes gave 2.4 and 3.3 steps. The gate swings by about 0.36 V
+peak, which spreads the curve. The sizing script now averages the whole tank
+capacitance over that swing with the weight of the fundamental (2 sin^2 theta / pi),
+from AC runs on a 0.15 V grid of VTUNE, before it turns capacitance into frequency.
+
+Start-up bench and cal bench would not run
+------------------------------------------
+
+The ``.noise`` run that sizes the start-up kick aborted because the kick source had no
+AC value. In ``.control`` lines a ``>`` is an output redirection, so comparisons are
+written with ``gt``. The timer node of the cal bench's PLL model had no DC path and
+stopped the operating point, so it has a 1 GOhm leak.
+
+Divider too slow at ss_hot
+--------------------------
+
+The first TSPC sizes, half the present ones, left CLKP at 0.66 V peak to peak at ss_hot
+and 3.2 GHz, and stage 1 failed even from an ideal clock. The stages were doubled.

@@ -1,0 +1,111 @@
+Sizing
+======
+
+The tank and core were sized by the particle swarm in ``nartune/sizing.py`` on top of
+the engine in ``nartune/swarm.py``. Every candidate is written into copies of the cell
+files and judged by two short small-signal decks that contain the coil model, the
+buffer's input load and the wire loads of ``nartune_vco``. The TSPC divider is left out
+of these decks because it reaches the tank only through the buffer, and it made each
+candidate 15 times slower.
+
+Settings
+--------
+
+=================  ==========================================================
+Particles          16
+Iterations         12 (209 candidates with the starting point)
+Seed               7
+Inertia, c1, c2    0.8, 2, 2
+Velocity limit     0.1 of each normalised range
+Workers            5 ngspice runs at once, one thread each
+Search time        166.5 s
+Transient check    5 leaders at 4 corners, codes 0 and 15, 529.5 s
+=================  ==========================================================
+
+Variables
+---------
+
+=================  ===============  ========================================
+Variable           Range            Devices
+=================  ===============  ========================================
+pair_w             60 to 160 um     core XM1, XM2 (L 0.13 um)
+tail_ratio         44 to 64         core XM5 against the 8 um XM4
+varactor_w         180 to 420 um    varactor XM1, XM2 (L 0.5 um)
+coupling_ratio     4 to 7           varactor XC1, XC2 against the varactor
+unit_side          9 to 13 um       bank unit XC1, XC2
+switch_w           20 to 80 um      bank unit XM1
+fixed_side         12 to 34 um      bank XCF
+replica_l          22 to 34 um      varactor XR3 (rppd, moves the C-V middle)
+=================  ===============  ========================================
+
+The buffer's coupling capacitor is not a variable yet, since the buffer was sized on its
+own bench against the 0.4 V worst-case swing.
+
+Cost
+----
+
+The typical deck runs AC sweeps of the differential admittance at codes 0, 5, 6 and 15
+over VTUNE from -0.15 to 1.35 V in 0.15 V steps. Resonance is where Im(Y) rises through
+zero (``nartune/tank.py`` does the same for the tests). Because the varactor gate swings
+by about 0.36 V peak, the cost does not use the small-signal capacitance at one VTUNE.
+It averages the tank capacitance over the swing with the weight of the fundamental,
+2 sin^2(theta)/pi, by a four-point rule, and turns that back into frequency. The terms:
+
+* the middle of codes 5 and 6 at 0.6 V against 2.4 GHz, squared in units of 20 MHz
+* each half window (0.3 to 0.6 V, 0.6 to 0.9 V) below 2.8 band steps at any of the four codes
+* the start-up margin at ss_hot, code 15, 0.3 V below 2 (gm/2 of the pair over the tank loss)
+* supply current of the deck above 6 mA
+* minus 0.05 times the loaded Q at code 5, 0.6 V
+
+Result
+------
+
+The starting point cost 10.2 and the winner 1.40. It came out with the middle at
+2.409 GHz, a step of 32.7 MHz, half windows of 2.9 and 3.5 steps, a loaded Q of 7.4 and
+a start-up margin of 1.61. The pair went to the top of its range and the tail to
+5.7 mA, and the margin of 2 was still not reached. The four runners-up lie within 5% of
+the winner in every variable.
+
+Each of the five leaders oscillated at every corner in a 90 ns transient, with at least
+0.45 V peak differential at ss_hot, code 15, so no candidate went on a tunnel list and
+no second run was made. The winner's sizes were written into the cell files:
+
+=================  ========================================
+pair_w             160 um, 80 fingers
+tail_ratio         57 (456 um output device)
+varactor_w         310 um, 155 fingers
+coupling           cap_cmim 90.9 x 90.9 um (12.4 pF)
+unit               cap_cmim 9.8 x 9.8 um (144 fF)
+switch_w           46 um, 23 fingers
+fixed              cap_cmim 22.9 x 22.9 um (0.79 pF)
+replica_l          27.4 um (about 7 kOhm)
+=================  ========================================
+
+Run time of the whole IP
+------------------------
+
+One 100 ns transient of the whole IP at tt (every block on transistors, the kit's band
+drivers and the logic in d_cosim, time step limited to 7 ps) was timed with
+``signoff sim`` before the long benches were settled. With ``reltol=1e-4`` it took
+141 s while three other runs shared the machine. With ``reltol=1e-3`` it took 64 s
+(0.64 s per simulated ns) and with trapezoidal integration 49 s. A two-code range run
+moved by 3 MHz (0.12%) between ``reltol=1e-4`` and ``1e-3`` with gear integration, so
+the benches use gear and ``reltol=1e-3``.
+
+The plan's budget table is corrected from this figure:
+
+=========  ===============================================  ========  ===============
+Bench      Simulated per run                                Runs      CPU minutes
+=========  ===============================================  ========  ===============
+cal        about 2.4 us oscillating (search and two points)  4         4 x 26
+range      16 x 72 ns                                       4 + 8     12 x 12
+startup    80 ns                                            16        16 x 1
+drift      5 trial codes and 2 temperatures, 66 ns each     3         3 x 5
+current    2 x 60 ns                                        1         1.5
+pushing    2 x 50 ns                                        4         4 x 1.2
+bufloop    AC                                               4         seconds
+=========  ===============================================  ========  ===============
+
+That is about 300 CPU minutes, so a whole CI run takes roughly 40 to 50 minutes on
+8 cores, over the 30 minutes that CI aims at, and longer on 2 cores. The cal bench sets
+the length of the run.
