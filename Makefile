@@ -27,6 +27,10 @@ test: pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# band map of the datasheet, from the range runs of the last signoff run
+plots:
+	$(PYTHON) -m nartune.plots build/signoff/nartune/spec/range/tt/run.log --output doc/band_map.png
+
 # swarm sizing of tank and core; writes build/sizing/result.json
 size:
 	$(PYTHON) -m nartune.sizing --particles 16 --iterations 12 --seed 7 --workers 5

@@ -14,8 +14,8 @@ XLN clkn_load clkn vdd 0 sg13g2_inv_1
 CLP clkp_load 0 5f
 CLN clkn_load 0 5f
 
-* enable after the varactor gates have been precharged
-VEN en_src 0 pwl(0 0 300n 0 300.1n {vdd})
+* enable once the varactor gates are precharged, 1 us after IREF
+VEN en_src 0 pwl(0 0 1000n 0 1000.1n {vdd})
 REN en_src en 100
 
 * 50 MHz reference, reset, start and the PLL's ready
@@ -23,9 +23,9 @@ VREF ref_src 0 pulse(0 {vddd} 5n 100p 100p 9.9n 20n)
 RREF ref_src ref_a 100
 VRST rst_src 0 pwl(0 0 40n 0 40.1n {vddd})
 RRST rst_src rst_a 100
-VSTART start_src 0 pwl(0 0 326n 0 326.1n {vddd} 366n {vddd} 366.1n 0)
+VSTART start_src 0 pwl(0 0 1026n 0 1026.1n {vddd} 1066n {vddd} 1066.1n 0)
 RSTART start_src start_a 100
-VREADY ready_src 0 pwl(0 0 406n 0 406.1n {vddd})
+VREADY ready_src 0 pwl(0 0 1106n 0 1106.1n {vddd})
 RREADY ready_src ready_a 100
 
 * band search logic, input vector's top bit first
@@ -55,10 +55,10 @@ CLOOP vtune 0 10p
 .control
 save v(xdut.xtank.xvar.gatep) v(xdut.xtank.ivb) v(tankp) v(tankn) v(done_a) v(hold_a) v(band0) v(band1) v(band2) v(band3) v(timer) v(vtune)
 stop when v(timer) gt 0.125
-tran 7p 3u 0 7p
+tran 7p 4u 0 7p
 let vd = v(tankp) - v(tankn)
 let precharge = v(xdut.xtank.xvar.gatep) - v(xdut.xtank.ivb)
-meas tran gate_error find precharge at=299n
+meas tran gate_error find precharge at=999n
 meas tran t_done when v(done_a)=0.6 rise=1
 let t30 = t_done + 25n
 let t90 = t_done + 85n

@@ -32,6 +32,13 @@ Two AC-coupled self-biased inverters and their drivers turn the tank swing into 
 full-swing CLKP and CLKN. CLKP drives three TSPC divide-by-2 stages (DIV8), and CLKN a
 copy of the first stage so that both tank nodes see the same load.
 
+Timing
+------
+
+EN must rise at least 1 us after IREF reaches 100 uA. The precharge switches need that
+long to bring the varactor gates within a millivolt of VB, and a core started earlier
+runs fast and then drifts as the gates settle.
+
 Band search
 -----------
 
@@ -67,16 +74,37 @@ and ``count[7:0]``.
 Results
 -------
 
-The results table and the band map are filled from a whole ``signoff run`` and are
-given in the README. The band map at tt comes from the ``range`` bench:
+Figures from one whole ``signoff run signoff/nartune.toml`` (schematic, estimated wire
+loads). The worst value over the corners is given with where it fell.
+
+=====================================  ============  ==================================
+Figure                                 Limit         Result
+=====================================  ============  ==================================
+Margin after the search, tt            >= 0 MHz      103 MHz (code 5)
+Margin after the search, all corners   >= 0 MHz      92 MHz (ff_cold, code 7)
+Lowest frequency, code 15 at 0.3 V     <= 2.2 GHz    2.104 GHz (ff_cold)
+Highest frequency, code 0 at 0.9 V     >= 2.6 GHz    2.687 GHz (ss_cold)
+Band overlap                           >= 2 steps    4.55 steps (ss_cold)
+Fine range of a band                   >= 3 steps    5.61 steps (ss_cold)
+Half window, 0.6 to 0.9 V              >= 2.5 steps  2.70 steps (ss_cold)
+EN to 300 mV peak differential         <= 50 ns      10.1 ns (ss_hot, code 15)
+EN to first DIV8 edge                  <= 100 ns     8.6 ns (ss_hot, code 15)
+Drift margin, band frozen at 27 C      >= 0 MHz      69.5 MHz (tt, -40 C)
+Supply current at 1.2 V, tt            <= 9 mA       6.65 mA
+Buffer loop phase margin               >= 45 deg     76.1 deg (ss_cold)
+Least amplitude                                      486 mV (ss_hot, code 15, 0.3 V)
+Supply pushing (stretch)               <= 100 MHz/V  446 MHz/V (ss_hot), missed
+=====================================  ============  ==================================
+
+The band map at tt, from the ``range`` bench of the same run (made by ``make plots``):
 
 .. image:: band_map.png
 
 Known limits
 ------------
 
-* Supply pushing is about 300 MHz/V at tt (``pushing`` bench), against the stretch aim of
-  100 MHz/V. The tank amplitude follows VDD and the varactor's large-signal capacitance
+* Supply pushing is 150 to 446 MHz/V over the corners (309 MHz/V at tt, ``pushing``
+  bench), against the stretch aim of 100 MHz/V. The tank amplitude follows VDD and the varactor's large-signal capacitance
   follows the amplitude. The amplitude-control loop of later work is the cure.
 * The pair's negative conductance is 1.6 times the tank loss at ss_hot, code 15, not
   the 2 the plan aimed at, although start-up still takes 10 ns there.

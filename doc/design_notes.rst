@@ -46,3 +46,17 @@ Divider too slow at ss_hot
 
 The first TSPC sizes, half the present ones, left CLKP at 0.66 V peak to peak at ss_hot
 and 3.2 GHz, and stage 1 failed even from an ideal clock. The stages were doubled.
+
+Varactor gates not settled when EN rose
+---------------------------------------
+
+The first ``cal`` run at tt enabled the core 300 ns after IREF came up. The varactor
+gates were still 114 mV below VB, so the tank ran about 4% fast, the search chose
+code 9 where code 4 is right, and the band would have drifted low over the next
+microseconds as the 500 kOhm bias caught up (a time constant near 7 us). The precharge
+switches draw their charge for about 29 pF of gate from the 100 uA bias copy, which
+takes about 300 ns, and the last millivolts take longer because the replica diode then
+takes most of the current. A run with EN held low gave a gate error of 113 mV at
+300 ns, 21 mV at 500 ns and 0.3 mV at 1 us at tt (0.1 mV at ss_cold, 0.4 mV at
+ff_cold). EN must therefore rise at least 1 us after IREF, and the bench now does so.
+The project's row ``gate_precharge`` holds the error below 20 mV at every corner.

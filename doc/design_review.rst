@@ -89,4 +89,7 @@ the last column are schematic simulations at the corner named, made with
        the PLL reports VTUNE settled and DIV8 running.
      - ``cal`` starts with VTUNE at 0 V and asserts ``ready`` 80 ns after ``start``.
        The Icarus case ``ready_late`` holds ``ready`` low for 1.5 us and checks that no
-       window opens before it. A start from VTUNE at VDD has not been run.
+       window opens before it. A variant of ``cal`` with VTUNE starting at VDD was run
+       once at tt, outside CI. It and the plain ``cal`` were both run with EN 300 ns
+       after IREF, before the precharge time was fixed, and both chose the same code
+       with margins of 70 and 67 MHz, so the starting VTUNE did not change the search.

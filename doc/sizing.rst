@@ -94,18 +94,18 @@ the benches use gear and ``reltol=1e-3``.
 
 The plan's budget table is corrected from this figure:
 
-=========  ===============================================  ========  ===============
-Bench      Simulated per run                                Runs      CPU minutes
-=========  ===============================================  ========  ===============
-cal        about 2.4 us oscillating (search and two points)  4         4 x 26
-range      16 x 72 ns                                       4 + 8     12 x 12
-startup    80 ns                                            16        16 x 1
-drift      5 trial codes and 2 temperatures, 66 ns each     3         3 x 5
-current    2 x 60 ns                                        1         1.5
-pushing    2 x 50 ns                                        4         4 x 1.2
-bufloop    AC                                               4         seconds
-=========  ===============================================  ========  ===============
+=========  ==============================================  =======  =============
+Bench      Simulated per run                               Runs     CPU minutes
+=========  ==============================================  =======  =============
+cal        1 us precharge, then 1.9 us oscillating         4        4 x 28
+range      16 x 72 ns                                      4 + 8    12 x 10
+startup    80 ns                                           16       16 x 1
+drift      5 trial codes and 2 temperatures, 72 ns each    3        3 x 4
+current    2 x 60 ns                                       1        1.5
+pushing    2 x 50 ns                                       4        4 x 1.2
+bufloop    AC                                              4        seconds
+=========  ==============================================  =======  =============
 
-That is about 300 CPU minutes, so a whole CI run takes roughly 40 to 50 minutes on
-8 cores, over the 30 minutes that CI aims at, and longer on 2 cores. The cal bench sets
-the length of the run.
+A whole ``signoff run signoff/nartune.toml`` then took 34.5 minutes on 8 cores and
+243 CPU minutes, over the 30 minutes that CI aims at. On 2 cores it would take about
+two hours. The four ``cal`` runs, about 28 minutes each, set the length of the run.

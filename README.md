@@ -22,26 +22,36 @@ PLL locks at any corner from -40 to 125 C and 1.08 to 1.32 V without a per-part 
 
 ## Results
 
-Figures are from schematic simulations (wire loads estimated, nothing drawn yet) at the
-corners of the sign-off configuration, made by `signoff run signoff/nartune.toml` in the
-run named beside each figure. Rows that the specification asks of an extracted layout
-are met only on the schematic so far, and stay on the pending list until the layout is
-drawn. Rows not met or not built are in `signoff/pending`, which CI prints.
+Every figure below comes from one whole `signoff run signoff/nartune.toml` on this
+machine (SIGNOFF OPEN, 35 minutes on 8 cores), on schematics with estimated wire loads.
+Nothing is drawn yet, so the rows that the specification asks of an extracted layout
+are met only on the schematic, and the layout stands on the pending list. The model is
+not built yet either. Rows not met or not built are in `signoff/pending`, which CI
+prints.
 
-| Row | Limit | Result | Source | Run |
+| Row | Limit | Worst, where | Source | Bench |
 |---|---|---|---|---|
-| function_typ (after the search, tt) | margin >= 0 MHz | see below | schematic, logic in d_cosim | `cal` |
-| calibration (every corner) | margin >= 0 MHz | see below | schematic, logic in d_cosim | `cal` |
-| range_low, code 15 at 0.3 V | <= 2.2 GHz | see below | schematic | `range` |
-| range_high, code 0 at 0.9 V | >= 2.6 GHz | see below | schematic | `range` |
-| band_overlap | >= 2 steps | see below | schematic | `range` |
-| fine_range | >= 3 steps | see below | schematic | `range` |
-| startup, EN to 300 mV | <= 50 ns | see below | schematic | `startup` |
-| startup_chain, EN to first DIV8 edge | <= 100 ns | see below | schematic | `startup` |
-| buffer_stability | >= 45 deg | see below | schematic | `bufloop` |
-| drift, band frozen at 27 C | margin >= 0 MHz | see below | schematic | `drift` |
-| current at 1.2 V, tt | <= 9 mA | see below | schematic | `current` |
-| logic_bench, logic_reset | 0 | see below | RTL in Icarus | `logic` |
+| function_typ, after the search at tt | >= 0 MHz | 103 MHz (code 5) | schematic, logic in d_cosim | `cal` |
+| calibration, every corner | >= 0 MHz | 92 MHz at ff_cold | schematic, logic in d_cosim | `cal` |
+| range_low, code 15 at 0.3 V | <= 2.2 GHz | 2.104 GHz at ff_cold | schematic (extracted asked) | `range` |
+| range_high, code 0 at 0.9 V | >= 2.6 GHz | 2.687 GHz at ss_cold | schematic (extracted asked) | `range` |
+| band_overlap | >= 2 steps | 4.55 steps at ss_cold | schematic (extracted asked) | `range` |
+| band_overlap_mismatch, 8 samples | >= 2 steps | 5.67 steps | schematic (extracted asked) | `range` |
+| fine_range | >= 3 steps | 5.61 steps at ss_cold | schematic (extracted asked) | `range` |
+| startup, EN to 300 mV | <= 50 ns | 10.1 ns at ss_hot, code 15, 0.3 V | schematic (extracted asked) | `startup` |
+| startup_chain, EN to first DIV8 edge | <= 100 ns | 8.6 ns at ss_hot, code 15, 0.3 V | schematic (extracted asked) | `startup` |
+| buffer_stability | >= 45 deg | 76.1 deg at ss_cold | schematic | `bufloop` |
+| drift, band frozen at 27 C | >= 0 MHz | 69.5 MHz at tt (-40 C) | schematic | `drift` |
+| current at 1.2 V, tt | <= 9 mA | 6.65 mA | schematic | `current` |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | `logic` |
+| gate_precharge (own row) | <= 20 mV | 1.2 mV at ss_hot | schematic | `cal` |
+| pushing_stretch (stretch) | <= 100 MHz/V | 446 MHz/V at ss_hot, missed | schematic | `pushing` |
+| phase_noise, agreement, flow rows | | not built | | |
+
+The `range` bench also prints the span of each half of the VTUNE window. The least is
+2.70 band steps (0.6 to 0.9 V at ss_cold), against the 2.5 that calibration needs. The
+least amplitude is 486 mV peak differential (ss_hot, code 15, 0.3 V). The band map at
+tt is in `doc/band_map.png`, made by `make plots` from the same run.
 
 ## Commands
 
