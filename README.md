@@ -67,7 +67,7 @@ ngspice's d_cosim, then the frequency at VTUNE 0.3 and 0.9 V, and prints them.
 
 The project needs `signoff`, the sign-off command of this workplace, together with
 ngspice 45 with OSDI and d_cosim, Verilator, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT`, and Python 3.11 with numpy and pytest. `.ci/run` installs the Python and
+`$PDK_ROOT`, and Python 3.11 with numpy and pytest (matplotlib for `make plots`). `.ci/run` installs the Python and
 Debian packages and stops with an error where a tool of the machine image is missing.
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off.
