@@ -60,3 +60,16 @@ takes most of the current. A run with EN held low gave a gate error of 113 mV at
 300 ns, 21 mV at 500 ns and 0.3 mV at 1 us at tt (0.1 mV at ss_cold, 0.4 mV at
 ff_cold). EN must therefore rise at least 1 us after IREF, and the bench now does so.
 The project's row ``gate_precharge`` holds the error below 20 mV at every corner.
+
+Second transient in one run started from stale charge
+-----------------------------------------------------
+
+The first ``range`` deck ran one transient for each code in a ``.control`` loop. From
+the second code on, the varactor gates started near -9.7 V and VTUNE sagged to 0.06 V,
+although the operating point printed before each run was the same as the first. The
+second transient evidently started from device charges left by the first. Every deck
+that runs more than one transient now issues ``reset`` first (``range``, ``current``,
+``pushing``), and the codes then agree with single-code runs. The same deck also drove
+VTUNE through 1 kOhm with no capacitor, which let the varactor's second-harmonic current
+move VTUNE by tens of millivolts. Every bench now has the PLL loop filter's capacitor
+(20 pF) on VTUNE behind 100 Ohm.
