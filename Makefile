@@ -27,9 +27,9 @@ test: pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# band map of the datasheet, from the range runs of the last signoff run
+# band map of the datasheet, generated from the range run at tt of the last signoff run
 plots:
-	$(PYTHON) -m nartune.plots build/signoff/nartune/spec/range/tt/run.log --output doc/band_map.png
+	$(PYTHON) doc/band_map.py build/signoff/nartune/spec/range/tt/run.log --output doc/band_map.png
 
 # swarm sizing of tank and core; writes build/sizing/result.json
 size:

@@ -73,3 +73,20 @@ that runs more than one transient now issues ``reset`` first (``range``, ``curre
 VTUNE through 1 kOhm with no capacitor, which let the varactor's second-harmonic current
 move VTUNE by tens of millivolts. Every bench now has the PLL loop filter's capacitor
 (20 pF) on VTUNE behind 100 Ohm.
+
+Cal bench ran out of time
+-------------------------
+
+The first whole-IP ``cal`` run at tt used ``reltol=1e-4`` and did not finish within the
+40 minutes that its bench allowed. A timed 100 ns run of the whole IP took 141 s that
+way and 64 s with ``reltol=1e-3``, which moved a test frequency by 0.12% at the same
+7 ps step. The benches now use gear integration with ``reltol=1e-3``, and ``cal`` has
+90 minutes. It takes about 28 minutes at each corner.
+
+Frequency windows too short
+---------------------------
+
+The first ``range`` and ``drift`` decks measured 20 periods in the last 8 ns of a 66 ns
+run, which holds fewer than 21 rising edges below 2.6 GHz, so the measure at 0.9 V
+failed for every code but 0. The VTUNE steps were moved and the run lengthened to
+72 ns, so each of the three windows holds at least 9 ns.

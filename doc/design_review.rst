@@ -22,8 +22,7 @@ the last column are schematic simulations at the corner named, made with
      - blocks the start-up row
      - Tail raised. The swarm set it to 5.7 mA (mirror 57:1) with a 160 um pair.
      - ``startup`` at ss_hot, code 15, 0.3 V reaches 300 mV in 10.1 ns. ``range`` prints
-       the least amplitude of the 16 codes (``amp_min_mv``). The sizing transients gave
-       0.48 V peak differential at ss_hot, code 15.
+       the least amplitude of the 16 codes (``amp_min_mv``), 486 mV at ss_hot.
    * - R2. Frequency plan did not add up. Fifteen 73 fF steps plus a six-step fine range
        do not fit 2.05 to 2.80 GHz, so code 0 had 18 MHz above 0.6 V.
      - blocks calibration
@@ -71,8 +70,9 @@ the last column are schematic simulations at the corner named, made with
        applies the search rule to transistor frequencies in place of a second
        co-simulation.
      - The timed 100 ns run of the whole IP: 0.64 s per simulated ns with gear and
-       ``reltol=1e-3`` (``doc/sizing.rst``). The corrected budget is about 300 CPU
-       minutes, over the plan's 200.
+       ``reltol=1e-3`` (``doc/sizing.rst``). A whole ``signoff run`` then took
+       243 CPU minutes and 34.5 minutes on 8 cores, over the plan's 200 CPU minutes
+       and the 30 minutes CI aims at, and stands on the pending list.
    * - A1. A 12.4 pF coupling capacitor on 500 kOhm charges in microseconds, so at power
        up the varactor gates are still low when the search runs and it picks a band
        several codes off.

@@ -83,5 +83,5 @@ state of this first cut.
 | `benches/` | ngspice decks |
 | `nartune/` | Python package: measurements, band figures, drift bench, sizing swarm |
 | `signoff/` | configuration, the locked limits, `pending` |
-| `doc/` | datasheet, design review, design notes, sizing |
+| `doc/` | datasheet, design review, design notes, sizing, the band map and its generator |
 | `tests/` | pytest cases, `tests/cases/` for inputs written here |
