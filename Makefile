@@ -4,11 +4,15 @@ PYTHON ?= python3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all run test pytest signoff size plots clean
+.PHONY: all run test pytest signoff size plots clean layout
 
-all: cosim
+all: cosim layout
 
 include rtl/rtl.mk
+
+# drawn blocks, from the kit's PCells
+layout:
+	$(PYTHON) layout/vco_core.py --output build/layout
 
 # whole IP at typical: search, then frequency at 0.3 and 0.9 V
 run: cosim
@@ -37,3 +41,27 @@ size:
 
 clean:
 	rm -rf build
+
+# Longer runs outside CI, each recorded with its result
+
+.PHONY: stress crossings
+CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs
+
+# terminal voltages of every MOS device at ff_cold, codes 0 and 15, VTUNE 0.3 and 0.9 V
+stress:
+	rm -rf build/stress
+	$(PYTHON) -m nartune.stress --output build/stress
+
+# each block's shortest bench at the corner crossings; start-up at its slowest case only
+crossings:
+	@mkdir -p build/crossings; status=0; \
+	for corner in $(CROSSINGS); do \
+		for bench in startup bufloop buffer range; do \
+			at=""; \
+			if [ $$bench = startup ]; then at="--at code=15 --at vtune=0.3"; fi; \
+			echo "== signoff sim sweeps/crossings.toml $$bench --corner $$corner $$at"; \
+			signoff sim sweeps/crossings.toml $$bench --corner $$corner $$at -j 2 \
+				--out build/crossings/$$bench.$$corner || status=1; \
+		done; \
+	done; \
+	exit $$status

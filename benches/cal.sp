@@ -1,31 +1,29 @@
 Band search on transistors: 2.4 GHz margin inside VTUNE 0.3 to 0.9 V after calibration
 
-.include cells/nartune_vco.spice
+.include benches/nartune_dut.inc
 
-* supply, and the reference current turning on from zero with the gates discharged
-VDD vdd 0 {vdd}
-IREF vdd iref pwl(0 0 10n 0 20n 100u)
-RIREF vdd iref 1meg
+* Trapezoidal integration at 12 ps slows a 2.4 GHz tank by 0.27%. The reference period is
+* stretched by the same factor so that the count is exact at 2.4 GHz and within 0.05% from
+* 2.2 to 2.6 GHz, where the search decides.
+.param step = 12p
+.param lag = {(2 * 3.14159265 * 2.4e9 * step)^2 / 12}
+.param tref = {20n * (1 + lag)}
 
-* device under test
-XDUT vdd 0 iref en vtune band0 band1 band2 band3 clkp clkn div8 tankp tankn nartune_vco
-XLP clkp_load clkp vdd 0 sg13g2_inv_1
-XLN clkn_load clkn vdd 0 sg13g2_inv_1
-CLP clkp_load 0 5f
-CLN clkn_load 0 5f
+* measurement runs after the search force the chosen code and VTUNE
+.param force = 0 forced_vtune = 0.3 forced0 = 0 forced1 = 0 forced2 = 0 forced3 = 0
 
-* enable once the varactor gates are precharged, 1 us after IREF
-VEN en_src 0 pwl(0 0 1000n 0 1000.1n {vdd})
+* enable 2 ns after the precharged DC state
+VEN en_src 0 pwl(0 0 2n 0 2.1n {vdd})
 REN en_src en 100
 
-* 50 MHz reference, reset, start and the PLL's ready
-VREF ref_src 0 pulse(0 {vddd} 5n 100p 100p 9.9n 20n)
+* 50 MHz reference, reset, start and the PLL's ready, 150 ns after hold rises
+VREF ref_src 0 pulse(0 {vddd} 5n 100p 100p {tref / 2 - 100p} {tref})
 RREF ref_src ref_a 100
-VRST rst_src 0 pwl(0 0 40n 0 40.1n {vddd})
+VRST rst_src 0 pwl(0 0 10n 0 10.1n {vddd * (1 - force)})
 RRST rst_src rst_a 100
-VSTART start_src 0 pwl(0 0 1026n 0 1026.1n {vddd} 1066n {vddd} 1066.1n 0)
+VSTART start_src 0 pwl(0 0 36n 0 36.1n {vddd * (1 - force)} 76n {vddd * (1 - force)} 76.1n 0)
 RSTART start_src start_a 100
-VREADY ready_src 0 pwl(0 0 1106n 0 1106.1n {vddd})
+VREADY ready_src 0 pwl(0 0 196n 0 196.1n {vddd})
 RREADY ready_src ready_a 100
 
 * band search logic, input vector's top bit first
@@ -34,50 +32,91 @@ AIN [ref_a div8 rst_a start_a ready_a] [clk_ref clk_div rst_n start ready] to_lo
 ACAL [clk_ref clk_div rst_n start ready]
 + [band3_d band2_d band1_d band0_d hold_d done_d count7 count6 count5 count4 count3 count2 count1 count0] cal_logic
 .model cal_logic d_cosim(simulation="$ROOT/build/cosim/nartune_cal_cosim.so" delay=10p)
-AOUT [band3_d band2_d band1_d band0_d hold_d done_d] [band3_l band2_l band1_l band0_l hold_a done_a] to_pins
+AOUT [band3_d band2_d band1_d band0_d hold_d done_d] [band3_l band2_l band1_l band0_l hold_l done_a] to_pins
 .model to_pins dac_bridge(out_low=0 out_high={vddd} t_rise=50p t_fall=50p)
-RB0 band0_l band0 100
-RB1 band1_l band1 100
-RB2 band2_l band2 100
-RB3 band3_l band3 100
-CDL div8 0 5f
 
-* PLL model: VTUNE at 0 V until hold, 0.6 V while searching, then 0.3 V for 60 ns and
-* 0.9 V after done. The timer is 1 uA into 1 pF, one volt a microsecond.
-GTIMER 0 timer cur = {v(done_a) > vddd/2 ? 1u : 0}
-CTIMER timer 0 1p
-RTIMER timer 0 1g
-BPLL pll 0 V = v(done_a) > vddd/2 ? (v(timer) < 0.06 ? 0.3 : 0.9) : (v(hold_a) > vddd/2 ? 0.6 : 0)
-RLOOP pll vtune 500
-CLOOP vtune 0 10p
+* code pins, from the logic or forced, through 100 ohm
+BB0 band0_x 0 V = {force > 0.5 ? forced0 * vddd : v(band0_l)}
+BB1 band1_x 0 V = {force > 0.5 ? forced1 * vddd : v(band1_l)}
+BB2 band2_x 0 V = {force > 0.5 ? forced2 * vddd : v(band2_l)}
+BB3 band3_x 0 V = {force > 0.5 ? forced3 * vddd : v(band3_l)}
+RB0 band0_x band0 100
+RB1 band1_x band1 100
+RB2 band2_x band2 100
+RB3 band3_x band3 100
+RH hold_l hold 100
 
-.option method=gear reltol=1e-3
+* PLL model: VTUNE at 0 V until hold, forced to 0.6 V while hold is high
+BPLL vtune_src 0 V = {force > 0.5 ? forced_vtune : (v(hold_l) > vddd / 2 ? 0.6 : 0)}
+
+* measurement runs start the tank with a 1 pC kick
+IKICK tankp tankn pwl(0 0 2.1n 0 2.2n {4m * force} 2.4n {4m * force} 2.5n 0)
+
+.option method=trap reltol=1e-3
 .control
-save v(xdut.xtank.xvar.gatep) v(xdut.xtank.ivb) v(tankp) v(tankn) v(done_a) v(hold_a) v(band0) v(band1) v(band2) v(band3) v(timer) v(vtune)
-stop when v(timer) gt 0.125
-tran 7p 4u 0 7p
-let vd = v(tankp) - v(tankn)
-let precharge = v(xdut.xtank.xvar.gatep) - v(xdut.xtank.ivb)
-meas tran gate_error find precharge at=999n
+let h = 12e-12
+save v(tankp) v(tankn) v(done_a) v(hold_l) v(band0) v(band1) v(band2) v(band3)
++ v(xdut.xfront.xtank.xvar.gatep) v(xdut.xfront.xtank.ivb)
+stop when v(done_a) gt 0.6
+tran $&h 3u 0 $&h
+
+* chosen code, read once the search is done
 meas tran t_done when v(done_a)=0.6 rise=1
-let t30 = t_done + 25n
-let t90 = t_done + 85n
-meas tran p30 trig vd val=0 td=$&t30 rise=1 targ vd val=0 td=$&t30 rise=61
-meas tran p90 trig vd val=0 td=$&t90 rise=1 targ vd val=0 td=$&t90 rise=61
-let t_code = t_done + 5n
+let t_code = t_done - 1n
 meas tran b0 find v(band0) at=$&t_code
 meas tran b1 find v(band1) at=$&t_code
 meas tran b2 find v(band2) at=$&t_code
 meas tran b3 find v(band3) at=$&t_code
-let band = (b0 gt 0.6) + 2 * (b1 gt 0.6) + 4 * (b2 gt 0.6) + 8 * (b3 gt 0.6)
-let f30 = 60 / p30 / 1e6
-let f90 = 60 / p90 / 1e6
-let margin_mhz = min(2400 - f30, f90 - 2400)
+let bit0 = b0 gt 0.6
+let bit1 = b1 gt 0.6
+let bit2 = b2 gt 0.6
+let bit3 = b3 gt 0.6
+let band = bit0 + 2 * bit1 + 4 * bit2 + 8 * bit3
+
+* gate against VB at the first window, which opens 4 reference cycles after ready
+let vd = v(tankp) - v(tankn)
+let offset = v(xdut.xfront.xtank.xvar.gatep) - v(xdut.xfront.xtank.ivb)
+let t_window = 196n + 4 * 20n
+meas tran t_first when vd=0 rise=1 td=$&t_window
+meas tran t_last when vd=0 rise=21 td=$&t_window
+meas tran window_offset avg offset from=$&t_first to=$&t_last
+let window_offset_mv = 1000 * abs(window_offset)
 let done_us = t_done * 1e6
-let gate_error_mv = abs(gate_error) * 1000
-echo gate_error_mv = $&gate_error_mv
-echo band = $&band
-echo done_us = $&done_us
+set band_found = "$&band"
+set done_found = "$&done_us"
+set offset_found = "$&window_offset_mv"
+
+* chosen code at 0.3 and 0.9 V, each from its own DC state
+alterparam force = 1
+alterparam forced0 = $&bit0
+alterparam forced1 = $&bit1
+alterparam forced2 = $&bit2
+alterparam forced3 = $&bit3
+alterparam forced_vtune = 0.3
+reset
+save v(tankp) v(tankn)
+tran 12p 10n 0 12p
+let vd = v(tankp) - v(tankn)
+meas tran p30 trig vd val=0 td=4n rise=1 targ vd val=0 td=4n rise=11
+let h = 12e-12
+let shown = 10 / p30
+let f30 = tan(pi * shown * h) / (pi * h) / 1e6
+set f30_found = "$&f30"
+destroy all
+alterparam forced_vtune = 0.9
+reset
+save v(tankp) v(tankn)
+tran 12p 10n 0 12p
+let vd = v(tankp) - v(tankn)
+meas tran p90 trig vd val=0 td=4n rise=1 targ vd val=0 td=4n rise=11
+let shown = 10 / p90
+let h = 12e-12
+let f90 = tan(pi * shown * h) / (pi * h) / 1e6
+let f30 = $f30_found
+let margin_mhz = min(2400 - f30, f90 - 2400)
+echo band = $band_found
+echo done_us = $done_found
+echo window_offset_mv = $offset_found
 echo f30_mhz = $&f30
 echo f90_mhz = $&f90
 echo margin_mhz = $&margin_mhz

@@ -14,11 +14,11 @@ RBAND3 band3_src band3 100
 VEN en_src 0 {vdd}
 REN en_src en 100
 VTUNE vtune_src 0 0.6
-RTUNE vtune_src vtune 100
-CTUNE vtune 0 20p
-IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 100u 0.3n 0)
+VHOLD hold_src 0 0
+RHOLD hold_src hold 100
+IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 4m 0.4n 4m 0.5n 0)
 
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 .control
 op
 let logic_high = v(vddd_ref)
@@ -27,8 +27,8 @@ destroy all
 save i(VDD) v(tankp) v(tankn)
 
 * code 0
-tran 7p 60n 0 7p
-meas tran idd avg i(VDD) from=40n to=60n
+tran 10p 40n 0 10p
+meas tran idd avg i(VDD) from=25n to=40n
 let idd_ma = -idd * 1000
 echo idd_ma = $&idd_ma
 echo idd_code0_ma = $&idd_ma
@@ -40,8 +40,8 @@ alter VBAND0 dc = $logic_level
 alter VBAND1 dc = $logic_level
 alter VBAND2 dc = $logic_level
 alter VBAND3 dc = $logic_level
-tran 7p 60n 0 7p
-meas tran idd avg i(VDD) from=40n to=60n
+tran 10p 40n 0 10p
+meas tran idd avg i(VDD) from=25n to=40n
 let idd_ma = -idd * 1000
 echo idd_ma = $&idd_ma
 echo idd_code15_ma = $&idd_ma

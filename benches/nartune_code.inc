@@ -1,4 +1,4 @@
-* Band code and enable from the bench parameters, 100 ohm sources with 100 ps edges
+* Band code and VTUNE from the bench parameters, hold low, 100 ohm sources
 
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
@@ -12,6 +12,6 @@ RBAND0 band0_src band0 100
 RBAND1 band1_src band1 100
 RBAND2 band2_src band2 100
 RBAND3 band3_src band3 100
+VHOLD hold_src 0 0
+RHOLD hold_src hold 100
 VTUNE vtune_src 0 {vtune}
-RTUNE vtune_src vtune 100
-CTUNE vtune 0 20p

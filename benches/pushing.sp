@@ -13,11 +13,11 @@ RBAND3 band3_src band3 100
 VEN en_src 0 {vdd}
 REN en_src en 100
 VTUNE vtune_src 0 0.6
-RTUNE vtune_src vtune 100
-CTUNE vtune 0 20p
-IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 100u 0.3n 0)
+VHOLD hold_src 0 0
+RHOLD hold_src hold 100
+IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 4m 0.4n 4m 0.5n 0)
 
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 .control
 op
 let supply = v(vdd)
@@ -30,21 +30,25 @@ destroy all
 save v(tankp) v(tankn)
 
 alter VDD dc = $high
-tran 7p 50n 0 7p
+tran 10p 20n 0 10p
 let vd = v(tankp) - v(tankn)
-meas tran period_high trig vd val=0 td=30n rise=1 targ vd val=0 td=30n rise=41
+meas tran period_high trig vd val=0 td=6n rise=1 targ vd val=0 td=6n rise=31
 set period_high = "$&period_high"
 destroy all
 
 * reset, because a second transient starts from stale device charge
 reset
 alter VDD dc = $low
-tran 7p 50n 0 7p
+tran 10p 20n 0 10p
 let vd = v(tankp) - v(tankn)
-meas tran period_low trig vd val=0 td=30n rise=1 targ vd val=0 td=30n rise=41
+meas tran period_low trig vd val=0 td=6n rise=1 targ vd val=0 td=6n rise=31
 
-let f_high = 40 / $period_high
-let f_low = 40 / period_low
+* trapezoidal correction at the fixed 10 ps step
+let h = 10e-12
+let shown_high = 30 / $period_high
+let shown_low = 30 / period_low
+let f_high = tan(pi * shown_high * h) / (pi * h)
+let f_low = tan(pi * shown_low * h) / (pi * h)
 let mhz_per_v = abs(f_high - f_low) / 1e6 / ($high - $low)
 echo f_high_mhz = $&f_high
 echo mhz_per_v = $&mhz_per_v

@@ -12,7 +12,22 @@ REN en_src en 100
 .param kick_sigma = 1u
 IKICK tankp tankn dc 0 ac 1 trrandom(2 10p 0 {kick_sigma} 0)
 
-.option method=gear reltol=1e-3
+* Run until both events have happened and 10 ns more, or to 110 ns. Each flag is a
+* capacitor charged while its condition holds, so it stays set.
+GARM 0 armed cur = {(time > 5.2n && v(div8) < 0.3) ? 1m : 0}
+CARM armed 0 1p
+GDIV 0 divided cur = {(v(armed) > 0.5 && v(div8) > 0.9) ? 1m : 0}
+CDIV divided 0 1p
+GSWING 0 swung cur = {abs(v(tankp) - v(tankn)) > 0.3 ? 1m : 0}
+CSWING swung 0 1p
+GEND 0 finished cur = {(v(divided) > 0.5 && v(swung) > 0.5) ? 50u : 0}
+CEND finished 0 1p
+RARM armed 0 1e12
+RDIV divided 0 1e12
+RSWING swung 0 1e12
+REND finished 0 1e12
+
+.option method=trap reltol=1e-3
 .control
 * kick size from the tank noise, core still off
 op
@@ -27,23 +42,29 @@ alterparam kick_sigma = $kick
 reset
 
 * from the DC state with EN low
-save v(tankp) v(tankn) v(div8) i(VDD)
-tran 7p 80n 0 7p
+save v(tankp) v(tankn) v(div8) i(VDD) v(finished)
+stop when v(finished) > 0.5
+tran 10p 110n 0 10p
 let vd = v(tankp) - v(tankn)
 let envelope = abs(vd)
 meas tran t300 when envelope=0.3 cross=1
 meas tran tdiv when v(div8)=0.6 td=5.05n rise=1
-* tail on: supply current 90% of the way from its EN-low value to its final average
+
+* tail on: supply current 90% of the way from its EN-low value to its average over the last 3 ns
 let idd = -i(VDD)
+let t_end = time[length(time) - 1]
+let t_settled = t_end - 3n
 meas tran idd_off avg idd from=1n to=5n
-meas tran idd_on avg idd from=70n to=80n
+meas tran idd_on avg idd from=$&t_settled to=$&t_end
 let i90 = idd_off + 0.9 * (idd_on - idd_off)
 meas tran t90 when idd=i90 rise=1
 let t_start_ns = (t300 - 5.05e-9) * 1e9
 let t_div_ns = (tdiv - 5.05e-9) * 1e9
 let t_tail_ns = (t90 - 5.05e-9) * 1e9
+let t_end_ns = t_end * 1e9
 echo t_start_ns = $&t_start_ns
 echo t_div_ns = $&t_div_ns
 echo t_tail_ns = $&t_tail_ns
+echo t_end_ns = $&t_end_ns
 .endc
 .end

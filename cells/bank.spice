@@ -7,37 +7,47 @@ XR1 VDD VMID VSS rppd w=0.5u l=115u      ; 60 kohm
 XR2 VMID VSS VSS rppd w=0.5u l=115u
 XC1 VMID VSS cap_cmim w=20u l=20u        ; 600 fF holds VMID against plate coupling
 
+* plate bias, one inverter a bit, VMID while off and VSS while on
+XI0 BIAS0 B0 VMID VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XJ0 BIAS0 B0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XI1 BIAS1 B1 VMID VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XJ1 BIAS1 B1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XI2 BIAS2 B2 VMID VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XJ2 BIAS2 B2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XI3 BIAS3 B3 VMID VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XJ3 BIAS3 B3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
 * fixed tank capacitance
-XCF TANKP TANKN cap_cmim w=22.9u l=22.9u  ; 0.79 pF puts 2.4 GHz between codes 5 and 6 at 0.6 V
+XCF TANKP TANKN cap_cmim w=25.5u l=25.5u  ; 0.98 pF puts 2.4 GHz between codes 5 and 6 at 0.6 V
 
 * bit 0, 1 unit
-XU1 TANKP TANKN B0 VMID VDD VSS bank_unit
+XU1 TANKP TANKN B0 BIAS0 VSS bank_unit
 
 * bit 1, 2 units
-XU2 TANKP TANKN B1 VMID VDD VSS bank_unit
-XU3 TANKP TANKN B1 VMID VDD VSS bank_unit
+XU2 TANKP TANKN B1 BIAS1 VSS bank_unit
+XU3 TANKP TANKN B1 BIAS1 VSS bank_unit
 
 * bit 2, 4 units
-XU4 TANKP TANKN B2 VMID VDD VSS bank_unit
-XU5 TANKP TANKN B2 VMID VDD VSS bank_unit
-XU6 TANKP TANKN B2 VMID VDD VSS bank_unit
-XU7 TANKP TANKN B2 VMID VDD VSS bank_unit
+XU4 TANKP TANKN B2 BIAS2 VSS bank_unit
+XU5 TANKP TANKN B2 BIAS2 VSS bank_unit
+XU6 TANKP TANKN B2 BIAS2 VSS bank_unit
+XU7 TANKP TANKN B2 BIAS2 VSS bank_unit
 
 * bit 3, 8 units
-XU8 TANKP TANKN B3 VMID VDD VSS bank_unit
-XU9 TANKP TANKN B3 VMID VDD VSS bank_unit
-XU10 TANKP TANKN B3 VMID VDD VSS bank_unit
-XU11 TANKP TANKN B3 VMID VDD VSS bank_unit
-XU12 TANKP TANKN B3 VMID VDD VSS bank_unit
-XU13 TANKP TANKN B3 VMID VDD VSS bank_unit
-XU14 TANKP TANKN B3 VMID VDD VSS bank_unit
-XU15 TANKP TANKN B3 VMID VDD VSS bank_unit
+XU8 TANKP TANKN B3 BIAS3 VSS bank_unit
+XU9 TANKP TANKN B3 BIAS3 VSS bank_unit
+XU10 TANKP TANKN B3 BIAS3 VSS bank_unit
+XU11 TANKP TANKN B3 BIAS3 VSS bank_unit
+XU12 TANKP TANKN B3 BIAS3 VSS bank_unit
+XU13 TANKP TANKN B3 BIAS3 VSS bank_unit
+XU14 TANKP TANKN B3 BIAS3 VSS bank_unit
+XU15 TANKP TANKN B3 BIAS3 VSS bank_unit
 
 .ends
 
 * unit cell, about 73 fF across the tank when on
 
-.subckt bank_unit TANKP TANKN SW VMID VDD VSS
+.subckt bank_unit TANKP TANKN SW BIAS VSS
 
 * unit capacitors
 XC1 TANKP PLATEP cap_cmim w=9.8u l=9.8u          ; 144 fF, two in series give a 72 fF on-state branch
@@ -50,14 +60,8 @@ XM1 PLATEP SW PLATEN VSS sg13_lv_nmos w=46u l=0.13u ng=23   ; about 22 ohm on, k
 XM2 PLATEP SW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XM3 PLATEN SW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* plate bias, VMID while off and VSS while on
-XM4 BIAS SW VMID VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XM5 BIAS SW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* plate bias from the bit's inverter
 XR1 PLATEP BIAS VSS rhigh w=0.5u l=37u             ; 100 kohm, loads an off plate by 10 uS
 XR2 PLATEN BIAS VSS rhigh w=0.5u l=37u
 
-* bottom-plate and wiring estimate, removed once drawn
-CP1 PLATEP VSS 8f
-CP2 PLATEN VSS 8f
-CW1 BIAS VSS 2f
 .ends

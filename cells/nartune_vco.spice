@@ -1,17 +1,15 @@
-* Nartune top level: tank, core, bank, varactor, clock path and band-code drivers, with wire loads
+* Nartune top level: tank, core, bank, varactor, clock path, band-code drivers and wire loads
 
-.subckt vco_tank TANKP TANKN VDD VSS IREF EN VTUNE B0 B1 B2 B3 CLKP CLKN DIV8
+.subckt vco_tank TANKP TANKN VDD VSS IREF EN RESETB VTUNE B0 B1 B2 B3 CLKP CLKN
 
 * resonator
 XL TANKP TANKN VDD VSS coil
 XCORE TANKP TANKN EN IREF IVB VDD VSS core
 XBANK TANKP TANKN B0 B1 B2 B3 VDD VSS bank
-XVAR TANKP TANKN VTUNE IVB EN VDD VSS varactor
+XVAR TANKP TANKN VTUNE IVB RESETB VDD VSS varactor
 
-* clock path, CLKN loaded by a copy of the first divider stage
+* clock buffer
 XBUF TANKP TANKN CLKP CLKN VDD VSS buffer
-XDIV CLKP DIV8 VDD VSS prescaler
-XDUMMY CLKN VDD VSS prescaler_dummy
 
 * wire loads between blocks
 CTP TANKP VSS 40f
@@ -36,10 +34,11 @@ CW7 B2 VSS 5f
 CW8 B3 VSS 5f
 CW9 CLKP VSS 5f
 CW10 CLKN VSS 5f
-CW11 DIV8 VSS 5f
+CW11 RESETB VSS 5f
 .ends
 
-.subckt nartune_vco VDD VSS IREF EN VTUNE BAND0 BAND1 BAND2 BAND3 CLKP CLKN DIV8 TANKP TANKN
+* everything ahead of the prescaler
+.subckt vco_front VDD VSS IREF EN HOLD VTUNE BAND0 BAND1 BAND2 BAND3 CLKP CLKN TANKP TANKN
 
 * band-code drivers
 XD0 B0 BAND0 VDD VSS sg13g2_buf_1
@@ -47,5 +46,18 @@ XD1 B1 BAND1 VDD VSS sg13g2_buf_1
 XD2 B2 BAND2 VDD VSS sg13g2_buf_2
 XD3 B3 BAND3 VDD VSS sg13g2_buf_4
 
-XTANK TANKP TANKN VDD VSS IREF EN VTUNE B0 B1 B2 B3 CLKP CLKN DIV8 vco_tank
+* varactor gate reset while disabled or searching
+XRST RESETB HOLD EN VDD VSS sg13g2_nor2b_1
+
+XTANK TANKP TANKN VDD VSS IREF EN RESETB VTUNE B0 B1 B2 B3 CLKP CLKN vco_tank
+CW1 HOLD VSS 5f
+.ends
+
+.subckt nartune_vco VDD VSS IREF EN HOLD VTUNE BAND0 BAND1 BAND2 BAND3 CLKP CLKN DIV8 TANKP TANKN
+XFRONT VDD VSS IREF EN HOLD VTUNE BAND0 BAND1 BAND2 BAND3 CLKP CLKN TANKP TANKN vco_front
+
+* prescaler, CLKN loaded by a copy of its first stage
+XDIV CLKP DIV8 VDD VSS prescaler
+XDUMMY CLKN VDD VSS prescaler_dummy
+CW1 DIV8 VSS 5f
 .ends

@@ -1,31 +1,46 @@
 * Inversion-mode NMOS varactor pair, AC-coupled, with threshold-tracking gate bias
 
-.subckt varactor TANKP TANKN VTUNE IVB EN VDD VSS
+.subckt varactor TANKP TANKN VTUNE IVB RESETB VDD VSS
+
+* VTUNE decoupling, pole near 160 MHz
+XR4 VTUNE VT VSS rppd w=7u l=1.1u                    ; 50 ohm, a few mV of second-harmonic ripple on VT, none at the pin
+XC4 VT VSS cap_cmim w=115u l=115u                    ; 20 pF
 
 * coupling capacitors
-XC1 TANKP GATEP cap_cmim w=90.9u l=90.9u               ; 12.4 pF, 6.4 times the largest varactor capacitance
+XC1 TANKP GATEP cap_cmim w=90.9u l=90.9u             ; 12.4 pF, 6.4 times the largest varactor capacitance
 XC2 TANKN GATEN cap_cmim w=90.9u l=90.9u
 
-* varactors, sources and drains on VTUNE
-XM1 VTUNE GATEP VTUNE VSS sg13_lv_nmos w=310u l=0.5u ng=155   ; 1.9 pF in inversion, about 0.4 pF depleted
-XM2 VTUNE GATEN VTUNE VSS sg13_lv_nmos w=310u l=0.5u ng=155
+* varactors, sources and drains on VT
+XM1 VT GATEP VT VSS sg13_lv_nmos w=310u l=0.5u ng=155   ; 1.9 pF in inversion, about 0.4 pF depleted
+XM2 VT GATEN VT VSS sg13_lv_nmos w=310u l=0.5u ng=155
 
 * gate bias
-XR1 IVB GATEP VSS rhigh w=0.5u l=184u               ; 500 kohm keeps bias noise below -125 dBc/Hz at 1 MHz
-XR2 IVB GATEN VSS rhigh w=0.5u l=184u
+* Only Ra touches a gate, so nothing on the RF node can rectify. X carries a few mV of RF,
+* which lets the switch stay a plain MOS switch.
+XR1 GATEP XP VSS rppd w=0.5u l=7.5u                  ; 4 kohm, 2% of the tank loss at typical
+XR2 GATEN XN VSS rppd w=0.5u l=7.5u
+XC5 XP VSS cap_cmim w=36u l=36u                      ; 2 pF, RF on X below 10 mV at 2 GHz
+XC6 XN VSS cap_cmim w=36u l=36u
+XR5 XP IVB VSS rhigh w=0.5u l=155u                   ; 500 kohm keeps bias noise near -128 dBc/Hz at 1 MHz
+XR6 XN IVB VSS rhigh w=0.5u l=155u
 
-* gate precharge while disabled
-* The 500 kohm bias takes microseconds to charge the gates at power-up, so we short it while EN is low.
-XM3 GATEP EN IVB VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XM4 GATEN EN IVB VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* gate reset, closed while EN is low or hold is high
+XM3 XP RESETB IVB VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XM4 XN RESETB IVB VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
-* threshold replica, VB one threshold above 0.6 V
-XM5 IVB IVB SOURCE VSS sg13_lv_nmos w=20u l=0.5u ng=10     ; same L as the varactors, near threshold at 100 uA
-XR3 SOURCE VSS VSS rppd w=1u l=27.4u                 ; 7 kohm, sets the middle of the C-V curve near VTUNE 0.6 V
-XC3 IVB VSS cap_cmim w=20u l=20u                   ; 600 fF decoupling on VB
+* threshold replica, its source sets the middle of the C-V curve near VTUNE 0.5 V
+XM5 IVB IVB SOURCE VSS sg13_lv_nmos w=40u l=0.5u ng=20   ; same L as the varactors, near threshold at 25 uA
+XR3 SOURCE VSS VSS rppd w=1u l=72u                    ; 18.6 kohm
+* VB reservoir
+* VB is about 18 kohm, so a closing reset shares the gates' charge with this capacitor
+* instead of waiting for the replica.
+XM6 VSS IVB VSS VSS sg13_lv_nmos w=1000u l=10u ng=100    ; 120 pF, inverted at VB
 
 * wiring and bottom-plate estimate, removed once drawn
 CP1 GATEP VSS 20f
 CP2 GATEN VSS 20f
 CW1 SOURCE VSS 5f
+CW2 XP VSS 2f
+CW3 XN VSS 2f
+CW4 VT VSS 5f
 .ends

@@ -6,9 +6,10 @@ accelerator chip on IHP SG13G2. It runs from 1.2 V thin-oxide devices only. Afte
 start-up search of about 2 us, 2.4 GHz lies inside the PLL's locked window of VTUNE
 (0.3 to 0.9 V) at any process corner from 1.08 to 1.32 V and -40 to 125 C.
 
-Every figure below is from a simulation of the schematic with estimated wire loads.
-Nothing is drawn yet, so no figure is from an extracted layout, and none is from the
-model, which is not built yet.
+Every figure below is from a simulation of the schematic with estimated wire loads. The
+core and bank are drawn and extracted in their own configurations (``signoff/core.toml``,
+``signoff/bank.toml``), but the whole IP is not yet simulated on their extracted netlists,
+and the model is not built yet.
 
 Operation
 ---------
@@ -18,15 +19,23 @@ sits on VDD. Its tail is a 57:1 NMOS mirror fed with 100 uA at IREF, switched by
 through a series NMOS while the mirror gate stays biased, so the tail turns on within
 a nanosecond. A 4-bit bank of 15 equal switched cap_cmim units sets the band. Each unit
 is two capacitors and a differential NMOS switch, with its plates at VDD/2 while off and
-at VSS while on. Code 0 is the highest band.
+at VSS while on, set by one inverter for each bit. Code 0 is the highest band.
 
 Fine tuning uses two inversion-mode NMOS varactors, AC-coupled to the tank through
-12.4 pF of cap_cmim, with their sources and drains on VTUNE. Their gates sit at VB
-through 500 kOhm of rhigh. VB comes from a diode-connected replica of the varactor
-device standing on rppd and fed with 100 uA from the core, so the middle of the C-V
-curve tracks the threshold and stays near VTUNE = 0.6 V. While EN is low, two small
-PMOS switches short the bias resistors, so the gates are charged to VB before the
-core starts (the bias resistors alone would take microseconds).
+12.4 pF of cap_cmim, with their sources and drains on an inner VTUNE node behind 50 Ohm
+and 20 pF (a pole near 160 MHz, inside the IP). Each gate reaches its bias through 4 kOhm
+of rppd to a node held near AC ground by 2 pF, and from there through 500 kOhm of rhigh to
+VB, so nothing that could rectify the RF swing touches a gate. VB comes from a
+diode-connected replica of the varactor device on rppd, fed with 25 uA from the core, so
+the middle of the C-V curve tracks the threshold and sits near VTUNE = 0.5 V at every
+corner. A thin-oxide NMOS capacitor of 120 pF holds VB.
+
+A PMOS switch joins each gate's 2 pF node to VB while EN is low or ``hold`` is high
+(a kit nor2b gate makes the control from EN and HOLD). While EN is low this precharges
+the gates, and while the search runs it shares any displacement of the gates, such as
+the one that the VTUNE step at ``hold`` couples in, with the 120 pF reservoir within
+about 55 ns. Once ``hold`` falls the gates are free and relax with a 7 us time constant,
+as any AC-coupled varactor does inside a PLL.
 
 Two AC-coupled self-biased inverters and their drivers turn the tank swing into the
 full-swing CLKP and CLKN. CLKP drives three TSPC divide-by-2 stages (DIV8), and CLKN a
@@ -35,9 +44,16 @@ copy of the first stage so that both tank nodes see the same load.
 Timing
 ------
 
-EN must rise at least 1 us after IREF reaches 100 uA. The precharge switches need that
-long to bring the varactor gates within a millivolt of VB, and a core started earlier
-runs fast and then drifts as the gates settle.
+==============================================  ===========  ====================================
+Requirement                                     Value        Reason
+==============================================  ===========  ====================================
+IREF at 100 uA before EN rises                  >= 20 us     VB charges 120 pF from 25 uA
+``ready`` after ``hold`` rises                  >= 150 ns    gates settle after the VTUNE step
+VTUNE while acquiring                           0 to VDD     the 0.3 to 0.9 V window is for lock
+==============================================  ===========  ====================================
+
+The first window opens 4 reference cycles after ``ready`` (two for its synchroniser and
+two for the bank), 230 ns after ``hold`` at the earliest.
 
 Band search
 -----------
@@ -61,7 +77,8 @@ VDD        supply     1.2 V (1.08 to 1.32 V)
 VSS        ground
 IREF       input      100 uA reference current sunk by the tail mirror
 EN         input      oscillator enable, active high
-VTUNE      input      fine tuning, 0.3 to 0.9 V locked
+HOLD       input      ``hold`` of the band search, closes the varactor gate reset
+VTUNE      input      fine tuning, 0.3 to 0.9 V locked, 50 Ohm and 20 pF inside
 BAND[3:0]  input      band code from the search, 0 is the highest band
 CLKP/CLKN  output     full-swing clocks at the VCO frequency
 DIV8       output     CLKP divided by 8

@@ -90,3 +90,51 @@ The first ``range`` and ``drift`` decks measured 20 periods in the last 8 ns of 
 run, which holds fewer than 21 rising edges below 2.6 GHz, so the measure at 0.9 V
 failed for every code but 0. The VTUNE steps were moved and the run lengthened to
 72 ns, so each of the three windows holds at least 9 ns.
+
+Varactor bias could not keep the middle at 0.6 V
+------------------------------------------------
+
+The first bias redesign put the replica's source at 0.43 V so that its PMOS feed kept
+100 mV of headroom at 1.08 V. A reader then showed that the upper half window (0.6 to 0.9 V)
+starved at that middle. The cause is plain physics: an inversion-mode NMOS varactor with its
+bulk on VSS needs its gate near 1.03 V at ss_cold for a middle at 0.6 V, which leaves 50 mV
+for any current source. The PMOS inversion-mode pair would reverse the sign of the tuning
+gain, and the kit's accumulation varicap has a Q near 3 at 2.4 GHz. We settled on a middle
+near 0.5 V, which keeps 2.64 upper-half steps at tt in ``range``.
+
+Operating points cost as much as the transients
+-----------------------------------------------
+
+A ``range`` point spent about 2.5 s in its operating point and 3 s in its 10 ns transient.
+Direct Newton fails because the TSPC stages sit at a mid-rail clock at DC, and gmin stepping
+then takes about 1,200 iterations. Nodesets, ``itl1`` and ``gminfactor`` did not help, and
+dropping ``reset`` between points was not an option (the same stale-charge fault as before,
+and ``alterparam`` needs a reset to take effect). ``range`` therefore loads the buffer with
+two copies of the prescaler's first stage instead of the whole prescaler, and the bank's 15
+plate-bias inverters became four, one for each bit. That cut the time a simulated ns by 29%.
+
+Vectors lost across reset
+-------------------------
+
+The first ``cal``, ``bias`` and ``precharge`` decks computed a figure after a ``reset`` or a
+new analysis from vectors made before it, and ngspice reported them as missing. A vector
+belongs to the plot in which it was made. Values that must survive are now kept with
+``set`` and read back as strings.
+
+Precharge transient stopped at 3.4 us
+-------------------------------------
+
+With trapezoidal integration and a 5 ns step limit the power-up run stopped with "timestep
+too small" at the prescaler's clock load, where the buffer's self-bias crosses the
+inverter's threshold. The precharge bench measures no frequency, so it uses gear
+integration, which damps the ringing.
+
+Gate-shift figure taken too early
+---------------------------------
+
+``bias`` first estimated the gate's steady-state shift from the voltage across Ra while
+``hold`` holds the gate, scaled by (Ra + Rb) / Ra. At tt it read 35.6 mV, but at 250 ns the
+current through Ra is still dominated by the relaxation of the VTUNE step that the bench
+applies at ``hold``. A reader's quasi-static estimate of the gate's tunnelling current gives
+3.9 mV at tt and 14 to 21 mV at ff_cold, VTUNE 0.3 V. The row stands in
+``signoff/pending`` until a bench reaches the steady state without the step.

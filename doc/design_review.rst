@@ -93,3 +93,115 @@ the last column are schematic simulations at the corner named, made with
        once at tt, outside CI. It and the plain ``cal`` were both run with EN 300 ns
        after IREF, before the precharge time was fixed, and both chose the same code
        with margins of 70 and 67 MHz, so the starting VTUNE did not change the search.
+
+Review of the first cut
+-----------------------
+
+The landed schematics were simulated with copies of the benches, and one reader who had no
+part in the design worked cases through the netlists. The varactor bias was then redesigned,
+and that plan went to two further readers in turn, each without a part in it. Their findings
+are the rows V1 to V13. Figures in the last column are schematic simulations made with
+``signoff sim`` or ``signoff run`` on ``signoff/nartune.toml`` at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1. The EN-gated PMOS precharge switches on the varactor gates conducted on the
+       gate's positive peaks. At ff_cold, code 0, VTUNE 0.9 V the gate fell 174 mV in 400 ns
+       and the tank rose 41 MHz.
+     - risks calibration and drift
+     - The switches left the gate nodes. Each gate now carries only its coupling capacitor,
+       the varactor gate and a 4 kOhm rppd (Ra) to node X, which is held near AC ground by
+       2 pF, so the reset switch on X sees a few mV of RF.
+     - Row ``gate_shift`` (``bias``). It is not met yet; see ``signoff/pending``.
+   * - F2. A VTUNE step at ``hold`` displaced the gates by 58 mV for microseconds while the
+       search counted.
+     - risks calibration
+     - The reset switch is closed while ``hold`` is high, which shares the displacement with
+       a 120 pF reservoir on VB within about 55 ns. The PLL must raise ``ready`` at least
+       150 ns after ``hold``.
+     - Rows ``window_offset_from_zero`` (``cal``) and ``window_offset_from_vdd``
+       (``bias``), at most 10 mV. At tt: 1.0 mV and 4.0 mV.
+   * - F3. The PMOS copy feeding the replica had 87 to 142 mV across it, so VB followed VDD.
+     - risks calibration, pushing
+     - Copy cut to 25 uA through wide, long PMOS devices in weak inversion, and the
+       replica's source lowered to about 0.5 V. An inversion-mode NMOS varactor cannot hold
+       its C-V middle at 0.6 V and keep 100 mV of headroom at 1.08 V (its gate would need
+       1.03 V at ss_cold), so the middle now sits near 0.5 V at every corner.
+     - Row ``bias_margin`` (``bias``), at least 100 mV: 150 mV at tt. Pushing at tt fell
+       from 309 to 64 MHz/V.
+   * - F4. VTUNE was decoupled only by the benches.
+     - risks calibration, pushing
+     - 50 Ohm of rppd and 20 pF of cap_cmim inside the varactor cell, a pole near 160 MHz.
+       Every bench drives VTUNE through a loop filter (100 Ohm, 2 pF, 10 kOhm with 20 pF).
+     - Every bench (``benches/supply.inc``).
+   * - F5. Gear integration at 7 ps read frequencies 0.3 to 0.6% low.
+     - costs margin, agreement
+     - Trapezoidal integration at a fixed 10 or 12 ps step with the exact correction
+       f = tan(pi f' h) / (pi h). In ``cal`` the reference period is stretched by the same
+       factor (``doc/sizing.rst``).
+     - A whole-IP run at code 0, 0.9 V: 2728.75 MHz at 10 ps corrects to 2735.45 MHz
+       against 2735.75 MHz at a 0.5 ps step, 0.01%.
+   * - F6. ``drift`` took only the lower of the two counts that DIV8's phase allows.
+     - costs margin
+     - ``nartune.search.reachable_codes`` follows every reading, and ``drift`` and the
+       ``range`` post script judge every code the search can end on.
+     - Rows ``drift`` and ``search_margin``; pytest cases against a brute-force search.
+   * - F7. CI took 224 CPU minutes.
+     - blocks landing on 2 cores
+     - Start from the precharged DC state, early stop in ``startup``, larger corrected step,
+       shared plate-bias inverters in the bank (29% less time a simulated ns).
+     - ``doc/sizing.rst``; still over the 160 minutes, see ``signoff/pending``.
+   * - F8. 1.74 V peak differential at ff_cold.
+     - costs reliability margin
+     - ``make stress`` prints the largest VGS, VGD and VDS of every device.
+     - ``doc/design_notes.rst``.
+   * - F9. The buffer did not divide from 0.4 V at ss_cold.
+     - risks start-up and calibration
+     - Buffer resized (``cells/buffer.spice``).
+     - Row ``buffer_division`` (``buffer``) at 2.0 and 3.0 GHz from 0.35 V.
+   * - V1. With the middle at 0.43 V the upper half window starves.
+     - blocks calibration
+     - Middle raised to about 0.5 V, the most that 100 mV of headroom allows.
+     - ``range`` prints ``upper_half_steps``: 2.64 at tt.
+   * - V2. VB is about 18 kOhm, so the gates settle with 0.73 us through it.
+     - blocks the window rows
+     - 120 pF reservoir on VB.
+     - Window rows above.
+   * - V3. Precharge takes 11.5 to 14.6 us.
+     - blocks the precharge row
+     - EN must rise at least 20 us after IREF.
+     - Row ``gate_precharge`` (``precharge``): 0.8 mV at tt.
+   * - V4. The "2% drop" margin definition measured output conductance, and a slope taken
+       at the corner's own supply hides a knee that has already begun.
+     - risks the margin row
+     - The trend line is taken 0.2 V above the corner's supply.
+     - Row ``bias_margin``.
+   * - V5. Gate tunnelling current through Rb shifts the gate by 14 to 21 mV at ff_cold,
+       VTUNE 0.3 V (quasi-static estimate), 44 to 54 mV at the ff, 1.32 V, -40 C, wcs
+       crossing.
+     - blocks the shift row there
+     - None yet. A smaller Rb costs bias noise; an amplitude limit at the fast corner is the
+       cure that also serves F8.
+     - ``signoff/pending``.
+   * - V6. At the ff, 1.08 V, 125 C, bcs crossing the upper half of codes 9 to 15 spans
+       1.8 to 2.4 steps, and 2.2 to 2.3 at ss, 1.08 V, -40 C, bcs, because rppd and the
+       mirror move the replica's source by 156 mV across the crossings.
+     - risks calibration at the crossings
+     - None yet. A source set by a resistor ratio rather than an absolute rppd is the cure.
+     - ``signoff/pending`` (``corner_crossings``).
+   * - V7. The thin-oxide reservoir leaks up to 1.65 uA and lowers the middle by up to
+       31 mV.
+     - costs margin
+     - Taken into the middle's target.
+     - ``bias`` prints ``middle_v``.
+   * - V8. The accumulation varicap of the kit (sg13_hv_svaricap) was considered for a
+       middle near 0.6 V with the gate at mid-supply: its Q is about 3 at 2.4 GHz.
+     - would block the tank's Q
+     - Not used; the specification's inversion-mode pair stays.
+     - A C-V run of one 9.74 x 0.8 um x 10 device at tt.

@@ -109,3 +109,26 @@ bufloop    AC                                              4        seconds
 A whole ``signoff run signoff/nartune.toml`` then took 34.5 minutes on 8 cores and
 243 CPU minutes, over the 30 minutes that CI aims at. On 2 cores it would take about
 two hours. The four ``cal`` runs, about 28 minutes each, set the length of the run.
+
+Integration error
+-----------------
+
+Gear integration slows a lossless LC oscillation by about (2 pi f h)^2 / 3 at a fixed step
+h, 0.37% at 2.4 GHz and 7 ps. Trapezoidal integration advances the phase by
+2 atan(pi f h) a step instead of 2 pi f h, which is exact to undo:
+f = tan(pi f' h) / (pi h), where f' is the frequency seen in the waveform. Every bench that
+measures a frequency now uses trapezoidal integration at a fixed step (12 ps in ``range``,
+``drift`` and ``cal``'s measurement runs, 10 ps in ``pushing``) and applies this correction
+(``nartune.measure.trapezoidal_frequency`` in Python, the same expression in the decks).
+
+The check was one whole-IP run at tt, code 0, VTUNE 0.9 V, measured over 10 periods from
+12 ns. A 0.5 ps step with ``reltol=1e-4`` gave 2735.75 MHz. At 10 ps the waveform showed
+2728.75 MHz (-0.26%), which corrects to 2735.45 MHz (-0.01%). At 12 ps it showed
+2725.90 MHz, which corrects to 2735.7 MHz. At 20 ps the solver cuts steps at the prescaler's
+edges, the step is no longer fixed, and the corrected figure was 0.22% high, so no bench
+uses more than 12 ps.
+
+In ``cal`` the logic counts the slowed tank, so the figure cannot be corrected afterwards.
+The bench stretches its 50 MHz reference period by the same factor that the rule slows a
+2.4 GHz tank at 12 ps (0.27%), which makes the count exact at 2.4 GHz and within 0.05% from
+2.2 to 2.6 GHz, where the search decides.

@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from nartune import search
+
 CODES = range(16)
 TUNES = (30, 60, 90)
 LINE = re.compile(r"^\s*f_c(\d+)_v(\d+)_mhz\s*=\s*(\S+)\s*$")
@@ -57,10 +59,19 @@ def figures(frequency):
     }
 
 
+def search_margin(frequency):
+    """Least margin, in MHz, by which 2.4 GHz lies inside 0.3 to 0.9 V of any code that the
+    search can end on with these frequencies at 0.6 V, under either count reading."""
+    codes = search.reachable_codes([frequency[(code, 60)] * 1e6 for code in CODES])
+    return min(min(search.TARGET_HZ / 1e6 - frequency[(code, 30)], frequency[(code, 90)] - search.TARGET_HZ / 1e6)
+               for code in codes)
+
+
 def least_amplitude(text):
     values = [float(match.group(3)) for match in map(AMPLITUDE.match, text.splitlines()) if match]
-    if len(values) != len(CODES):
-        raise ValueError(f"{len(values)} amplitudes in the log, expected {len(CODES)}")
+    expected = len(CODES) * len(TUNES)
+    if len(values) != expected:
+        raise ValueError(f"{len(values)} amplitudes in the log, expected {expected}")
     return min(values)
 
 
@@ -73,8 +84,10 @@ def main(argv=None):
         return 2
     text = log.read_text()
     try:
-        result = figures(read_frequencies(text))
+        frequency = read_frequencies(text)
+        result = figures(frequency)
         result["amp_min_mv"] = least_amplitude(text)
+        result["search_margin_mhz"] = search_margin(frequency)
     except ValueError as error:
         print(f"error: {log}: {error}", file=sys.stderr)
         return 1

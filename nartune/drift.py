@@ -1,9 +1,10 @@
 """Temperature drift with the band frozen, on transistors.
 
 The search is run at 27 C by its own decision rule (nartune.search, held equal to
-the RTL by the logic bench's cases) on frequencies simulated at VTUNE 0.6 V, one
-trial code at a time. The chosen code is then frozen and simulated at -40 and 125 C
-at VTUNE 0.3 and 0.9 V, at the process and supply of the sign-off corner.
+the RTL by the logic bench's cases) on frequencies simulated at VTUNE 0.6 V, for
+every way the window counts can read. Each code that the search can end on is then
+frozen and simulated at -40, 27 and 125 C at VTUNE 0.3 and 0.9 V, at the process and
+supply of the sign-off corner. Every point starts from its own DC state.
 """
 
 import os
@@ -11,12 +12,14 @@ import re
 import sys
 from pathlib import Path
 
-from nartune import search, spice
+from nartune import measure, search, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TARGET_MHZ = 2400.0
 SEARCH_TEMP = 27
-SWEEP_TEMPS = (-40, 125)
+SWEEP_TEMPS = (-40, 27, 125)
+STEP_S = 12e-12
+PERIODS = 10
 
 
 def with_temperature(header, temperature):
@@ -27,36 +30,27 @@ def with_temperature(header, temperature):
     return pattern.sub(f".temp {temperature:g}", header)
 
 
-def code_deck(header, netlist, stdcells, code, temperature):
-    """One code at one temperature: frequency at VTUNE 0.3, 0.6 and 0.9 V."""
-    levels = "\n".join(f"VBAND{bit} band{bit}_src 0 {{{(code >> bit) & 1}*vddd}}\n"
-                       f"RBAND{bit} band{bit}_src band{bit} 100" for bit in range(4))
-    return f"""Nartune drift, code {code} at {temperature:g} C
+def point_deck(header, netlist, stdcells, code, vtune, temperature):
+    """One code at one VTUNE and temperature, from its own DC state."""
+    return f"""Nartune drift, code {code} at {vtune:g} V and {temperature:g} C
 {with_temperature(header, temperature)}
 .include {stdcells}
 .include {netlist}
-.include {ROOT}/benches/nartune_dut.inc
-{levels}
+.include {ROOT}/benches/nartune_front.inc
+.param code = {code}
+.param vtune = {vtune:g}
+.include {ROOT}/benches/nartune_code.inc
 VEN en_src 0 {{vdd}}
 REN en_src en 100
-VTUNE vtune_src 0 pwl(0 0.3 31n 0.3 32n 0.6 51n 0.6 52n 0.9)
-RTUNE vtune_src vtune 100
-CTUNE vtune 0 20p
-IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 100u 0.3n 0)
-.option method=gear reltol=1e-3
+IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 4m 0.4n 4m 0.5n 0)
+.option method=trap reltol=1e-3
 .control
 save v(tankp) v(tankn)
-tran 7p 72n 0 7p
+tran {STEP_S:g} 10n 0 {STEP_S:g}
 let vd = v(tankp) - v(tankn)
-meas tran p30 trig vd val=0 td=20n rise=1 targ vd val=0 td=20n rise=21
-meas tran p60 trig vd val=0 td=41n rise=1 targ vd val=0 td=41n rise=21
-meas tran p90 trig vd val=0 td=62n rise=1 targ vd val=0 td=62n rise=21
-let f30 = 20 / p30 / 1e6
-let f60 = 20 / p60 / 1e6
-let f90 = 20 / p90 / 1e6
-echo f30_mhz = $&f30
-echo f60_mhz = $&f60
-echo f90_mhz = $&f90
+meas tran period trig vd val=0 td=4n rise=1 targ vd val=0 td=4n rise={PERIODS + 1}
+let shown = {PERIODS} / period
+echo shown_hz = $&shown
 .endc
 .end
 """
@@ -74,36 +68,33 @@ class Bench:
         self.folder = Path(folder)
         self.stdcells = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell"
                          / "spice" / "sg13g2_stdcell.spice")
-        self.runs = 0
+        self.cache = {}
 
-    def frequencies(self, code, temperature):
-        self.runs += 1
-        deck = spice.Deck(code_deck(self.header, self.netlist, self.stdcells, code, temperature),
-                          corner=None, kit="ihp-sg13g2", figures=("f30_mhz", "f60_mhz", "f90_mhz"),
-                          timeout=1800, name=f"code{code}_{temperature:g}C")
-        result = spice.run_deck(deck, self.folder / f"{self.runs:02d}_{deck.name}")
-        return result.figures
+    def frequency_mhz(self, code, vtune, temperature):
+        key = (code, vtune, temperature)
+        if key not in self.cache:
+            name = f"code{code}_{round(vtune * 100)}_{temperature:g}C"
+            deck = spice.Deck(point_deck(self.header, self.netlist, self.stdcells, code, vtune, temperature),
+                              corner=None, kit="ihp-sg13g2", figures=("shown_hz",), timeout=900, name=name)
+            result = spice.run_deck(deck, self.folder / f"{len(self.cache):02d}_{name}")
+            shown = result.figures["shown_hz"]
+            self.cache[key] = measure.trapezoidal_frequency(shown, STEP_S) / 1e6
+        return self.cache[key]
 
 
 def run(header, netlist, folder):
     bench = Bench(header, netlist, folder)
-    at_search = {}
+    ends = search.reachable_codes(lambda code: bench.frequency_mhz(code, 0.6, SEARCH_TEMP) * 1e6)
 
-    def count(code):
-        if code not in at_search:
-            at_search[code] = bench.frequencies(code, SEARCH_TEMP)
-        return search.window_count(at_search[code]["f60_mhz"] * 1e6)
-
-    chosen = search.band_search(count)
-    code = chosen.code
-    figures = {"band": code}
-    worst = margin(at_search[code]["f30_mhz"], at_search[code]["f90_mhz"])
-    figures["margin_27c_mhz"] = worst
-    for temperature in SWEEP_TEMPS:
-        swept = bench.frequencies(code, temperature)
-        value = margin(swept["f30_mhz"], swept["f90_mhz"])
-        figures[f"margin_{'m40' if temperature < 0 else temperature}c_mhz"] = value
-        worst = min(worst, value)
+    figures = {}
+    worst = None
+    for code in ends:
+        for temperature in SWEEP_TEMPS:
+            value = margin(bench.frequency_mhz(code, 0.3, temperature), bench.frequency_mhz(code, 0.9, temperature))
+            label = "m40" if temperature < 0 else f"{temperature:g}"
+            figures[f"margin_c{code}_{label}c_mhz"] = value
+            worst = value if worst is None else min(worst, value)
+    figures["codes_reachable"] = len(ends)
     figures["margin_mhz"] = worst
     return figures
 

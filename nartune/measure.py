@@ -210,3 +210,24 @@ def _is_number(word):
     except ValueError:
         return False
     return True
+
+
+def trapezoidal_frequency(measured_hz, step_s):
+    """Frequency of an oscillation that trapezoidal integration at a fixed step
+    showed as measured_hz.
+
+    The rule advances a lossless resonance by 2 atan(w h / 2) a step instead of w h,
+    so the true frequency is tan(pi f h) / (pi h). It holds where the step is held at
+    step_s for nearly every point, as a step limit well below the solver's own gives.
+    """
+    measured_hz = float(measured_hz)
+    step_s = float(step_s)
+    if not (math.isfinite(measured_hz) and measured_hz > 0):
+        raise ValueError(f"measured frequency must be positive and finite, got {measured_hz!r}")
+    if not (math.isfinite(step_s) and step_s > 0):
+        raise ValueError(f"time step must be positive and finite, got {step_s!r}")
+    angle = math.pi * measured_hz * step_s
+    if angle >= 0.5:
+        raise ValueError(f"{step_s:g} s is too coarse a step for {measured_hz:g} Hz "
+                         f"({1 / (measured_hz * step_s):.1f} points a period)")
+    return math.tan(angle) / (math.pi * step_s)

@@ -7,6 +7,7 @@ from collections.abc import Callable, Sequence
 from dataclasses import dataclass
 
 TARGET_COUNT = 96
+TARGET_HZ = 2.4e9
 CODES = 16
 REFERENCE_HZ = 50e6
 WINDOW_CYCLES = 16
@@ -87,3 +88,54 @@ def band_search(counts: Callable[[int], int] | Sequence[int], target: int = TARG
     if result != CODES - 1 and _distance(rejected_count, target) < _distance(kept_count, target):
         return SearchResult(result + 1, rejected_count, tuple(tried))
     return SearchResult(result, kept_count, tuple(tried))
+
+
+def readings(frequency_hz: float) -> tuple[int, ...]:
+    """Counts that one window can read for a VCO at frequency_hz: floor(f / 25 MHz)
+    and one more, depending on DIV8's phase, or the one count where f is a multiple."""
+    low = window_count(frequency_hz)
+    exact = abs(frequency_hz / DIVIDE * WINDOW_CYCLES / REFERENCE_HZ - low) < 1e-9
+    return (low,) if exact or low == COUNT_LIMIT else (low, low + 1)
+
+
+def reachable_codes(frequencies_hz: Callable[[int], float] | Sequence[float],
+                    target: int = TARGET_COUNT) -> dict[int, tuple[int, ...]]:
+    """Every code that the search can end on, for each way its windows can read.
+
+    frequencies_hz holds the 16 codes' frequencies at the search's VTUNE, or is a
+    callable giving the frequency of a code, asked only for codes that a search visits.
+    Returns the codes with, for each, the window readings of one search that ends there.
+    """
+    if callable(frequencies_hz):
+        frequency_of = frequencies_hz
+    else:
+        if isinstance(frequencies_hz, (str, bytes)) or len(frequencies_hz) != CODES:
+            raise ValueError(f"expected {CODES} frequencies, one a code")
+        frequency_of = list(frequencies_hz).__getitem__
+    cache: dict[int, tuple[int, ...]] = {}
+
+    class Options:
+        def __getitem__(self, code: int) -> tuple[int, ...]:
+            if code not in cache:
+                cache[code] = readings(float(frequency_of(code)))
+            return cache[code]
+
+    options = Options()
+
+    ends: dict[int, tuple[int, ...]] = {}
+    pending: list[tuple[int, ...]] = [()]
+    while pending:
+        choices = pending.pop()
+        read: list[int] = []
+
+        def count(code: int) -> int:
+            position = len(read)
+            pick = choices[position] if position < len(choices) else 0
+            read.append(options[code][pick])
+            if position >= len(choices) and len(options[code]) > 1:
+                pending.append(choices + (0,) * (position - len(choices)) + (1,))
+            return read[-1]
+
+        result = band_search(count, target)
+        ends.setdefault(result.code, tuple(read))
+    return dict(sorted(ends.items()))

@@ -12,7 +12,8 @@ def linear_log(step=40.0, below=120.0, above=120.0):
     for code in range(16):
         middle = 2600 - step * code
         lines += [f"f_c{code}_v30_mhz = {middle - below}", f"f_c{code}_v60_mhz = {middle}",
-                  f"f_c{code}_v90_mhz = {middle + above}", f"amp_c{code}_v30_mv = {800 - 10 * code}"]
+                  f"f_c{code}_v90_mhz = {middle + above}"]
+        lines += [f"amp_c{code}_v{tune}_mv = {800 - 10 * code + tune}" for tune in (30, 60, 90)]
     return "\n".join(lines)
 
 
@@ -37,7 +38,7 @@ def test_linear_bands_from_case_file():
     assert result["fine_steps"] == pytest.approx(6.0)
     assert result["f_low_ghz"] == pytest.approx(1.880)
     assert result["f_high_ghz"] == pytest.approx(2.720)
-    assert bands.least_amplitude(text) == pytest.approx(650)
+    assert bands.least_amplitude(text) == pytest.approx(680)
 
 
 def test_unequal_halves_in_both_orders():
@@ -82,3 +83,19 @@ def test_codes_out_of_order_raise():
 
 def test_missing_log_fails(tmp_path):
     assert bands.main([str(tmp_path)]) == 2
+
+
+# search margin on the run's own frequencies
+def test_search_margin_of_linear_bands():
+    # code 5 sits at 2400 MHz at 0.6 V and spans 2280 to 2520 MHz, so 120 MHz either way
+    frequency = bands.read_frequencies(linear_log(step=40.0))
+    assert bands.search_margin(frequency) == pytest.approx(120.0)
+
+
+def test_search_margin_takes_the_worse_of_two_reachable_codes():
+    # code 5 at 2410 MHz and code 6 at 2385 MHz can both be chosen; code 6 spans only 2370 to 2500
+    frequency = bands.read_frequencies(linear_log(step=25.0))
+    frequency = {(code, tune): value - 65.0 for (code, tune), value in frequency.items()}
+    frequency[(6, 30)] = 2370.0
+    frequency[(6, 90)] = 2500.0
+    assert bands.search_margin(frequency) == pytest.approx(30.0)

@@ -213,3 +213,24 @@ def test_worst_low(values):
 def test_worst_bad_input_raises(values, direction, message):
     with pytest.raises(ValueError, match=message):
         measure.worst(values, direction)
+
+
+# trapezoidal correction, against the rule's own phase advance and a kit run
+def test_trapezoidal_frequency_inverts_the_rule():
+    true_hz, step = 2.4e9, 10e-12
+    shown_hz = 2 * math.atan(math.pi * true_hz * step) / (2 * math.pi * step)
+    assert shown_hz < true_hz * 0.999
+    assert measure.trapezoidal_frequency(shown_hz, step) == pytest.approx(true_hz, rel=1e-12)
+
+
+def test_trapezoidal_frequency_of_the_whole_ip():
+    # code 0 at 0.9 V, tt: 2728.75 MHz at a 10 ps step against 2735.75 MHz at 0.5 ps
+    assert measure.trapezoidal_frequency(2728.75e6, 10e-12) == pytest.approx(2735.75e6, rel=2e-4)
+    assert measure.trapezoidal_frequency(2728.75e6, 20e-12) > 2.75e9
+
+
+@pytest.mark.parametrize("measured, step", [(0, 1e-11), (-1e9, 1e-11), (2.4e9, 0), (math.nan, 1e-11),
+                                            (2.4e9, 1e-10)])
+def test_trapezoidal_frequency_refuses_bad_input(measured, step):
+    with pytest.raises(ValueError):
+        measure.trapezoidal_frequency(measured, step)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from nartune.search import SearchResult, band_search, window_count
+from nartune.search import SearchResult, band_search, reachable_codes, readings, window_count
 
 CASES_FILE = Path(__file__).parent / "cases" / "search_cases.txt"
 COUNT_STEP_MHZ = 25
@@ -161,3 +161,25 @@ def test_case_reader_rejects_garbled_files(tmp_path):
             read_cases(path)
     with pytest.raises(FileNotFoundError):
         read_cases(tmp_path / "missing.txt")
+
+
+# codes reachable under both count readings
+def test_single_reading_where_frequency_is_a_multiple():
+    assert readings(2400e6) == (96,)
+    assert readings(2410e6) == (96, 97)
+
+
+def test_both_neighbours_reachable_near_a_boundary():
+    # code 5 at 2410 MHz reads 96 or 97, code 6 at 2385 MHz reads 95 or 96
+    frequencies = [(2410 - 25 * (code - 5)) * 1e6 for code in range(16)]
+    assert set(reachable_codes(frequencies)) == {5, 6}
+
+
+def test_one_code_when_every_reading_agrees():
+    frequencies = [(2400 - 40 * (code - 5)) * 1e6 for code in range(16)]
+    assert set(reachable_codes(frequencies)) == {5}
+
+
+def test_reachable_codes_refuses_a_short_table():
+    with pytest.raises(ValueError):
+        reachable_codes([2.4e9] * 15)

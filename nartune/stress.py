@@ -1,0 +1,393 @@
+"""Terminal voltages of every MOS device of the IP in steady oscillation, against the kit's limits.
+
+The whole IP (benches/nartune_dut.inc) runs at a corner with the band code and VTUNE
+of each case. ngspice prints the flattened netlist, from which the drain, gate and
+source node of every MOS device under XDUT are read, and the recorded window of the
+transient gives the largest |VGS|, |VGD| and |VDS| of each device over all cases.
+"""
+
+import argparse
+import re
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from nartune import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "nartune.toml"
+CORNER = "ff_cold"
+CASES = ((0, 0.3), (0, 0.9), (15, 0.3), (15, 0.9))
+DUT = "xdut."
+GROUND = ("0", "gnd")
+
+STOP_NS = 200.0
+RECORD_NS = 120.0
+STEP_PS = 5.0
+SETTLE_TOLERANCE = 0.01
+
+# a flattened device line of `listing e`: "  286 : n.x1.xm1.nsg13_lv_nmos out in 0 0 x1.xm1:model w=..."
+LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*([nm]\S*)\s+(.*)$", re.IGNORECASE)
+MODEL_LIMIT = re.compile(r"\b(VGS_MAX|VGD_MAX|VDS_MAX)\s*=\s*([0-9.eE+-]+)")
+
+
+class StressError(RuntimeError):
+    """A stress run that could not be made or read."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+
+
+@dataclass(frozen=True)
+class Stress:
+    device: Device
+    vgs: float
+    vgd: float
+    vds: float
+    case: str = ""
+
+    @property
+    def worst(self):
+        return max(self.vgs, self.vgd, self.vds)
+
+
+# kit limits
+
+def kit_limits(models_folder):
+    """VGS_MAX, VGD_MAX and VDS_MAX of every MOS model card in the kit's *_parm.lib files."""
+    folder = Path(models_folder)
+    files = sorted(folder.glob("*_parm.lib"))
+    if not files:
+        raise StressError(f"{folder}: no *_parm.lib model cards")
+
+    limits = {}
+    for path in files:
+        model = None
+        found = {}
+        for line in path.read_text(errors="replace").splitlines():
+            start = re.match(r"^\s*\.model\s+(\S+)", line, re.IGNORECASE)
+            if start:
+                _store(limits, model, found, path)
+                model, found = start.group(1).lower(), {}
+                continue
+            for key, value in MODEL_LIMIT.findall(line):
+                found[key.upper()] = float(value)
+        _store(limits, model, found, path)
+    if not limits:
+        raise StressError(f"{folder}: no model card gives VGS_MAX, VGD_MAX and VDS_MAX")
+    return limits
+
+
+def _store(limits, model, found, path):
+    if model is None or not found:
+        return
+    missing = {"VGS_MAX", "VGD_MAX", "VDS_MAX"} - set(found)
+    if missing:
+        raise StressError(f"{path}: model {model} has no {', '.join(sorted(missing))}")
+    limits[model] = found
+
+
+# flattened netlist
+
+def parse_listing(log, prefix=DUT):
+    """MOS devices under `prefix` in the output of `listing e`, with their terminal nodes."""
+    devices = []
+    for line in log.splitlines():
+        match = LISTING_LINE.match(line)
+        if not match:
+            continue
+        name, words = match.group(1).lower(), match.group(2).split()
+        named = [index for index, word in enumerate(words) if "=" in word]
+        end = named[0] if named else len(words)
+        if end < 2:
+            raise StressError(f"flattened netlist line has no nodes and model: {line.strip()!r}")
+        nodes, model = [word.lower() for word in words[:end - 1]], words[end - 1].split(":")[-1].lower()
+
+        # OSDI devices of every kind are N lines, so the model tells a MOS device
+        if name.startswith("n."):
+            if not re.search(r"[np]mos", model):
+                continue
+            instance = re.sub(r"\.n[^.]*$", "", name[2:])
+        else:
+            instance = name[2:] if name.startswith("m.") else name[1:]
+        if len(nodes) < 3:
+            raise StressError(f"MOS device line has fewer than three terminals: {line.strip()!r}")
+        if instance.startswith(prefix):
+            devices.append(Device(instance, model, nodes[0], nodes[1], nodes[2]))
+    if not devices:
+        raise StressError(f"no MOS device under {prefix!r} in the flattened netlist")
+    return devices
+
+
+# waveforms
+
+def read_raw(path):
+    """Real vectors of an ngspice binary raw file, by lower-case name (v(...) unwrapped)."""
+    path = Path(path)
+    if not path.is_file():
+        raise StressError(f"{path}: raw file not found")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise StressError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            words = line.split()
+            if len(words) < 3 or not words[0].isdigit():
+                raise StressError(f"{path}: garbled variable line {line!r}")
+            names.append(_vector_name(words[1]))
+            continue
+        key, _, value = line.partition(":")
+        fields[key.strip().lower()] = value.strip()
+        if key.strip().lower() == "variables":
+            in_variables = True
+
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise StressError(f"{path}: header has no variable or point count") from None
+    if "complex" in fields.get("flags", "").lower():
+        raise StressError(f"{path}: complex data, a transient was expected")
+    if len(names) != count:
+        raise StressError(f"{path}: header lists {len(names)} variables, expected {count}")
+
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) < 8 * count * points:
+        raise StressError(f"{path}: truncated, {len(body)} bytes for {points} points of {count} variables")
+    table = np.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise StressError(f"{path}: NaN or infinite values")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def _vector_name(name):
+    name = name.lower()
+    match = re.fullmatch(r"v\((.*)\)", name)
+    return match.group(1) if match else name
+
+
+def device_stress(devices, waves):
+    """Largest |VGS|, |VGD| and |VDS| of each device over the waveforms."""
+    length = None
+    results = []
+    for device in devices:
+        volts = {}
+        for node in (device.drain, device.gate, device.source):
+            if node in GROUND:
+                continue
+            if node not in waves:
+                raise StressError(f"device {device.name}: no waveform for node {node}")
+            wave = np.asarray(waves[node], dtype=float)
+            if length is None:
+                length = len(wave)
+            if len(wave) != length or length == 0:
+                raise StressError(f"device {device.name}: waveform of node {node} has {len(wave)} points, expected {length}")
+            volts[node] = wave
+
+        def level(node):
+            return volts.get(node, 0.0)
+
+        drain, gate, source = level(device.drain), level(device.gate), level(device.source)
+        results.append(Stress(device,
+                              vgs=float(np.max(np.abs(gate - source))),
+                              vgd=float(np.max(np.abs(gate - drain))),
+                              vds=float(np.max(np.abs(drain - source)))))
+    return results
+
+
+def merge(runs):
+    """Per device, the largest of each voltage over several runs, keyed by case label."""
+    merged = {}
+    for case, stresses in runs.items():
+        for stress in stresses:
+            name = stress.device.name
+            old = merged.get(name)
+            if old is None:
+                merged[name] = Stress(stress.device, stress.vgs, stress.vgd, stress.vds, case)
+                continue
+            case_of_worst = case if stress.worst > old.worst else old.case
+            merged[name] = Stress(old.device, max(old.vgs, stress.vgs), max(old.vgd, stress.vgd),
+                                  max(old.vds, stress.vds), case_of_worst)
+    return [merged[name] for name in sorted(merged)]
+
+
+def worst_of(stresses):
+    if not stresses:
+        raise StressError("no device to judge")
+    return max(stresses, key=lambda stress: stress.worst)
+
+
+def settled(time, difference, tolerance=SETTLE_TOLERANCE):
+    """Peak differential swing in the two halves of the window, and whether they agree."""
+    time = np.asarray(time)
+    if len(time) < 4:
+        raise StressError("recorded window too short to judge settling")
+    middle = 0.5 * (time[0] + time[-1])
+    first = float(np.max(np.abs(difference[time < middle])))
+    second = float(np.max(np.abs(difference[time >= middle])))
+    if second <= 0:
+        raise StressError("no oscillation in the recorded window")
+    return first, second, abs(second - first) / second <= tolerance
+
+
+# runs
+
+def cells_of(config=CONFIG):
+    """Leaf cell files of the sign-off configuration."""
+    with open(config, "rb") as handle:
+        library = tomllib.load(handle).get("library", {})
+    if "cells" not in library or "schematic" not in library:
+        raise StressError(f"{config}: [library] has no cells or schematic")
+    files = [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]]
+    absent = [str(path) for path in files if not path.is_file()]
+    if absent:
+        raise StressError(f"cell files not found: {', '.join(absent)}")
+    return files
+
+
+def case_deck(code, vtune, cells, stdcells):
+    includes = "\n".join(f".include {path}" for path in [stdcells, *cells])
+    step = STEP_PS * 1e-12
+    return f"""Nartune stress, code {code}, VTUNE {vtune:g} V
+{includes}
+.param code={code} vtune={vtune:g}
+.include {ROOT}/benches/nartune_dut.inc
+.include {ROOT}/benches/nartune_code.inc
+VEN en_src 0 {{vdd}}
+REN en_src en 100
+
+* A short current pulse starts the oscillation, whose steady swing is what counts here.
+IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 100u 0.3n 0)
+
+.option method=trap reltol=1e-3
+.control
+set filetype=binary
+listing e
+save all
+tran {step:.4g} {STOP_NS * 1e-9:.4g} {RECORD_NS * 1e-9:.4g} {step:.4g}
+write stress.raw
+echo stress_done = 1
+.endc
+.end
+"""
+
+
+def run_case(code, vtune, folder, corner=CORNER, cells=None, keep_raw=False):
+    cells = cells if cells is not None else cells_of()
+    stdcells = spice.kit_folder("ihp-sg13g2").parent.parent / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    deck = spice.Deck(case_deck(code, vtune, cells, stdcells), corner=corner, figures=("stress_done",),
+                      timeout=3600, name=f"code{code}_vtune{vtune:g}")
+    try:
+        result = spice.run_deck(deck, folder)
+    except spice.SpiceError as error:
+        raise StressError(str(error)) from None
+
+    devices = parse_listing(result.log)
+    waves = read_raw(result.folder / "stress.raw")
+    for node in ("time", "tankp", "tankn"):
+        if node not in waves:
+            raise StressError(f"{result.folder}/stress.raw: no vector {node}")
+    first, second, steady = settled(waves["time"], waves["tankp"] - waves["tankn"])
+
+    # every node of the IP is saved, about 100 MB a case, so the file goes once read
+    if not keep_raw:
+        (result.folder / "stress.raw").unlink()
+    return devices, device_stress(devices, waves), (first, second, steady)
+
+
+def table(stresses, limits):
+    lines = [f"{'device':<44} {'model':<20} {'|VGS|':>6} {'|VGD|':>6} {'|VDS|':>6} {'limit':>6}  case"]
+    for stress in stresses:
+        limit = limit_of(stress.device, limits)
+        flag = "  over" if stress.worst > limit else ""
+        lines.append(f"{stress.device.name:<44} {stress.device.model:<20} {stress.vgs:6.3f} {stress.vgd:6.3f} "
+                     f"{stress.vds:6.3f} {limit:6.2f}  {stress.case}{flag}")
+    return "\n".join(lines)
+
+
+def limit_of(device, limits):
+    if device.model not in limits:
+        raise StressError(f"device {device.name}: no voltage limit for model {device.model}")
+    card = limits[device.model]
+    return min(card["VGS_MAX"], card["VGD_MAX"], card["VDS_MAX"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Largest terminal voltages of every MOS device of the IP")
+    parser.add_argument("--output", default="build/stress", help="folder for the runs")
+    parser.add_argument("--corner", default=CORNER)
+    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--keep-raw", action="store_true", help="keep each case's raw file")
+    arguments = parser.parse_args(argv)
+
+    output = Path(arguments.output)
+    try:
+        limits = kit_limits(spice.kit_folder("ihp-sg13g2") / "models")
+        cells = cells_of()
+        if output.exists() and any(output.iterdir()):
+            raise StressError(f"{output} is not empty; remove it first")
+
+        def one(case):
+            code, vtune = case
+            return run_case(code, vtune, output / f"code{code}_vtune{vtune:g}", arguments.corner, cells,
+                            arguments.keep_raw)
+
+        with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+            outcomes = list(pool.map(one, CASES))
+    except (StressError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    runs = {}
+    unsettled = []
+    lines = [f"corner {arguments.corner}, each case {STOP_NS:g} ns, recorded from {RECORD_NS:g} ns, step {STEP_PS:g} ps"]
+    for (code, vtune), (_, stresses, (first, second, steady)) in zip(CASES, outcomes):
+        label = f"code {code}, {vtune:g} V"
+        runs[label] = stresses
+        worst = worst_of(stresses)
+        lines.append(f"{label}: peak swing {1000 * first:.1f} mV then {1000 * second:.1f} mV differential, "
+                     f"{'settled' if steady else 'not settled'}, worst {worst.worst:.3f} V at {worst.device.name}")
+        if not steady:
+            unsettled.append(label)
+
+    merged = merge(runs)
+    try:
+        lines.append(table(merged, limits))
+        worst = worst_of(merged)
+        limit = limit_of(worst.device, limits)
+        over = [stress.device.name for stress in merged if stress.worst > limit_of(stress.device, limits)]
+    except StressError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    lines.append(f"devices = {len(merged)}")
+    lines.append(f"over_limit = {len(over)}")
+    lines.append(f"worst_v = {worst.worst:.4f}")
+    lines.append(f"worst device {worst.device.name} ({worst.case}), {worst.worst:.3f} V against {limit:g} V")
+    report = "\n".join(lines) + "\n"
+    print(report, end="")
+    (output / "report.txt").write_text(report)
+
+    if unsettled:
+        print(f"error: swing not settled in {', '.join(unsettled)}", file=sys.stderr)
+        return 2
+    return 1 if over else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -23,40 +23,50 @@ PLL locks at any corner from -40 to 125 C and 1.08 to 1.32 V without a per-part 
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/nartune.toml` on this
-machine (SIGNOFF OPEN, 35 minutes on 8 cores), on schematics with estimated wire loads.
-Nothing is drawn yet, so the rows that the specification asks of an extracted layout
-are met only on the schematic, and the layout stands on the pending list. The model is
-not built yet either. Rows not met or not built are in `signoff/pending`, which CI
-prints.
+machine (RUN_TIME_TEXT), on schematics with estimated wire loads. The core and bank are
+drawn, DRC-clean and matched by LVS in their own configurations (`signoff/core.toml`,
+`signoff/bank.toml`), but the whole IP is not yet simulated on their extracted netlists,
+so the rows that the specification asks of an extracted layout are met only on the
+schematic. The model is not built yet. Rows not met or not built are in
+`signoff/pending`, which CI prints.
 
 | Row | Limit | Worst, where | Source | Bench |
 |---|---|---|---|---|
-| function_typ, after the search at tt | >= 0 MHz | 103 MHz (code 5) | schematic, logic in d_cosim | `cal` |
-| calibration, every corner | >= 0 MHz | 92 MHz at ff_cold | schematic, logic in d_cosim | `cal` |
-| range_low, code 15 at 0.3 V | <= 2.2 GHz | 2.104 GHz at ff_cold | schematic (extracted asked) | `range` |
-| range_high, code 0 at 0.9 V | >= 2.6 GHz | 2.687 GHz at ss_cold | schematic (extracted asked) | `range` |
-| band_overlap | >= 2 steps | 4.55 steps at ss_cold | schematic (extracted asked) | `range` |
-| band_overlap_mismatch, 8 samples | >= 2 steps | 5.67 steps | schematic (extracted asked) | `range` |
-| fine_range | >= 3 steps | 5.61 steps at ss_cold | schematic (extracted asked) | `range` |
-| startup, EN to 300 mV | <= 50 ns | 10.1 ns at ss_hot, code 15, 0.3 V | schematic (extracted asked) | `startup` |
-| startup_chain, EN to first DIV8 edge | <= 100 ns | 8.6 ns at ss_hot, code 15, 0.3 V | schematic (extracted asked) | `startup` |
-| buffer_stability | >= 45 deg | 76.1 deg at ss_cold | schematic | `bufloop` |
-| drift, band frozen at 27 C | >= 0 MHz | 69.5 MHz at tt (-40 C) | schematic | `drift` |
-| current at 1.2 V, tt | <= 9 mA | 6.65 mA | schematic | `current` |
+| function_typ, after the search at tt | >= 0 MHz | 38.3 MHz (code 7) | schematic, logic in d_cosim | `cal` |
+| calibration, every corner | >= 0 MHz | CAL_TEXT | schematic, logic in d_cosim | `cal` |
+| range_low, code 15 at 0.3 V | <= 2.2 GHz | 2.117 GHz at ff_cold | schematic (extracted asked) | `range` |
+| range_high, code 0 at 0.9 V | >= 2.6 GHz | 2.639 GHz at ss_cold | schematic (extracted asked) | `range` |
+| band_overlap | >= 2 steps | 4.62 steps at ss_cold | schematic (extracted asked) | `range` |
+| band_overlap_mismatch, 8 samples | >= 2 steps | 5.47 steps | schematic (extracted asked) | `range` |
+| fine_range | >= 3 steps | 5.69 steps at ss_cold | schematic (extracted asked) | `range` |
+| startup, EN to 300 mV | <= 50 ns | 12.2 ns at ss_hot, code 15, 0.3 V | schematic (extracted asked) | `startup` |
+| startup_chain, EN to first DIV8 edge | <= 100 ns | 7.0 ns at ss_cold, code 0, 0.9 V | schematic (extracted asked) | `startup` |
+| buffer_stability | >= 45 deg | 101.8 deg at ff_cold | schematic | `bufloop` |
+| drift, band frozen at 27 C, both count readings | >= 0 MHz | 34.8 MHz at ff_cold | schematic | `drift` |
+| current at 1.2 V, tt | <= 9 mA | 7.36 mA (code 0) | schematic | `current` |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | `logic` |
-| gate_precharge (own row) | <= 20 mV | 1.2 mV at ss_hot | schematic | `cal` |
-| pushing_stretch (stretch) | <= 100 MHz/V | 446 MHz/V at ss_hot, missed | schematic | `pushing` |
+| search_margin, search rule on the run's frequencies (own row) | >= 0 MHz | 64.6 MHz at ss_hot, 55.9 MHz over 8 samples | schematic | `range` |
+| buffer_division, 0.35 V at 2.0 and 3.0 GHz (own row) | <= 0.1 | 2e-5 | schematic | `buffer` |
+| gate_precharge, 20 us after IREF (own row) | <= 10 mV | 1.5 mV at ss_hot | schematic | `precharge` |
+| window_offset_from_zero, first window (own row) | <= 10 mV | WINDOW_TEXT | schematic, logic in d_cosim | `cal` |
+| window_offset_from_vdd, first window (own row) | <= 10 mV | 5.4 mV at ff_cold | schematic | `bias` |
+| bias_margin (own row) | >= 100 mV | 30 mV at ss_cold, missed | schematic | `bias` |
+| gate_shift (own row) | <= 10 mV | 73 mV at ss_cold by a method that overstates it, missed | schematic | `bias` |
+| pushing_stretch (stretch) | <= 100 MHz/V | 127.8 MHz/V at ss_hot, missed | schematic | `pushing` |
 | phase_noise, agreement, flow rows | | not built | | |
 
 The `range` bench also prints the span of each half of the VTUNE window. The least is
-2.70 band steps (0.6 to 0.9 V at ss_cold), against the 2.5 that calibration needs. The
-least amplitude is 486 mV peak differential (ss_hot, code 15, 0.3 V). The band map at
-tt is in `doc/band_map.png`, made by `make plots` from the same run.
+1.91 band steps (0.6 to 0.9 V at ss_hot), against the 2.5 that the calibration budget
+assumes. The least amplitude is 458 mV peak differential (ss_hot). The stress run
+(`make stress`, outside CI) finds the pair at 1.655 V at ff_cold, code 0, against the
+kit's 1.6 V. The band map at tt is in `doc/band_map.png`, made by `make plots` from the
+same run.
 
 ## Commands
 
 `make run` runs the whole IP at typical: the search on transistors with the logic in
-ngspice's d_cosim, then the frequency at VTUNE 0.3 and 0.9 V, and prints them.
+ngspice's d_cosim, then the frequency at VTUNE 0.3 and 0.9 V, and prints them. It takes
+about 26 minutes of one core.
 
 `make test` runs what CI runs: pytest, then `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`.
@@ -67,7 +77,7 @@ ngspice's d_cosim, then the frequency at VTUNE 0.3 and 0.9 V, and prints them.
 
 The project needs `signoff`, the sign-off command of this workplace, together with
 ngspice 45 with OSDI and d_cosim, Verilator, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT`, and Python 3.11 with numpy and pytest (matplotlib for `make plots`). `.ci/run` installs the Python and
+`$PDK_ROOT`, Magic, Netgen and KLayout for the drawn blocks, and Python 3.11 with numpy, pytest, gdstk and the klayout module (matplotlib for `make plots`). `.ci/run` installs the Python and
 Debian packages and stops with an error where a tool of the machine image is missing.
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off.
