@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 .PHONY: all run test pytest signoff size plots clean layout
 
-all: cosim layout
+all: cosim
 
 include rtl/rtl.mk
 

@@ -94,24 +94,28 @@ Results
 Figures from one whole ``signoff run signoff/nartune.toml`` (schematic, estimated wire
 loads). The worst value over the corners is given with where it fell.
 
-=====================================  ============  ==================================
-Figure                                 Limit         Result
-=====================================  ============  ==================================
-Margin after the search, tt            >= 0 MHz      103 MHz (code 5)
-Margin after the search, all corners   >= 0 MHz      92 MHz (ff_cold, code 7)
-Lowest frequency, code 15 at 0.3 V     <= 2.2 GHz    2.104 GHz (ff_cold)
-Highest frequency, code 0 at 0.9 V     >= 2.6 GHz    2.687 GHz (ss_cold)
-Band overlap                           >= 2 steps    4.55 steps (ss_cold)
-Fine range of a band                   >= 3 steps    5.61 steps (ss_cold)
-Half window, 0.6 to 0.9 V              >= 2.5 steps  2.70 steps (ss_cold)
-EN to 300 mV peak differential         <= 50 ns      10.1 ns (ss_hot, code 15)
-EN to first DIV8 edge                  <= 100 ns     8.6 ns (ss_hot, code 15)
-Drift margin, band frozen at 27 C      >= 0 MHz      69.5 MHz (tt, -40 C)
-Supply current at 1.2 V, tt            <= 9 mA       6.65 mA
-Buffer loop phase margin               >= 45 deg     76.1 deg (ss_cold)
-Least amplitude                                      486 mV (ss_hot, code 15, 0.3 V)
-Supply pushing (stretch)               <= 100 MHz/V  446 MHz/V (ss_hot), missed
-=====================================  ============  ==================================
+=========================================  ============  ====================================
+Figure                                     Limit         Result
+=========================================  ============  ====================================
+Margin after the search, tt                >= 0 MHz      38.3 MHz (code 7)
+Margin after the search, all corners       >= 0 MHz      CAL_TEXT
+Lowest frequency, code 15 at 0.3 V         <= 2.2 GHz    2.117 GHz (ff_cold)
+Highest frequency, code 0 at 0.9 V         >= 2.6 GHz    2.639 GHz (ss_cold)
+Band overlap                               >= 2 steps    4.62 steps (ss_cold)
+Fine range of a band                       >= 3 steps    5.69 steps (ss_cold)
+Half window, 0.6 to 0.9 V                  >= 2.5 steps  1.91 steps (ss_hot), short
+Search-rule margin on the range run        >= 0 MHz      55.9 MHz (tt, mismatch sample 8)
+EN to 300 mV peak differential             <= 50 ns      12.2 ns (ss_hot, code 15, 0.3 V)
+EN to first DIV8 edge                      <= 100 ns     7.0 ns (ss_cold, code 0, 0.9 V)
+Drift margin, band frozen at 27 C          >= 0 MHz      34.8 MHz (ff_cold)
+Supply current at 1.2 V, tt                <= 9 mA       7.36 mA
+Buffer loop phase margin                   >= 45 deg     101.8 deg (ff_cold)
+Gate offset in the first window            <= 10 mV      5.4 mV (ff_cold, VTUNE from VDD)
+Bias margin of the replica's feed          >= 100 mV     30 mV (ss_cold), short
+Least amplitude                                          458 mV (ss_hot)
+Supply pushing (stretch)                   <= 100 MHz/V  127.8 MHz/V (ss_hot), missed
+Largest device voltage, ff_cold            <= 1.6 V      1.655 V (pair, code 0, 0.9 V), over
+=========================================  ============  ====================================
 
 The band map at tt, from the ``range`` bench of the same run (made by ``make plots``):
 
@@ -120,10 +124,17 @@ The band map at tt, from the ``range`` bench of the same run (made by ``make plo
 Known limits
 ------------
 
-* Supply pushing is 150 to 446 MHz/V over the corners (309 MHz/V at tt, ``pushing``
-  bench), against the stretch aim of 100 MHz/V. The tank amplitude follows VDD and the varactor's large-signal capacitance
-  follows the amplitude. The amplitude-control loop of later work is the cure.
-* The pair's negative conductance is 1.6 times the tank loss at ss_hot, code 15, not
-  the 2 the plan aimed at, although start-up still takes 10 ns there.
-* The largest swing is 1.54 V peak differential at ff_cold, code 0, and the device
-  stress run has not been made.
+* The C-V middle of the varactors sits near VTUNE 0.5 V, not the plan's 0.6 V, because an
+  inversion-mode NMOS varactor would need its gate near 1.03 V at ss_cold, 50 mV under
+  VDD. The upper half window is therefore 1.9 to 3.0 band steps, short of the 2.5 that
+  the calibration budget assumes at ss_hot and ss_cold, and the replica's feed still has
+  only 30 mV (ss_cold) and 50 mV (ss_hot) of margin against the 100 mV aimed at.
+* At ff_cold, code 0, the tank swings 1.64 V peak differential and the pair sees 1.655 V,
+  above the kit's 1.6 V (``make stress``). An amplitude limit is the cure.
+* The gate-shift bench overstates the steady-state shift of the varactor gates, and the
+  gate's tunnelling current alone is estimated at 14 to 21 mV of shift at ff_cold, VTUNE
+  0.3 V.
+* Supply pushing is 45 to 128 MHz/V over the corners (64 MHz/V at tt), against the
+  stretch aim of 100 MHz/V.
+* The whole IP is simulated on schematics; the core and bank are drawn and extracted in
+  their own configurations only, and the varactor is not drawn yet.
