@@ -98,7 +98,7 @@ loads). The worst value over the corners is given with where it fell.
 Figure                                     Limit         Result
 =========================================  ============  ====================================
 Margin after the search, tt                >= 0 MHz      38.3 MHz (code 7)
-Margin after the search, all corners       >= 0 MHz      CAL_TEXT
+Margin after the search, all corners       >= 0 MHz      36.7 MHz at ss_cold (75.7 at ff_cold)
 Lowest frequency, code 15 at 0.3 V         <= 2.2 GHz    2.117 GHz (ff_cold)
 Highest frequency, code 0 at 0.9 V         >= 2.6 GHz    2.639 GHz (ss_cold)
 Band overlap                               >= 2 steps    4.62 steps (ss_cold)

@@ -138,3 +138,45 @@ current through Ra is still dominated by the relaxation of the VTUNE step that t
 applies at ``hold``. A reader's quasi-static estimate of the gate's tunnelling current gives
 3.9 mV at tt and 14 to 21 mV at ff_cold, VTUNE 0.3 V. The row stands in
 ``signoff/pending`` until a bench reaches the steady state without the step.
+
+Buffer without gain at ss_cold
+------------------------------
+
+The self-biased CMOS inverters of the first buffer sit at VDD/2, which at ss_cold (0.54 V)
+leaves both devices at their thresholds (0.53 V), so there was no gain left at 3 GHz and
+DIV8 did not divide from 0.4 V peak differential. Each side now has two resistor-loaded
+NMOS stages biased well above threshold (3.2 kOhm of rppd, gain 3.6 at ss_cold and still
+1.9 at 3 GHz) ahead of a self-biased restoring inverter and the driver. The project's row
+``buffer_division`` holds DIV8 to a ratio of exactly 8 from 0.35 V at 2.0 and 3.0 GHz at
+every corner.
+
+Bank step smaller than planned
+------------------------------
+
+The drawn bank, extracted, steps by 47 to 60 fF across the corners, not the plan's 73 fF.
+The plan counted the 72.8 fF on-state branch and left out the 12 fF that an off unit still
+holds across the tank, and the drawn plates add about 15 fF each, which costs another 7 fF.
+The whole IP's steps are measured by ``range`` and its rows hold, but the bank's own row in
+``layout/bank.toml`` is open until the unit capacitors grow.
+
+Buffer operating point and second stage
+---------------------------------------
+
+With a DC-coupled driver after the first gain stage the clock idled at a rail, the
+prescaler's dynamic nodes floated, and the operating point failed at ss_cold and ff_cold.
+The restoring inverter is therefore AC-coupled and self-biased at its trip point. One gain
+stage gave only about 0.8 V peak to peak at ss_cold and 3 GHz, and DIV8 divided by 20, so a
+second, replica stage was added. In scratch runs at ss_cold and 3 GHz the buffer divides
+from 0.28 V peak differential and fails at 0.22 V. The restoring inverter's own self-bias
+loop is not covered by ``bufloop`` (62 to 75 degrees in a scratch copy at seven corners).
+
+Stress run
+----------
+
+``make stress`` (``nartune/stress.py``) runs the whole IP at ff_cold for 200 ns at codes 0
+and 15 and VTUNE 0.3 and 0.9 V, checks that the peak swing agrees within 0.1 mV between
+120 to 160 ns and 160 to 200 ns, and prints the largest VGS, VGD and VDS of each of the
+135 devices against the kit's limits. Swings were 1474, 1641, 1131 and 1263 mV peak
+differential. The cross-coupled pair reaches 1.655 V (VGS and VDS) at code 0, 0.9 V, over
+the kit's 1.6 V, and every other device stays at or below 1.57 V (the prescaler's first
+stage). Bulk voltages are not reported.

@@ -132,3 +132,24 @@ In ``cal`` the logic counts the slowed tank, so the figure cannot be corrected a
 The bench stretches its 50 MHz reference period by the same factor that the rule slows a
 2.4 GHz tank at 12 ps (0.27%), which makes the count exact at 2.4 GHz and within 0.05% from
 2.2 to 2.6 GHz, where the search decides.
+
+CPU time of CI
+--------------
+
+The budget is 160 CPU minutes for ``make test`` (about 100 minutes on 2 cores). The time
+that a bench takes is mostly operating points and the search's 1.9 us of whole-IP transient:
+
+=========  ===============================================  =======  ================
+Bench      Simulated per run                                Runs     CPU minutes
+=========  ===============================================  =======  ================
+cal        1.9 us of search, two 10 ns points               4        about 4 x 26
+range      48 points of 10 ns, each from its own DC state   4 + 8    about 12 x 4.7
+startup    until both events and 10 ns more (20 ns or so)   16       about 16 x 0.7
+drift      about 16 points at 10 ns                         3        about 3 x 2
+bias       DC sweep, then 262 ns                            4        about 4 x 2.5
+others     current, pushing, precharge, buffer, bufloop     17       about 10
+=========  ===============================================  =======  ================
+
+Each point's operating point costs about 2.5 s, because the TSPC stages sit at a mid-rail
+clock at DC and direct Newton fails (``doc/design_notes.rst``). The figures above were
+taken on a machine shared with other runs, which inflates them. The whole .ci/run on a clean clone took 44.7 minutes and 207 user CPU minutes on 8 cores, over the 160 aimed at.

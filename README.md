@@ -23,7 +23,7 @@ PLL locks at any corner from -40 to 125 C and 1.08 to 1.32 V without a per-part 
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/nartune.toml` on this
-machine (RUN_TIME_TEXT), on schematics with estimated wire loads. The core and bank are
+machine (SIGNOFF OPEN, 44.7 minutes and 207 user CPU minutes for the whole .ci/run on a clean clone, 8 cores), on schematics with estimated wire loads. The core and bank are
 drawn, DRC-clean and matched by LVS in their own configurations (`signoff/core.toml`,
 `signoff/bank.toml`), but the whole IP is not yet simulated on their extracted netlists,
 so the rows that the specification asks of an extracted layout are met only on the
@@ -33,7 +33,7 @@ schematic. The model is not built yet. Rows not met or not built are in
 | Row | Limit | Worst, where | Source | Bench |
 |---|---|---|---|---|
 | function_typ, after the search at tt | >= 0 MHz | 38.3 MHz (code 7) | schematic, logic in d_cosim | `cal` |
-| calibration, every corner | >= 0 MHz | CAL_TEXT | schematic, logic in d_cosim | `cal` |
+| calibration, every corner | >= 0 MHz | 36.7 MHz at ss_cold (75.7 at ff_cold) | schematic, logic in d_cosim | `cal` |
 | range_low, code 15 at 0.3 V | <= 2.2 GHz | 2.117 GHz at ff_cold | schematic (extracted asked) | `range` |
 | range_high, code 0 at 0.9 V | >= 2.6 GHz | 2.639 GHz at ss_cold | schematic (extracted asked) | `range` |
 | band_overlap | >= 2 steps | 4.62 steps at ss_cold | schematic (extracted asked) | `range` |
@@ -48,7 +48,7 @@ schematic. The model is not built yet. Rows not met or not built are in
 | search_margin, search rule on the run's frequencies (own row) | >= 0 MHz | 64.6 MHz at ss_hot, 55.9 MHz over 8 samples | schematic | `range` |
 | buffer_division, 0.35 V at 2.0 and 3.0 GHz (own row) | <= 0.1 | 2e-5 | schematic | `buffer` |
 | gate_precharge, 20 us after IREF (own row) | <= 10 mV | 1.5 mV at ss_hot | schematic | `precharge` |
-| window_offset_from_zero, first window (own row) | <= 10 mV | WINDOW_TEXT | schematic, logic in d_cosim | `cal` |
+| window_offset_from_zero, first window (own row) | <= 10 mV | 1.6 mV at ss_hot | schematic, logic in d_cosim | `cal` |
 | window_offset_from_vdd, first window (own row) | <= 10 mV | 5.4 mV at ff_cold | schematic | `bias` |
 | bias_margin (own row) | >= 100 mV | 30 mV at ss_cold, missed | schematic | `bias` |
 | gate_shift (own row) | <= 10 mV | 73 mV at ss_cold by a method that overstates it, missed | schematic | `bias` |
