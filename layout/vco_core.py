@@ -242,8 +242,8 @@ def gate_pad(cell, x, y):
 
 
 def riser(cell, x, bottom, top, pad):
-    """Metal2 from a Metal3 track up to a Metal1 terminal."""
-    box(cell, "Metal2", x - 0.145, bottom - 0.145, x + 0.145, top + 0.145)
+    """Metal2 from a Metal3 track to a Metal1 terminal, above or below it."""
+    box(cell, "Metal2", x - 0.145, min(bottom, top) - 0.145, x + 0.145, max(bottom, top) + 0.145)
     via(cell, "Metal2", x - 0.145, bottom - 0.145, x + 0.145, bottom + 0.145)
     via(cell, "Metal1", x - 0.145, top - 0.145, x + 0.145, top + 0.145)
     if pad:
@@ -289,7 +289,7 @@ def tracks(cell, y, names, east, reach):
         low, high = TRACKS[name]
         box(cell, "Metal3", BUSES["VSS"][0] - 0.1, y + low, east, y + high)
         left, right = BUSES[name]
-        via(cell, "Metal2", left, y + low, right, y + high)
+        cuts(cell, "Via2", left + 0.05, y + low + 0.03, right - 0.05, y + high - 0.03, 0.19, 0.29)
         reach[name] += [y + low, y + high]
 
 
