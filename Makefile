@@ -1,18 +1,31 @@
 # Nartune: build, run and test
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
-.PHONY: all run test pytest signoff size plots clean layout
+DRAWN := core bank varactor
 
-all: cosim
+.PHONY: all run test pytest signoff size plots clean layout extracted layout-plot
+
+all: cosim extracted
 
 include rtl/rtl.mk
 
 # drawn blocks, from the kit's PCells
 layout:
 	$(PYTHON) layout/vco_core.py --output build/layout
+
+# Magic's extraction of each drawn block, its fingers joined for the whole-IP benches
+extracted: layout
+	@mkdir -p build/merged
+	@for cell in $(DRAWN); do \
+		signoff extract signoff/$$cell.toml || exit 1; \
+		test -s build/extracted/$$cell.spice || { echo "error: no extracted netlist for $$cell" >&2; exit 1; }; \
+		$(PYTHON) -m nartune.fingers build/extracted/$$cell.spice --least 0.1f \
+			--output build/merged/$$cell.spice || exit 1; \
+	done
 
 # whole IP at typical: search, then frequency at 0.3 and 0.9 V
 run: cosim
@@ -21,7 +34,7 @@ run: cosim
 pytest: cosim
 	$(PYTHON) -m pytest
 
-signoff: cosim
+signoff: cosim extracted
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -30,6 +43,10 @@ signoff: cosim
 test: pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# drawn blocks side by side, from make layout
+layout-plot: layout
+	$(PYTHON_EXE) doc/layout_plot.py build/layout --output doc/layout.png
 
 # band map of the datasheet, generated from the range run at tt of the last signoff run
 plots:
@@ -53,10 +70,10 @@ stress:
 	$(PYTHON) -m nartune.stress --output build/stress
 
 # each block's shortest bench at the corner crossings; start-up at its slowest case only
-crossings:
+crossings: extracted
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do \
-		for bench in startup bufloop buffer range; do \
+		for bench in startup bufloop buffer range bias precharge; do \
 			at=""; \
 			if [ $$bench = startup ]; then at="--at code=15 --at vtune=0.3"; fi; \
 			echo "== signoff sim sweeps/crossings.toml $$bench --corner $$corner $$at"; \

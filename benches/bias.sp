@@ -1,4 +1,4 @@
-Varactor bias: replica supply margin, gate offset at the first window and gate shift
+Varactor bias: replica supply margin and gate offset at the first window
 
 .include benches/nartune_front.inc
 
@@ -56,7 +56,7 @@ destroy all
 
 * gate offset at the first window, 230 ns after hold (150 ns to ready, 80 ns to the window)
 reset
-save v(tankp) v(tankn) v(xdut.xtank.xvar.gatep) v(xdut.xtank.xvar.xp) v(xdut.xtank.ivb)
+save v(tankp) v(tankn) v(xdut.xtank.xvar.gatep) v(xdut.xtank.ivb)
 tran 12p 262n 0 12p
 let vd = v(tankp) - v(tankn)
 let gate = v(xdut.xtank.xvar.gatep)
@@ -66,14 +66,6 @@ meas tran t_first when vd=0 rise=1 td=250n
 meas tran t_last when vd=0 rise=21 td=250n
 meas tran gate_window avg gate from=$&t_first to=$&t_last
 let window_offset_mv = 1000 * abs(gate_window - bias_before)
-
-* Gate shift. While hold is high the gate's DC current flows through Ra alone, so the
-* voltage across Ra, scaled by (Ra + Rb) / Ra at the cell's sizes (127), is the shift that
-* the same current gives through Rb once hold falls.
-let across = gate - v(xdut.xtank.xvar.xp)
-meas tran ra_drop avg across from=$&t_first to=$&t_last
-let gate_shift_mv = 1000 * 127 * abs(ra_drop)
 echo window_offset_mv = $&window_offset_mv
-echo gate_shift_mv = $&gate_shift_mv
 .endc
 .end

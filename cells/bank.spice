@@ -18,7 +18,7 @@ XI3 BIAS3 B3 VMID VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XJ3 BIAS3 B3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * fixed tank capacitance
-XCF TANKP TANKN cap_cmim w=25.5u l=25.5u  ; 0.98 pF puts 2.4 GHz between codes 5 and 6 at 0.6 V
+XCF TANKP TANKN cap_cmim w=24u l=24u      ; 0.87 pF puts 2.4 GHz near code 6 at 0.6 V, drawn parasitics included
 
 * bit 0, 1 unit
 XU1 TANKP TANKN B0 BIAS0 VSS bank_unit

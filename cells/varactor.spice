@@ -35,12 +35,4 @@ XR3 SOURCE VSS VSS rppd w=1u l=72u                    ; 18.6 kohm
 * VB is about 18 kohm, so a closing reset shares the gates' charge with this capacitor
 * instead of waiting for the replica.
 XM6 VSS IVB VSS VSS sg13_lv_nmos w=1000u l=10u ng=100    ; 120 pF, inverted at VB
-
-* wiring and bottom-plate estimate, removed once drawn
-CP1 GATEP VSS 20f
-CP2 GATEN VSS 20f
-CW1 SOURCE VSS 5f
-CW2 XP VSS 2f
-CW3 XN VSS 2f
-CW4 VT VSS 5f
 .ends

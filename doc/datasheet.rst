@@ -6,10 +6,9 @@ accelerator chip on IHP SG13G2. It runs from 1.2 V thin-oxide devices only. Afte
 start-up search of about 2 us, 2.4 GHz lies inside the PLL's locked window of VTUNE
 (0.3 to 0.9 V) at any process corner from 1.08 to 1.32 V and -40 to 125 C.
 
-Every figure below is from a simulation of the schematic with estimated wire loads. The
-core and bank are drawn and extracted in their own configurations (``signoff/core.toml``,
-``signoff/bank.toml``), but the whole IP is not yet simulated on their extracted netlists,
-and the model is not built yet.
+The core, bank and varactor are drawn, and every whole-IP figure below is simulated on
+their extracted netlists (capacitance only) with the coil, buffer and prescaler as
+schematics. The model is not built yet.
 
 Operation
 ---------
@@ -91,35 +90,57 @@ and ``count[7:0]``.
 Results
 -------
 
-Figures from one whole ``signoff run signoff/nartune.toml`` (schematic, estimated wire
-loads). The worst value over the corners is given with where it fell.
+Figures from one ``make signoff`` on the project's machine (``signoff run`` on the bank,
+core and nartune configurations), core, bank and varactor extracted unless the line says
+schematic. The worst value over the corners is given with where it fell.
 
 =========================================  ============  ====================================
 Figure                                     Limit         Result
 =========================================  ============  ====================================
-Margin after the search, tt                >= 0 MHz      38.3 MHz (code 7)
-Margin after the search, all corners       >= 0 MHz      36.7 MHz at ss_cold (75.7 at ff_cold)
-Lowest frequency, code 15 at 0.3 V         <= 2.2 GHz    2.117 GHz (ff_cold)
-Highest frequency, code 0 at 0.9 V         >= 2.6 GHz    2.639 GHz (ss_cold)
-Band overlap                               >= 2 steps    4.62 steps (ss_cold)
-Fine range of a band                       >= 3 steps    5.69 steps (ss_cold)
-Half window, 0.6 to 0.9 V                  >= 2.5 steps  1.91 steps (ss_hot), short
-Search-rule margin on the range run        >= 0 MHz      55.9 MHz (tt, mismatch sample 8)
-EN to 300 mV peak differential             <= 50 ns      12.2 ns (ss_hot, code 15, 0.3 V)
-EN to first DIV8 edge                      <= 100 ns     7.0 ns (ss_cold, code 0, 0.9 V)
-Drift margin, band frozen at 27 C          >= 0 MHz      34.8 MHz (ff_cold)
-Supply current at 1.2 V, tt                <= 9 mA       7.36 mA
-Buffer loop phase margin                   >= 45 deg     101.8 deg (ff_cold)
-Gate offset in the first window            <= 10 mV      5.4 mV (ff_cold, VTUNE from VDD)
+Margin after the search, tt                >= 0 MHz      49.5 MHz (code 7)
+Margin after the search, all corners       >= 0 MHz      46.3 MHz at ss_cold (80.9 at ff_cold)
+Lowest frequency, code 15 at 0.3 V         <= 2.2 GHz    2.142 GHz (ff_cold)
+Highest frequency, code 0 at 0.9 V         >= 2.6 GHz    2.633 GHz (ss_cold)
+Band overlap                               >= 2 steps    4.61 steps (ss_cold)
+Fine range of a band                       >= 3 steps    5.68 steps (ss_cold)
+Half window, 0.6 to 0.9 V                  >= 2.5 steps  1.92 steps (ss_hot), short
+Search-rule margin on the range run        >= 0 MHz      54.4 MHz (ss_cold)
+EN to 300 mV peak differential             <= 50 ns      9.9 ns (ss_hot, code 15, 0.3 V)
+EN to first DIV8 edge                      <= 100 ns     8.1 ns (ss_cold, code 0, 0.9 V)
+Drift margin, band frozen at 27 C          >= 0 MHz      40.7 MHz (tt)
+Supply current at 1.2 V, tt                <= 9 mA       7.37 mA
+Buffer loop phase margin (schematic)       >= 45 deg     101.8 deg (ff_cold)
+Gate offset in the first window            <= 10 mV      4.7 mV (ff_cold, VTUNE from VDD)
+Gate shift in steady oscillation           <= 10 mV      4.5 mV (ff_cold, code 0, 0.6 V)
 Bias margin of the replica's feed          >= 100 mV     30 mV (ss_cold), short
-Least amplitude                                          458 mV (ss_hot)
-Supply pushing (stretch)                   <= 100 MHz/V  127.8 MHz/V (ss_hot), missed
-Largest device voltage, ff_cold            <= 1.6 V      1.655 V (pair, code 0, 0.9 V), over
+Least amplitude                                          473 mV (ss_hot, code 15, 0.3 V)
+Supply pushing (stretch)                   <= 100 MHz/V  122.4 MHz/V (ss_hot), missed
+Largest device voltage, ff_cold            <= 1.6 V      1.655 V (pair, code 0, 0.9 V, schematic), over
 =========================================  ============  ====================================
 
 The band map at tt, from the ``range`` bench of the same run (made by ``make plots``):
 
 .. image:: band_map.png
+
+Layout
+------
+
+The core, bank and varactor are drawn by ``layout/vco_core.py`` from the kit's PCells
+(``make layout``) and shown below, left to right (``make layout-plot``). The pair and tail
+mirror are interdigitated with dummies, the bank's 15 units sit in a common-centroid array
+inside a ring of dummy units, and the varactor pair, its coupling capacitors and its bias
+are mirrored about the tank's axis. Each coupling capacitor is three MIM plates, because
+the kit allows at most 5625 um2 in one. TANKP and TANKN leave on TopMetal2 for the coil.
+
+=========  ============  ==============================================
+Block      Area (um2)    Own row, extracted
+=========  ============  ==============================================
+core       4245          negative conductance 11.5 mS at ss_hot (15.4 asked)
+bank       34681         mean step 47.7 fF at ff_cold (53 asked)
+varactor   51423         capacitance ratio 2.89 at ss_hot (2.5 asked)
+=========  ============  ==============================================
+
+.. image:: layout.png
 
 Known limits
 ------------
@@ -131,10 +152,11 @@ Known limits
   only 30 mV (ss_cold) and 50 mV (ss_hot) of margin against the 100 mV aimed at.
 * At ff_cold, code 0, the tank swings 1.64 V peak differential and the pair sees 1.655 V,
   above the kit's 1.6 V (``make stress``). An amplitude limit is the cure.
-* The gate-shift bench overstates the steady-state shift of the varactor gates, and the
-  gate's tunnelling current alone is estimated at 14 to 21 mV of shift at ff_cold, VTUNE
-  0.3 V.
-* Supply pushing is 45 to 128 MHz/V over the corners (64 MHz/V at tt), against the
-  stretch aim of 100 MHz/V.
-* The whole IP is simulated on schematics; the core and bank are drawn and extracted in
-  their own configurations only, and the varactor is not drawn yet.
+* Each coupling capacitor puts 137 fF of bottom plate on its varactor gate, which lowers
+  the varactor's capacitance ratio from about 4.2 on the schematic to 2.9 drawn.
+* Supply pushing is 42 to 122 MHz/V over the corners, against the stretch aim of
+  100 MHz/V.
+* At the corner crossing ff, 1.32 V, -40 C with slow passives, code 0 at 0.9 V reaches
+  only 2.567 GHz, and at ss, 1.08 V, -40 C with fast passives code 15 at 0.3 V sits at
+  2.194 GHz (``make crossings``). The coarse range is just wide enough for the four
+  corners, not for every crossing.

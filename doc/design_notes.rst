@@ -136,8 +136,14 @@ Gate-shift figure taken too early
 ``hold`` holds the gate, scaled by (Ra + Rb) / Ra. At tt it read 35.6 mV, but at 250 ns the
 current through Ra is still dominated by the relaxation of the VTUNE step that the bench
 applies at ``hold``. A reader's quasi-static estimate of the gate's tunnelling current gives
-3.9 mV at tt and 14 to 21 mV at ff_cold, VTUNE 0.3 V. The row stands in
-``signoff/pending`` until a bench reaches the steady state without the step.
+3.9 mV at tt and 14 to 21 mV at ff_cold, VTUNE 0.3 V. The row now has its own bench,
+``gate_shift``, which applies no VTUNE step. It reads each gate's offset and drift in two
+windows, with 250 fC added to both gates between them, and takes the offset where the line
+through the two readings reaches zero drift. At ``reltol=1e-3`` the solver alone left a
+false drift of 1 to 2.5 mV/us on the gates, so the bench runs at ``reltol=1e-6`` with
+``trtol`` raised to keep the 12 ps step. The worst case is 4.5 mV at ff_cold, code 0,
+VTUNE 0.6 V. A 5 us run at ff_cold, code 0, 0.9 V (schematic, outside CI) settled towards
+-1.0 mV with a 5.9 us time constant, against the bench's -0.8 mV and 6.0 us.
 
 Buffer without gain at ss_cold
 ------------------------------
@@ -157,7 +163,10 @@ The drawn bank, extracted, steps by 47 to 60 fF across the corners, not the plan
 The plan counted the 72.8 fF on-state branch and left out the 12 fF that an off unit still
 holds across the tank, and the drawn plates add about 15 fF each, which costs another 7 fF.
 The whole IP's steps are measured by ``range`` and its rows hold, but the bank's own row in
-``layout/bank.toml`` is open until the unit capacitors grow.
+``signoff/bank.toml`` is open. Units of 10.8 um with a 56 um switch met it (58.4 fF at
+ff_cold), but with XCF unchanged they lowered range_high to 2.601 GHz at ss_cold and the
+upper half window to 1.45 band steps at ss_hot, so the 9.8 um unit was kept. Its drawing
+kept the attempt's lower plate parasitics (about 0.6 fF more step).
 
 Buffer operating point and second stage
 ---------------------------------------
@@ -180,3 +189,43 @@ and 15 and VTUNE 0.3 and 0.9 V, checks that the peak swing agrees within 0.1 mV 
 differential. The cross-coupled pair reaches 1.655 V (VGS and VDS) at code 0, 0.9 V, over
 the kit's 1.6 V, and every other device stays at or below 1.57 V (the prescaler's first
 stage). Bulk voltages are not reported.
+
+Extracted netlists ten times slower
+-----------------------------------
+
+Magic writes every gate stripe as a device of its own, so the drawn core came back with 525
+transistors where the schematic has 8, and the bank with hundreds of 0.01 to 0.1 fF
+couplings among its 75 nets. A whole-IP ``startup`` run at tt, code 0, 0.9 V took 196 s of
+CPU on these netlists against 24.5 s on the schematics. ``nartune/fingers.py`` now joins
+the fingers that share their nets, length and finger width into one device with ``ng``
+set, sums the junction areas per net, and drops couplings under 0.1 fF (0.64% of the
+bank's extracted capacitance). The same run then took 28.4 s, and its start-up time moved
+by 0.002 ns against the unjoined netlist. ``make extracted`` writes these netlists under
+``build/merged/``, and ``signoff/nartune.toml`` names them in ``extracted``, so the sign-off
+still matches them against the schematics.
+
+Varactor coupling plates
+------------------------
+
+The varactor's schematic carried 20 fF for each gate's wiring and bottom plate. Drawn, each
+12.4 pF coupling capacitor puts 137 fF of Metal5 bottom plate on its gate node, and turning
+the plates round gave the same capacitance ratio (2.944 against 2.941), so the plate's own
+parasitic stays. The kit allows at most 5625 um2 in one MIM, so each coupling capacitor is
+three plates and the VTUNE capacitor four. With the three blocks extracted, code 0 at
+0.9 V fell to 2.57 GHz at ss_cold. XCF was cut from 25.5 to 24 um a side, after which
+``range`` at the four corners (``signoff sim signoff/nartune.toml range --samples 0``, all
+three blocks extracted) gave range_high 2.629 GHz at ss_cold, range_low 2.142 GHz at
+ff_cold, 4.66 steps of overlap and 5.72 steps of fine range.
+
+Corner crossings on the extracted blocks
+----------------------------------------
+
+``make crossings`` ran ``startup`` (code 15, 0.3 V), ``bufloop``, ``buffer``, ``range``,
+``bias`` and ``precharge`` with the three drawn blocks extracted. At ff, 1.08 V, 125 C with
+fast passives every row held (range 2.138 to 2.792 GHz, search margin 52.0 MHz, bias margin
+165 mV). At ss, 1.08 V, -40 C with fast passives range_low was 2.194 GHz against 2.2 and
+the bias margin 80 mV against 100. At ff, 1.32 V, -40 C with slow passives range_high was
+2.567 GHz against 2.6, with 94.4 MHz of search margin. Start-up took 3.3 to 6.5 ns, the
+buffer divided from 0.35 V everywhere, and its loop kept at least 101.4 degrees. The
+coarse range covers the four corners but not both ends of the crossings, which is kept in
+``signoff/pending``.

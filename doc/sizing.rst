@@ -77,7 +77,7 @@ varactor_w         310 um, 155 fingers
 coupling           cap_cmim 90.9 x 90.9 um (12.4 pF)
 unit               cap_cmim 9.8 x 9.8 um (144 fF)
 switch_w           46 um, 23 fingers
-fixed              cap_cmim 22.9 x 22.9 um (0.79 pF)
+fixed              cap_cmim 22.9 x 22.9 um (0.79 pF), later 25.5 and then 24 um
 replica_l          27.4 um (about 7 kOhm)
 =================  ========================================
 
@@ -153,3 +153,30 @@ others     current, pushing, precharge, buffer, bufloop     17       about 10
 Each point's operating point costs about 2.5 s, because the TSPC stages sit at a mid-rail
 clock at DC and direct Newton fails (``doc/design_notes.rst``). The figures above were
 taken on a machine shared with other runs, which inflates them. The whole .ci/run on a clean clone took 44.7 minutes and 207 user CPU minutes on 8 cores, over the 160 aimed at.
+
+With the core, bank and varactor extracted, Magic's netlists first made every whole-IP
+bench about eight times slower, because each finger came back as a device of its own.
+``nartune/fingers.py`` joins them again (``doc/design_notes.rst``), after which a whole-IP
+step costs about 16% more than on the schematics. ``make signoff`` on this machine then
+took 31.6 minutes and 148 user CPU minutes for the bank, core and nartune configurations:
+
+=============  ==========================================  =======  =====================
+Bench          Simulated per run                           Runs     Minutes a run, loaded
+=============  ==========================================  =======  =====================
+cal            1.9 us of search, two 10 ns points          4        16.5 to 31
+range          48 points of 10 ns                          4 + 8    about 4
+gate_shift     two 216 ns runs                             4        about 3.3
+startup        until both events and 10 ns more            16       about 0.75
+bias           DC sweep, then 262 ns                       4        about 2.1
+others         current, pushing, precharge, buffer,        14       about 6 in all
+               bufloop
+=============  ==========================================  =======  =====================
+
+The drift command's own time was not recorded.
+
+The cal runs set the length. Each takes about 13 minutes alone at tt (0.39 s a simulated
+ns, measured over its first 300 ns), but the logic's co-simulation makes ngspice take
+about 2.5 times the time steps of the same circuit without it (32,903 against 12,708 over
+150 ns at ff_cold), and neither the DIV8 input, the reference clock nor the co-simulator's
+output delay is the cause. The run is over the 30 minutes aimed at on 8 cores and stays in
+``signoff/pending``.

@@ -18,7 +18,7 @@ PLATE_RES_L = 37         # XR1, XR2 of bank_unit (rhigh)
 RES_W = 0.5
 DIVIDER_L = 115          # XR1, XR2 of bank (rppd)
 DECOUPLING_CAP = 20      # XC1 of bank
-FIXED_CAP = 25.5         # XCF of bank
+FIXED_CAP = 24.0         # XCF of bank
 LENGTH = 0.13
 
 # core sizes, as in cells/core.spice; two-micron fingers throughout
@@ -38,6 +38,11 @@ COPY_PMOS_L = 1.0
 # bank floorplan: 5 x 3 units in a ring of dummies
 UNIT_WIDTH = 40.0
 UNIT_HEIGHT = 17.2
+CAP_X, CAP_Y = 1.0, 6.2      # corner of the left unit capacitor; the right one is its mirror image
+STRIPE_WIDTH = 6.7           # TopMetal2 tank stripe over each column of top plates
+STRIPE_LEFT = CAP_X + UNIT_CAP / 2 - STRIPE_WIDTH / 2
+PITCH = LENGTH + 0.38        # finger pitch of the kit's MOS PCells
+SWITCH_X = round(UNIT_WIDTH / 2 - (SWITCH_FINGERS * PITCH + 0.3) / 2, 3)
 ROWS, COLUMNS = 5, 3
 BITS = [[3, 2, 3],
         [3, 1, 3],
@@ -161,77 +166,93 @@ def um(value):
 def bank_unit(library, kit):
     """One switched unit: capacitors left and right, switch and bias between, resistors and tracks below."""
     cell = library.new_cell("bank_unit")
-    capacitor = kit("cmim", w=um(UNIT_CAP), l=um(UNIT_CAP))
-    cell.add(gdstk.Reference(capacitor, (1.0, 6.2)), gdstk.Reference(capacitor, (29.2, 6.2)))
+    capacitor, inset = unit_capacitor(kit)
+    cell.add(gdstk.Reference(capacitor, (CAP_X, CAP_Y)),
+             gdstk.Reference(capacitor, (UNIT_WIDTH - CAP_X - UNIT_CAP, CAP_Y)))
+    plate_left = CAP_X + UNIT_CAP + 0.6
+    plate_right = UNIT_WIDTH - plate_left
 
     # top plates to TopMetal2, joined into stripes by the array
-    for left in (2.55, 30.75):
-        box(cell, "TopMetal2", left, 6.69, left + 6.7, 15.51)
-        via(cell, "TopMetal1", left, 6.69, left + 6.7, 15.51)
+    for left in (STRIPE_LEFT, UNIT_WIDTH - STRIPE_LEFT - STRIPE_WIDTH):
+        box(cell, "TopMetal2", left, CAP_Y + inset, left + STRIPE_WIDTH, CAP_Y + UNIT_CAP - inset)
+        via(cell, "TopMetal1", left, CAP_Y + inset, left + STRIPE_WIDTH, CAP_Y + UNIT_CAP - inset)
 
-    # plate resistors, XR1 left to right and XR2 mirrored, BIAS between their rows
+    # plate resistors centred in the unit, XR1 left to right and XR2 mirrored, BIAS between their rows
+    shift = UNIT_WIDTH / 2 - 20.0
     resistor = kit("rhigh", w=um(RES_W), l=um(PLATE_RES_L))
-    cell.add(gdstk.Reference(resistor, (38.01, 0.5), rotation=math.pi / 2),
-             gdstk.Reference(resistor, (38.99, 2.1), rotation=math.pi / 2))
-    box(cell, "Metal1", 1.58, 1.24, 38.42, 1.46)
-    box(cell, "Metal1", 38.16, 0.52, 38.42, 1.46)
-    box(cell, "Metal1", 1.58, 1.24, 1.84, 2.58)
+    cell.add(gdstk.Reference(resistor, (shift + 38.01, 0.5), rotation=math.pi / 2),
+             gdstk.Reference(resistor, (shift + 38.99, 2.1), rotation=math.pi / 2))
+    box(cell, "Metal1", shift + 1.58, 1.24, shift + 38.42, 1.46)
+    box(cell, "Metal1", shift + 38.16, 0.52, shift + 38.42, 1.46)
+    box(cell, "Metal1", shift + 1.58, 1.24, shift + 1.84, 2.58)
 
     # resistor ends up to the bottom plates
-    for x, y, stack_left in ((0.73, 0.75, 0.45), (39.27, 2.35, 38.75)):
+    for x, y, stack_left in ((shift + 0.73, 0.75, shift + 0.45), (shift + 39.27, 2.35, shift + 38.75)):
         via(cell, "Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-        box(cell, "Metal2", x - 0.145, y - 0.145, x + 0.145, 6.2)
-        stack(cell, "Metal2", "Metal5", stack_left, 5.8, stack_left + 0.8, 6.6)
+        box(cell, "Metal2", x - 0.145, y - 0.145, x + 0.145, CAP_Y)
+        stack(cell, "Metal2", "Metal5", stack_left, CAP_Y - 0.4, stack_left + 0.8, CAP_Y + 0.4)
 
     # Differential switch, gate bar below. PLATEP strips run up to their bus in Metal1 and
     # PLATEN strips drop to theirs in Metal2 from the foot of the channel only. Metal2 laid
-    # over every strip put 14 fF between the plates, which cost 4 fF of step.
+    # over every strip put 14 fF between the plates, which cost 4 fF of step. The PLATEP bus
+    # stays on Metal1 and the plate stacks cover only their landings, because a Metal2 bus
+    # and full-height stacks put another 1.5 fF from PLATEP to VSS.
     switch = kit("nmos", w=um(SWITCH_W), l=um(LENGTH), ng=str(SWITCH_FINGERS))
-    origin = 13.985
+    origin = SWITCH_X
+    span = SWITCH_FINGERS * PITCH + 0.3
     cell.add(gdstk.Reference(switch, (origin, 9.4)))
-    box(cell, "GatPoly", origin + 0.24, 8.82, origin + 12.03 - 0.24, 9.22)
+    box(cell, "GatPoly", origin + 0.24, 8.82, origin + span - 0.24, 9.22)
     for finger in range(SWITCH_FINGERS):
-        x = origin + 0.405 + 0.51 * finger
+        x = origin + 0.405 + PITCH * finger
         box(cell, "Cont", x - 0.08, 8.94, x + 0.08, 9.10)
-    box(cell, "Metal1", 13.3, 8.89, 26.7, 9.15)
+    box(cell, "Metal1", origin - 0.685, 8.89, origin + span + 0.685, 9.15)
     for strip in range(SWITCH_FINGERS + 1):
-        x = origin + 0.15 + 0.51 * strip
+        x = origin + 0.15 + PITCH * strip
         if strip % 2:
             box(cell, "Metal1", x - 0.08, 11.3, x + 0.08, 11.9)
+            bus_end = x + 0.08
         else:
             box(cell, "Metal1", x - 0.125, 9.4, x + 0.125, 10.15)
             cuts(cell, "Via1", x - 0.095, 9.45, x + 0.095, 10.1, 0.19, 0.22)
             box(cell, "Metal2", x - 0.125, 7.9, x + 0.125, 10.15)
-    right = origin + 0.15 + 0.51 * SWITCH_FINGERS + 0.08
-    for metal in ("Metal1", "Metal2"):
-        box(cell, metal, 10.45, 11.8, right, 12.4)
-    via(cell, "Metal1", 11.4, 11.8, right, 12.4)
-    box(cell, "Metal2", origin + 0.025, 7.9, 29.55, 8.5)
-    stack(cell, "Metal2", "Metal5", 10.45, 6.3, 11.25, 12.4)
-    stack(cell, "Metal2", "Metal5", 28.75, 6.3, 29.55, 8.5)
+    box(cell, "Metal1", plate_left - 0.95, 11.8, bus_end, 12.4)
+    box(cell, "Metal2", origin + 0.025, 7.9, plate_right + 0.95, 8.5)
+    stack(cell, "Metal1", "Metal5", plate_left - 0.95, 11.8, plate_left - 0.15, 12.4)
+    stack(cell, "Metal2", "Metal5", plate_left - 0.95, 6.3, plate_left - 0.15, 6.7)
+    box(cell, "Metal2", plate_right + 0.15, 6.3, plate_right + 0.95, 8.5)
+    stack(cell, "Metal2", "Metal5", plate_right + 0.15, 7.9, plate_right + 0.95, 8.5)
 
     # pull-downs XM2, XM3 and the substrate tie
     nmos = kit("nmos", w=um(SMALL_W), l=um(LENGTH), ng="1")
-    for x in (12.2, 26.99):
+    west, east = origin - 1.785, origin + span + 0.975
+    for x in (west, east):
         cell.add(gdstk.Reference(nmos, (x, 6.0)))
         gate_pad(cell, x, 6.0)
-    cell.add(gdstk.Reference(kit("ptap1", w="1u", l="1u"), (20.0, 6.0)))
+    cell.add(gdstk.Reference(kit("ptap1", w="1u", l="1u"), (UNIT_WIDTH / 2 - 0.5, 6.0)))
 
     # SW: gate line under the row, up both sides to the switch's gate bar
-    box(cell, "Metal1", 12.455, 5.45, 27.545, 5.75)
-    box(cell, "Metal1", 13.3, 5.45, 13.56, 9.15)
-    box(cell, "Metal1", 26.44, 5.45, 26.7, 9.15)
+    box(cell, "Metal1", west + 0.255, 5.45, east + 0.555, 5.75)
+    box(cell, "Metal1", origin - 0.685, 5.45, origin - 0.425, 9.15)
+    box(cell, "Metal1", origin + span + 0.425, 5.45, origin + span + 0.685, 9.15)
 
     # drains of the pull-downs to the plate stacks
-    for x, stub in ((12.35, (10.45, 12.495)), (27.65, (27.505, 29.55))):
+    for x, stub in ((west + 0.15, (plate_left - 0.95, west + 0.295)), (east + 0.66, (east + 0.515, plate_right + 0.95))):
         box(cell, "Metal1", x - 0.125, 6.305, x + 0.125, 6.695)
         via(cell, "Metal1", x - 0.145, 6.355, x + 0.145, 6.645)
         box(cell, "Metal2", stub[0], 6.3, stub[1], 6.7)
 
     # VSS risers; SW and BIAS get theirs from the array, which knows the bit
-    for x, pad in ((12.86, True), (20.5, False), (27.14, True)):
+    for x, pad in ((west + 0.66, True), (UNIT_WIDTH / 2, False), (east + 0.15, True)):
         riser(cell, x, sum(TRACKS["VSS"]) / 2, 6.5, pad)
     return cell
+
+
+def unit_capacitor(kit):
+    """The unit cap_cmim and the inset of its top plate, which the PCell sets by the plate's size."""
+    capacitor = kit("cmim", w=um(UNIT_CAP), l=um(UNIT_CAP))
+    number, datatype = LAYERS["TopMetal1"]
+    plate = [p.bounding_box() for p in capacitor.polygons if (p.layer, p.datatype) == (number, datatype)]
+    return capacitor, round(min(low[0] for low, high in plate), 3)
 
 
 def gate_pad(cell, x, y):
@@ -253,19 +274,21 @@ def riser(cell, x, bottom, top, pad):
 def bank_dummy(library, kit):
     """Capacitors alone, each top plate tied to its bottom plate and both to VSS."""
     cell = library.new_cell("bank_dummy")
-    capacitor = kit("cmim", w=um(UNIT_CAP), l=um(UNIT_CAP))
-    cell.add(gdstk.Reference(capacitor, (1.0, 6.2)), gdstk.Reference(capacitor, (29.2, 6.2)))
+    capacitor = unit_capacitor(kit)[0]
+    cell.add(gdstk.Reference(capacitor, (CAP_X, CAP_Y)),
+             gdstk.Reference(capacitor, (UNIT_WIDTH - CAP_X - UNIT_CAP, CAP_Y)))
+    edge, middle = CAP_X + UNIT_CAP, CAP_Y + UNIT_CAP / 2
     for mirrored in (False, True):
         def span(low, high):
             return (UNIT_WIDTH - high, UNIT_WIDTH - low) if mirrored else (low, high)
 
         # top plate out past the capacitor and down to the bottom plate
-        left, right = span(9.5, 13.0)
-        box(cell, "TopMetal1", left, 9.5, right, 12.5)
-        left, right = span(11.3, 13.0)
-        box(cell, "Metal5", left, 9.5, right, 12.5)
-        left, right = span(12.0, 12.42)
-        cuts(cell, "TopVia1", left, 10.37, right, 11.63, 0.42, 0.42)
+        left, right = span(edge - 1.3, edge + 2.2)
+        box(cell, "TopMetal1", left, middle - 1.6, right, middle + 1.4)
+        left, right = span(edge + 0.5, edge + 2.2)
+        box(cell, "Metal5", left, middle - 1.6, right, middle + 1.4)
+        left, right = span(edge + 1.2, edge + 1.62)
+        cuts(cell, "TopVia1", left, middle - 0.73, right, middle + 0.53, 0.42, 0.42)
 
         # bottom plate to the VSS track
         left, right = span(5.55, 6.25)
@@ -308,8 +331,8 @@ def bank(library, kit):
             top.add(gdstk.Reference(unit if active else dummy, (x, y)))
             if active:
                 bit = BITS[row - 1][column - 1]
-                riser(top, x + 14.3, y + sum(TRACKS[f"B{bit}"]) / 2, y + 5.6, False)
-                riser(top, x + 16.2, y + sum(TRACKS[f"BIAS{bit}"]) / 2, y + 1.35, False)
+                riser(top, x + SWITCH_X + 0.315, y + sum(TRACKS[f"B{bit}"]) / 2, y + 5.6, False)
+                riser(top, x + SWITCH_X + 2.215, y + sum(TRACKS[f"BIAS{bit}"]) / 2, y + 1.35, False)
         names = ["VSS"] + SIGNALS[:8] if 0 < row <= ROWS else ["VSS"]
         tracks(top, y, names, east, reach)
 
@@ -335,30 +358,31 @@ def bank(library, kit):
             riser(top, riser_x, y + sum(TRACKS[name]) / 2, device_y + riser_top, pad)
 
     # tank stripes on TopMetal2, TANKN bus below TANKP bus on TopMetal1
-    first, last = UNIT_HEIGHT + 6.69, (ROWS + 2) * UNIT_HEIGHT
+    first = UNIT_HEIGHT + CAP_Y + unit_capacitor(kit)[1]
+    last = (ROWS + 2) * UNIT_HEIGHT
     tank_n, tank_p = (last + 1.1, last + 6.1), (last + 8.1, last + 13.1)
     fixed_base = tank_p[1] + 2.0
     north = fixed_base + FIXED_CAP + 0.6
-    p_stripes = [c * UNIT_WIDTH + 2.55 for c in range(1, COLUMNS + 1)]
-    n_stripes = [c * UNIT_WIDTH + 30.75 for c in range(1, COLUMNS + 1)]
-    box(top, "TopMetal1", n_stripes[0], tank_n[0], n_stripes[-1] + 6.7, tank_n[1])
-    box(top, "TopMetal1", p_stripes[0], tank_p[0], p_stripes[-1] + 6.7, tank_p[1])
+    p_stripes = [c * UNIT_WIDTH + STRIPE_LEFT for c in range(1, COLUMNS + 1)]
+    n_stripes = [(c + 1) * UNIT_WIDTH - STRIPE_LEFT - STRIPE_WIDTH for c in range(1, COLUMNS + 1)]
+    box(top, "TopMetal1", n_stripes[0], tank_n[0], n_stripes[-1] + STRIPE_WIDTH, tank_n[1])
+    box(top, "TopMetal1", p_stripes[0], tank_p[0], p_stripes[-1] + STRIPE_WIDTH, tank_p[1])
     middle = COLUMNS // 2
     for index, left in enumerate(p_stripes):
-        box(top, "TopMetal2", left, first, left + 6.7, north if index == middle else tank_p[1])
-        via(top, "TopMetal1", left, tank_p[0], left + 6.7, tank_p[1])
+        box(top, "TopMetal2", left, first, left + STRIPE_WIDTH, north if index == middle else tank_p[1])
+        via(top, "TopMetal1", left, tank_p[0], left + STRIPE_WIDTH, tank_p[1])
     for index, left in enumerate(n_stripes):
-        box(top, "TopMetal2", left, first, left + 6.7, north if index == middle else tank_n[1])
-        via(top, "TopMetal1", left, tank_n[0], left + 6.7, tank_n[1])
-    label(top, "TopMetal2", "TANKP", p_stripes[middle] + 3.35, north - 0.5)
-    label(top, "TopMetal2", "TANKN", n_stripes[middle] + 3.35, north - 0.5)
+        box(top, "TopMetal2", left, first, left + STRIPE_WIDTH, north if index == middle else tank_n[1])
+        via(top, "TopMetal1", left, tank_n[0], left + STRIPE_WIDTH, tank_n[1])
+    label(top, "TopMetal2", "TANKP", p_stripes[middle] + STRIPE_WIDTH / 2, north - 0.5)
+    label(top, "TopMetal2", "TANKN", n_stripes[middle] + STRIPE_WIDTH / 2, north - 0.5)
 
     # fixed capacitor between the leads: top plate down to the TANKP bus, bottom plate over to TANKN
     centre = east / 2
     fixed = kit("cmim", w=um(FIXED_CAP), l=um(FIXED_CAP))
     top.add(gdstk.Reference(fixed, (snap(centre - FIXED_CAP / 2), fixed_base)))
     box(top, "TopMetal1", centre - 5, tank_p[1] - 0.5, centre + 5, fixed_base + 1.0)
-    lead = n_stripes[middle] + 6.7
+    lead = n_stripes[middle] + STRIPE_WIDTH
     patch = centre + FIXED_CAP / 2 + 2.0
     box(top, "Metal5", centre + FIXED_CAP / 2, fixed_base + 1.5, lead, fixed_base + 7.5)
     box(top, "TopMetal1", patch, fixed_base + 1.5, lead, fixed_base + 7.5)
@@ -663,16 +687,204 @@ def core(library, kit):
     return top
 
 
+# varactor
+
+# sizes, as in cells/varactor.spice
+VARACTOR_FINGERS = 155   # XM1, XM2, two-micron fingers
+VARACTOR_L = 0.5
+SWITCH_PMOS_FINGERS = 2  # XM3, XM4, two-micron fingers
+REPLICA_FINGERS = 20     # XM5, two-micron fingers
+RESERVOIR_FINGERS = 10   # XM6, per device; five devices each side of the axis, 100 fingers in all
+RESERVOIR_L = 10.0
+GATE_RES_L = 7.5         # XR1, XR2 (rppd)
+BIAS_RES_L = 155         # XR5, XR6 (rhigh), drawn straight
+REPLICA_RES_W, REPLICA_RES_L = 1, 72     # XR3 (rppd)
+TUNE_RES_W, TUNE_RES_L = 7, 1.1          # XR4 (rppd)
+FILTER_CAP = 36          # XC5, XC6
+# The kit's deck allows 5625 um2 in one MIM (MIM.g), so XC1 and XC2 (90.9 um square) are
+# drawn as three 45.45 x 60.6 um plates each and XC4 (115 um square) as four 50 x 66.125 um
+# plates. LVS adds parallel plates up, so the areas compare exactly.
+COUPLING_W, COUPLING_L, COUPLING_PLATES = 45.45, 60.6, 3
+TUNE_CAP_W, TUNE_CAP_L, TUNE_CAP_PLATES = 50.0, 66.125, 4
+
+# floorplan heights: reservoir rows, bias strip, varactor row, coupling plates
+RESERVOIR_Y = [8.0 + 14.0 * k for k in range(5)]
+BIAS_Y = 78.5
+VARACTOR_Y = 92.0
+COUPLING_Y = 96.5
+VARACTOR_NORTH = 160.0
+
+
+def varactor_half(library, kit):
+    """The TANKP side, left of the axis at x = 0; the TANKN side is its mirror image."""
+    cell = library.new_cell("varactor_half")
+
+    # Coupling plates, bottom plates (GATEP) joined on Metal5. TopMetal2 wider than 30 um needs
+    # slits (Slt.c), so each top plate gets two 21 um stripes, joined above the plates as TANKP.
+    coupling = kit("cmim", w=um(COUPLING_W), l=um(COUPLING_L))
+    north = COUPLING_Y + COUPLING_L
+    for plate in range(COUPLING_PLATES):
+        right = -3.0 - plate * (COUPLING_W + 2.0)
+        cell.add(gdstk.Reference(coupling, (right - COUPLING_W, COUPLING_Y)))
+        for left in (right - COUPLING_W + 0.5, right - 21.5):
+            box(cell, "TopMetal2", left, COUPLING_Y, left + 21.0, VARACTOR_NORTH)
+            via(cell, "TopMetal1", left, COUPLING_Y + 0.1, left + 21.0, north - 0.1)
+    outer = -3.0 - COUPLING_PLATES * COUPLING_W - (COUPLING_PLATES - 1) * 2.0
+    box(cell, "TopMetal2", outer + 0.5, north, -3.5, VARACTOR_NORTH)
+    box(cell, "Metal5", outer - 0.6, COUPLING_Y - 0.6, -2.4, north + 0.6)
+
+    # varactor row: gates to a bar under the plates, sources and drains to VT below
+    y = VARACTOR_Y
+    gates, strips = ["T"] * VARACTOR_FINGERS, ["down"] * (VARACTOR_FINGERS + 1)
+    row = Row(cell, kit, "nmos", 2.0, VARACTOR_L, gates, strips, -141.5, y)
+    low, high = row.spans["T"]
+    stack(cell, "Metal1", "Metal5", low, y + 2.43, high, y + 2.95)
+    box(cell, "Metal5", -159.7, y + 2.43, high, COUPLING_Y)
+    low, high = row.spans["B"]
+    for metal in ("Metal1", "Metal2"):
+        box(cell, metal, low, y - 1.2, 0.0, y - 0.43)
+    via(cell, "Metal1", low, y - 1.2, high, y - 0.43)
+    cell.add(gdstk.Reference(kit("ptap1", w=um(140.5), l="1u"), (-141.5, y - 2.7)))
+
+    # XR1 at the outer end, GATEP down to it on Metal5
+    cell.add(gdstk.Reference(kit("rppd", w="0.5u", l=um(GATE_RES_L), b="0"), (-159.03, BIAS_Y + 2.0)))
+    head = BIAS_Y + 2.0 + GATE_RES_L
+    stack(cell, "Metal1", "Metal5", -159.2, head + 0.05, -158.35, head + 0.9)
+    box(cell, "Metal5", -159.7, head + 0.05, -158.2, y + 2.95)
+
+    # XR5 along the strip, XP at the outer end and IVB at the axis
+    bias = kit("rhigh", w="0.5u", l=um(BIAS_RES_L), b="0")
+    cell.add(gdstk.Reference(bias, (-3.5, BIAS_Y), rotation=math.pi / 2))
+    box(cell, "Metal1", -159.0, BIAS_Y + 0.02, -158.6, BIAS_Y + 1.95)
+    via(cell, "Metal1", -159.0, BIAS_Y + 1.45, -158.6, BIAS_Y + 1.95)
+
+    # XP on Metal2 from XR1 and XR5 to the reset switch
+    xp = (BIAS_Y + 1.45, BIAS_Y + 1.95)
+    box(cell, "Metal2", -159.0, xp[0], -2.34, xp[1])
+
+    # reset switch XM3: RESETB bar above, XP below, IVB through Metal2 over the channel
+    switch_y = BIAS_Y + 2.5
+    gates, strips = ["T"] * SWITCH_PMOS_FINGERS, ["via", "down", "via"]
+    switch = Row(cell, kit, "pmos", 2.0, LENGTH, gates, strips, -3.2, switch_y)
+    switch.channel("Metal2", -4.2, 0.0)
+    strip = switch.strip(1)
+    box(cell, "Metal1", strip - 0.2, xp[0], strip + 0.2, switch_y - 0.43)
+    via(cell, "Metal1", strip - 0.2, xp[0], strip + 0.2, xp[1])
+    low, high = switch.spans["T"]
+    box(cell, "Metal1", low, switch_y + 2.43, 0.0, switch_y + 2.95)
+    box(cell, "NWell", -3.51, switch_y - 0.31, 0.0, switch_y + 2.31)
+
+    # IVB from the inner end of XR5 up to the channel on Metal3
+    stack(cell, "Metal1", "Metal3", -3.75, BIAS_Y - 0.1, -3.05, BIAS_Y + 0.6)
+    box(cell, "Metal3", -4.0, BIAS_Y - 0.1, -3.0, switch_y + 1.9)
+    via(cell, "Metal2", -4.0, switch_y + 0.1, -3.0, switch_y + 1.9)
+
+    # filter capacitor XC5 at the outer end, top plate up to XP through TopMetal1
+    filter_cap = kit("cmim", w=um(FILTER_CAP), l=um(FILTER_CAP))
+    cap_top = RESERVOIR_Y[0] + TUNE_CAP_L
+    cell.add(gdstk.Reference(filter_cap, (-157.5, cap_top - FILTER_CAP)))
+    box(cell, "TopMetal1", -157.1, cap_top - 1.1, -155.2, BIAS_Y - 0.9)
+    stack(cell, "Metal2", "TopMetal1", -157.1, cap_top + 1.2, -155.2, BIAS_Y - 0.9)
+    box(cell, "Metal2", -157.1, cap_top + 1.2, -155.2, xp[1])
+
+    # decoupling plates XC4 over the reservoir, top plates joined to VT by a TopMetal1 bus
+    tune_cap = kit("cmim", w=um(TUNE_CAP_W), l=um(TUNE_CAP_L))
+    for plate in range(TUNE_CAP_PLATES // 2):
+        right = -1.0 - plate * (TUNE_CAP_W + 2.0)
+        cell.add(gdstk.Reference(tune_cap, (right - TUNE_CAP_W, RESERVOIR_Y[0])))
+        centre = right - TUNE_CAP_W / 2
+        box(cell, "TopMetal1", centre - 2.0, cap_top - 1.1, centre + 2.0, BIAS_Y - 0.8)
+    box(cell, "TopMetal1", -80.0, cap_top + 1.5, 0.0, BIAS_Y - 0.8)
+
+    # bottom plates of XC4 and XC5 on one Metal5 sheet, VSS
+    box(cell, "Metal5", -110.0, RESERVOIR_Y[0] - 3.0, 0.0, cap_top + 0.6)
+    box(cell, "Metal5", -121.5, 40.0, -109.0, 44.0)
+
+    # reservoir XM6: gates (IVB) on bars above each row, sources and drains on VSS below
+    for y in RESERVOIR_Y:
+        gates, strips = ["T"] * RESERVOIR_FINGERS, ["down"] * (RESERVOIR_FINGERS + 1)
+        row = Row(cell, kit, "nmos", RESERVOIR_L, RESERVOIR_L, gates, strips, -110.1, y)
+        low, high = row.spans["T"]
+        box(cell, "Metal1", low, y + RESERVOIR_L + 0.43, 0.0, y + RESERVOIR_L + 0.95)
+        low, high = row.spans["B"]
+        box(cell, "Metal1", low, y - 2.67, high, y - 0.43)
+        cell.add(gdstk.Reference(kit("ptap1", w=um(103.9), l="1u"), (-110.0, y - 2.7)))
+        for x in (-105.0, -85.0, -65.0, -45.0, -25.0, -9.0):
+            stack(cell, "Metal1", "Metal5", x, y - 2.6, x + 1.5, y - 1.0)
+    return cell
+
+
+def varactor(library, kit):
+    top = library.new_cell("varactor")
+    half = varactor_half(library, kit)
+    top.add(gdstk.Reference(half), gdstk.Reference(half, rotation=math.pi, x_reflection=True))
+    label(top, "TopMetal2", "TANKP", -73.2, VARACTOR_NORTH - 0.5)
+    label(top, "TopMetal2", "TANKN", 73.2, VARACTOR_NORTH - 0.5)
+
+    # well tie of the reset switches on the axis
+    switch_y = BIAS_Y + 2.5
+    top.add(gdstk.Reference(kit("ntap1", w="1u", l="1u"), (-0.5, switch_y + 0.5)))
+    label(top, "Metal1", "VDD", 0.0, switch_y + 1.0)
+    label(top, "Metal1", "RESETB", 0.0, switch_y + 2.69)
+
+    # substrate ties of the varactor rows to VSS, down the axis on Metal5 to the plate sheet
+    tie_y = VARACTOR_Y - 2.7
+    box(top, "Metal1", -1.2, tie_y + 0.1, 1.2, tie_y + 0.9)
+    stack(top, "Metal1", "Metal5", 2.0, tie_y + 0.05, 4.0, tie_y + 0.95)
+    box(top, "Metal5", 2.0, RESERVOIR_Y[0] + TUNE_CAP_L, 4.0, tie_y + 0.95)
+
+    # VT: Metal4 down the axis from the row bus to XR4, up to the TopMetal1 bus on the way
+    stack(top, "Metal2", "Metal4", -1.0, VARACTOR_Y - 1.2, 1.0, VARACTOR_Y - 0.43)
+    box(top, "Metal4", -1.0, 2.23, 1.0, VARACTOR_Y - 0.43)
+    cap_top = RESERVOIR_Y[0] + TUNE_CAP_L
+    stack(top, "Metal4", "TopMetal1", -1.2, cap_top + 1.5, 1.2, BIAS_Y - 0.8)
+
+    # IVB: Metal3 down the axis from the reset switches to every reservoir bar and the replica
+    box(top, "Metal3", -4.0, 3.43, -3.0, switch_y + 1.9)
+    for y in RESERVOIR_Y:
+        stack(top, "Metal1", "Metal3", -4.0, y + RESERVOIR_L + 0.43, -3.0, y + RESERVOIR_L + 0.95)
+
+    # replica XM5: gate and drains (IVB) above, sources (SOURCE) below
+    y = 1.0
+    gates = ["T"] * REPLICA_FINGERS
+    strips = ["down" if j % 2 == 0 else "up" for j in range(REPLICA_FINGERS + 1)]
+    replica = Row(top, kit, "nmos", 2.0, VARACTOR_L, gates, strips, -24.5, y)
+    low, high = replica.spans["T"]
+    box(top, "Metal1", low, y + 2.43, -3.0, y + 2.95)
+    stack(top, "Metal1", "Metal3", -4.0, y + 2.43, -3.0, y + 2.95)
+    label(top, "Metal1", "IVB", -15.0, y + 2.69)
+    low, high = replica.spans["B"]
+    box(top, "Metal1", low, -0.2, high, y - 0.43)
+    via(top, "Metal1", low, -0.2, high, 0.3)
+
+    # XR3 from SOURCE along the foot to VSS at the first reservoir row
+    source = kit("rppd", w=um(REPLICA_RES_W), l=um(REPLICA_RES_L), b="0")
+    top.add(gdstk.Reference(source, (9.0, 2.5), rotation=-math.pi / 2))
+    box(top, "Metal2", low, -0.2, 8.95, 0.3)
+    box(top, "Metal1", 8.5, -0.2, 8.95, 2.48)
+    via(top, "Metal1", 8.5, -0.2, 8.95, 0.3)
+    box(top, "Metal1", 81.0, 1.52, 81.6, RESERVOIR_Y[0] - 2.0)
+    label(top, "Metal1", "VSS", 81.3, RESERVOIR_Y[0] - 2.3)
+
+    # XR4 from the VTUNE pin at the foot to VT
+    tune = kit("rppd", w=um(TUNE_RES_W), l=um(TUNE_RES_L), b="0")
+    top.add(gdstk.Reference(tune, (-0.5, 1.0)))
+    stack(top, "Metal1", "Metal4", -0.45, 2.23, 1.0, 2.9)
+    box(top, "Metal1", 2.0, -1.0, 4.0, 0.87)
+    label(top, "Metal1", "VTUNE", 3.0, -0.7)
+    return top
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--output", default="build/layout", help="folder for CELL.gds")
-    parser.add_argument("cells", nargs="*", default=["bank", "core"], help="blocks to draw")
+    parser.add_argument("cells", nargs="*", default=["bank", "core", "varactor"], help="blocks to draw")
     arguments = parser.parse_args()
     os.makedirs(arguments.output, exist_ok=True)
     for name in arguments.cells:
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         kit = Kit(library)
-        {"bank": bank, "core": core}[name](library, kit)
+        {"bank": bank, "core": core, "varactor": varactor}[name](library, kit)
         path = os.path.join(arguments.output, f"{name}.gds")
         library.write_gds(path)
         print(f"wrote {path}")

@@ -22,54 +22,67 @@ PLL locks at any corner from -40 to 125 C and 1.08 to 1.32 V without a per-part 
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/nartune.toml` on this
-machine (SIGNOFF OPEN, 44.7 minutes and 207 user CPU minutes for the whole .ci/run on a clean clone, 8 cores), on schematics with estimated wire loads. The core and bank are
-drawn, DRC-clean and matched by LVS in their own configurations (`signoff/core.toml`,
-`signoff/bank.toml`), but the whole IP is not yet simulated on their extracted netlists,
-so the rows that the specification asks of an extracted layout are met only on the
-schematic. The model is not built yet. Rows not met or not built are in
+Every figure below comes from one `make signoff` on this machine (8 cores), which ran
+`signoff run` on `signoff/bank.toml`, `signoff/core.toml` and `signoff/nartune.toml` in
+31.6 minutes and 148 user CPU minutes, and from `signoff run signoff/varactor.toml`
+(SIGNOFF PASS). The core, bank and varactor are drawn (`layout/vco_core.py`), DRC-clean
+and matched by LVS, and every whole-IP bench simulates their extracted netlists
+(capacitance only, fingers joined by `nartune/fingers.py`). The coil, buffer and prescaler
+are schematics. The model and the flow are not built yet. Rows not met or not built are in
 `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst, where | Source | Bench |
 |---|---|---|---|---|
-| function_typ, after the search at tt | >= 0 MHz | 38.3 MHz (code 7) | schematic, logic in d_cosim | `cal` |
-| calibration, every corner | >= 0 MHz | 36.7 MHz at ss_cold (75.7 at ff_cold) | schematic, logic in d_cosim | `cal` |
-| range_low, code 15 at 0.3 V | <= 2.2 GHz | 2.117 GHz at ff_cold | schematic (extracted asked) | `range` |
-| range_high, code 0 at 0.9 V | >= 2.6 GHz | 2.639 GHz at ss_cold | schematic (extracted asked) | `range` |
-| band_overlap | >= 2 steps | 4.62 steps at ss_cold | schematic (extracted asked) | `range` |
-| band_overlap_mismatch, 8 samples | >= 2 steps | 5.47 steps | schematic (extracted asked) | `range` |
-| fine_range | >= 3 steps | 5.69 steps at ss_cold | schematic (extracted asked) | `range` |
-| startup, EN to 300 mV | <= 50 ns | 12.2 ns at ss_hot, code 15, 0.3 V | schematic (extracted asked) | `startup` |
-| startup_chain, EN to first DIV8 edge | <= 100 ns | 7.0 ns at ss_cold, code 0, 0.9 V | schematic (extracted asked) | `startup` |
+| function_typ, after the search at tt | >= 0 MHz | 49.5 MHz (code 7) | extracted, logic in d_cosim | `cal` |
+| calibration, every corner | >= 0 MHz | 46.3 MHz at ss_cold (80.9 at ff_cold) | extracted, logic in d_cosim | `cal` |
+| range_low, code 15 at 0.3 V | <= 2.2 GHz | 2.142 GHz at ff_cold | extracted | `range` |
+| range_high, code 0 at 0.9 V | >= 2.6 GHz | 2.633 GHz at ss_cold | extracted | `range` |
+| band_overlap | >= 2 steps | 4.61 steps at ss_cold | extracted | `range` |
+| band_overlap_mismatch, 8 samples | >= 2 steps | 5.54 steps | extracted | `range` |
+| fine_range | >= 3 steps | 5.68 steps at ss_cold | extracted | `range` |
+| startup, EN to 300 mV | <= 50 ns | 9.9 ns at ss_hot, code 15, 0.3 V | extracted | `startup` |
+| startup_chain, EN to first DIV8 edge | <= 100 ns | 8.1 ns at ss_cold, code 0, 0.9 V | extracted | `startup` |
 | buffer_stability | >= 45 deg | 101.8 deg at ff_cold | schematic | `bufloop` |
-| drift, band frozen at 27 C, both count readings | >= 0 MHz | 34.8 MHz at ff_cold | schematic | `drift` |
-| current at 1.2 V, tt | <= 9 mA | 7.36 mA (code 0) | schematic | `current` |
+| drift, band frozen at 27 C, both count readings | >= 0 MHz | 40.7 MHz at tt | extracted | `drift` |
+| current at 1.2 V, tt | <= 9 mA | 7.37 mA (code 0) | extracted | `current` |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | `logic` |
-| search_margin, search rule on the run's frequencies (own row) | >= 0 MHz | 64.6 MHz at ss_hot, 55.9 MHz over 8 samples | schematic | `range` |
+| search_margin, search rule on the run's frequencies (own row) | >= 0 MHz | 54.4 MHz at ss_cold, 59.3 MHz over 8 samples | extracted | `range` |
 | buffer_division, 0.35 V at 2.0 and 3.0 GHz (own row) | <= 0.1 | 2e-5 | schematic | `buffer` |
-| gate_precharge, 20 us after IREF (own row) | <= 10 mV | 1.5 mV at ss_hot | schematic | `precharge` |
-| window_offset_from_zero, first window (own row) | <= 10 mV | 1.6 mV at ss_hot | schematic, logic in d_cosim | `cal` |
-| window_offset_from_vdd, first window (own row) | <= 10 mV | 5.4 mV at ff_cold | schematic | `bias` |
-| bias_margin (own row) | >= 100 mV | 30 mV at ss_cold, missed | schematic | `bias` |
-| gate_shift (own row) | <= 10 mV | 73 mV at ss_cold by a method that overstates it, missed | schematic | `bias` |
-| pushing_stretch (stretch) | <= 100 MHz/V | 127.8 MHz/V at ss_hot, missed | schematic | `pushing` |
+| gate_precharge, 20 us after IREF (own row) | <= 10 mV | 1.6 mV at ss_hot | extracted | `precharge` |
+| window_offset_from_zero, first window (own row) | <= 10 mV | 1.5 mV at ss_hot | extracted, logic in d_cosim | `cal` |
+| window_offset_from_vdd, first window (own row) | <= 10 mV | 4.7 mV at ff_cold | extracted | `bias` |
+| gate_shift, steady state under oscillation (own row) | <= 10 mV | 4.5 mV at ff_cold, code 0, 0.6 V | extracted | `gate_shift` |
+| bias_margin (own row) | >= 100 mV | 30 mV at ss_cold, missed | extracted | `bias` |
+| pushing_stretch (stretch) | <= 100 MHz/V | 122.4 MHz/V at ss_hot, missed | extracted | `pushing` |
 | phase_noise, agreement, flow rows | | not built | | |
 
-The `range` bench also prints the span of each half of the VTUNE window. The least is
-1.91 band steps (0.6 to 0.9 V at ss_hot), against the 2.5 that the calibration budget
-assumes. The least amplitude is 458 mV peak differential (ss_hot). The stress run
-(`make stress`, outside CI) finds the pair at 1.655 V at ff_cold, code 0, against the
-kit's 1.6 V. The band map at tt is in `doc/band_map.png`, made by `make plots` from the
-same run.
+The drawn blocks' own rows, on their extracted netlists: the varactor's capacitance ratio
+is 2.89 to 2.98 (at least 2.5), the bank's step is 47.7 fF at ff_cold against its 53
+(missed), and the core's negative conductance is 11.5 mS at ss_hot against its 15.4
+(missed). The `range` bench also prints the span of each half of the VTUNE window. The
+least is 1.92 band steps (0.6 to 0.9 V at ss_hot), against the 2.5 that the calibration
+budget assumes. The least amplitude is 473 mV peak differential (ss_hot, code 15). The
+stress run (`make stress`, outside CI, on the schematics) finds the pair at 1.655 V at
+ff_cold, code 0, against the kit's 1.6 V. The band map at tt is in `doc/band_map.png`,
+made by `make plots` from the same run, and the drawn blocks (core, bank, varactor) are in
+`doc/layout.png`, made by `make layout-plot`.
+
+![Core, bank and varactor](doc/layout.png)
 
 ## Commands
 
 `make run` runs the whole IP at typical: the search on transistors with the logic in
-ngspice's d_cosim, then the frequency at VTUNE 0.3 and 0.9 V, and prints them. It takes
-about 26 minutes of one core.
+ngspice's d_cosim, then the frequency at VTUNE 0.3 and 0.9 V, and prints them. In the
+run above the tt search took 22 minutes of one core with every other core busy; alone it
+runs at about 0.39 s of CPU a simulated ns (first 300 ns at tt), about 13 minutes.
 
 `make test` runs what CI runs: pytest, then `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`.
+
+`make layout` writes the drawn blocks' GDS under `build/layout/`, and `make extracted`
+extracts them with `signoff extract` and joins their fingers into `build/merged/`, which
+`signoff/nartune.toml` simulates. `make crossings` and `make stress` are longer runs
+outside CI, recorded in `doc/design_notes.rst`.
 
 `make size` runs the particle swarm that sized the tank and core (`doc/sizing.rst`).
 
@@ -77,12 +90,12 @@ about 26 minutes of one core.
 
 The project needs `signoff`, the sign-off command of this workplace, together with
 ngspice 45 with OSDI and d_cosim, Verilator, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT`, Magic, Netgen and KLayout for the drawn blocks, and Python 3.11 with numpy, pytest, gdstk and the klayout module (matplotlib for `make plots`). `.ci/run` installs the Python and
+`$PDK_ROOT`, Magic, Netgen and KLayout for the drawn blocks, and Python 3.11 with numpy, pytest, gdstk and the klayout module (matplotlib for `make plots`, and `$PYTHON_EXE` with the klayout module for `make layout-plot`). `.ci/run` installs the Python and
 Debian packages and stops with an error where a tool of the machine image is missing.
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, which is the
-state of this first cut.
+present state of the IP.
 
 ## Layout of the project
 
@@ -91,7 +104,8 @@ state of this first cut.
 | `cells/` | one subcircuit a file, the coil model and the top level `nartune_vco` |
 | `rtl/`, `tb/` | band search, its d_cosim wrapper and its Icarus testbenches |
 | `benches/` | ngspice decks |
-| `nartune/` | Python package: measurements, band figures, drift bench, sizing swarm |
+| `nartune/` | Python package: measurements, band figures, drift bench, sizing swarm, finger joining |
+| `layout/` | gdstk script that draws the core, bank and varactor from the kit's PCells |
 | `signoff/` | configuration, the locked limits, `pending` |
-| `doc/` | datasheet, design review, design notes, sizing, the band map and its generator |
+| `doc/` | datasheet, design review, design notes, sizing, the band map, the layout plot and their generators |
 | `tests/` | pytest cases, `tests/cases/` for inputs written here |
