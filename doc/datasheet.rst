@@ -90,8 +90,8 @@ and ``count[7:0]``.
 Results
 -------
 
-Figures from one ``make signoff`` on the project's machine (``signoff run`` on the bank,
-core and nartune configurations), core, bank and varactor extracted unless the line says
+Figures from one whole ``.ci/run`` on a clean clone (``signoff run`` on every
+configuration in ``signoff/``), core, bank and varactor extracted unless the line says
 schematic. The worst value over the corners is given with where it fell.
 
 =========================================  ============  ====================================
@@ -111,7 +111,7 @@ Drift margin, band frozen at 27 C          >= 0 MHz      40.7 MHz (tt)
 Supply current at 1.2 V, tt                <= 9 mA       7.37 mA
 Buffer loop phase margin (schematic)       >= 45 deg     101.8 deg (ff_cold)
 Gate offset in the first window            <= 10 mV      4.7 mV (ff_cold, VTUNE from VDD)
-Gate shift in steady oscillation           <= 10 mV      4.5 mV (ff_cold, code 0, 0.6 V)
+Gate shift in steady oscillation           <= 10 mV      4.2 mV (ff_cold, code 0, 0.6 V)
 Bias margin of the replica's feed          >= 100 mV     30 mV (ss_cold), short
 Least amplitude                                          473 mV (ss_hot, code 15, 0.3 V)
 Supply pushing (stretch)                   <= 100 MHz/V  122.4 MHz/V (ss_hot), missed

@@ -141,7 +141,7 @@ applies at ``hold``. A reader's quasi-static estimate of the gate's tunnelling c
 windows, with 250 fC added to both gates between them, and takes the offset where the line
 through the two readings reaches zero drift. At ``reltol=1e-3`` the solver alone left a
 false drift of 1 to 2.5 mV/us on the gates, so the bench runs at ``reltol=1e-6`` with
-``trtol`` raised to keep the 12 ps step. The worst case is 4.5 mV at ff_cold, code 0,
+``trtol`` raised to keep the 12 ps step. The worst case in the CI run is 4.2 mV at ff_cold, code 0,
 VTUNE 0.6 V. A 5 us run at ff_cold, code 0, 0.9 V (schematic, outside CI) settled towards
 -1.0 mV with a 5.9 us time constant, against the bench's -0.8 mV and 6.0 us.
 

@@ -118,7 +118,7 @@ are the rows V1 to V13. Figures in the last column are schematic simulations mad
      - The switches left the gate nodes. Each gate now carries only its coupling capacitor,
        the varactor gate and a 4 kOhm rppd (Ra) to node X, which is held near AC ground by
        2 pF, so the reset switch on X sees a few mV of RF.
-     - Row ``gate_shift`` (``gate_shift``), 4.5 mV at ff_cold against 10, read where the
+     - Row ``gate_shift`` (``gate_shift``), 4.2 mV at ff_cold against 10, read where the
        gate's drift at two offsets falls to zero.
    * - F2. A VTUNE step at ``hold`` displaced the gates by 58 mV for microseconds while the
        search counted.

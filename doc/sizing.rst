@@ -163,7 +163,7 @@ took 31.6 minutes and 148 user CPU minutes for the bank, core and nartune config
 =============  ==========================================  =======  =====================
 Bench          Simulated per run                           Runs     Minutes a run, loaded
 =============  ==========================================  =======  =====================
-cal            1.9 us of search, two 10 ns points          4        16.5 to 31
+cal            1.9 us of search, two 10 ns points          4        16.5 to 31 (12 to 23 in CI)
 range          48 points of 10 ns                          4 + 8    about 4
 gate_shift     two 216 ns runs                             4        about 3.3
 startup        until both events and 10 ns more            16       about 0.75
@@ -178,5 +178,7 @@ The cal runs set the length. Each takes about 13 minutes alone at tt (0.39 s a s
 ns, measured over its first 300 ns), but the logic's co-simulation makes ngspice take
 about 2.5 times the time steps of the same circuit without it (32,903 against 12,708 over
 150 ns at ff_cold), and neither the DIV8 input, the reference clock nor the co-simulator's
-output delay is the cause. The run is over the 30 minutes aimed at on 8 cores and stays in
-``signoff/pending``.
+output delay is the cause. That run shared the machine with other work. The whole
+``.ci/run`` on a clean clone, alone on the machine, then took 24.5 minutes and 136 user CPU
+minutes on 8 cores (``time`` around ``.ci/run``, which holds ``make test``), inside the
+30 minutes and 160 CPU minutes aimed at. On 2 cores that is about 70 minutes.

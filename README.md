@@ -22,10 +22,11 @@ PLL locks at any corner from -40 to 125 C and 1.08 to 1.32 V without a per-part 
 
 ## Results
 
-Every figure below comes from one `make signoff` on this machine (8 cores), which ran
-`signoff run` on `signoff/bank.toml`, `signoff/core.toml` and `signoff/nartune.toml` in
-31.6 minutes and 148 user CPU minutes, and from `signoff run signoff/varactor.toml`
-(SIGNOFF PASS). The core, bank and varactor are drawn (`layout/vco_core.py`), DRC-clean
+Every figure below comes from one whole `.ci/run` on a clean clone on this machine
+(`make test`: pytest, then `signoff run` on `signoff/bank.toml`, `signoff/core.toml`,
+`signoff/nartune.toml` and `signoff/varactor.toml`), which took 24.5 minutes and 136 user
+CPU minutes on 8 cores. Its verdicts were SIGNOFF OPEN for bank, core and nartune and
+SIGNOFF PASS for the varactor. The core, bank and varactor are drawn (`layout/vco_core.py`), DRC-clean
 and matched by LVS, and every whole-IP bench simulates their extracted netlists
 (capacitance only, fingers joined by `nartune/fingers.py`). The coil, buffer and prescaler
 are schematics. The model and the flow are not built yet. Rows not met or not built are in
@@ -51,7 +52,7 @@ are schematics. The model and the flow are not built yet. Rows not met or not bu
 | gate_precharge, 20 us after IREF (own row) | <= 10 mV | 1.6 mV at ss_hot | extracted | `precharge` |
 | window_offset_from_zero, first window (own row) | <= 10 mV | 1.5 mV at ss_hot | extracted, logic in d_cosim | `cal` |
 | window_offset_from_vdd, first window (own row) | <= 10 mV | 4.7 mV at ff_cold | extracted | `bias` |
-| gate_shift, steady state under oscillation (own row) | <= 10 mV | 4.5 mV at ff_cold, code 0, 0.6 V | extracted | `gate_shift` |
+| gate_shift, steady state under oscillation (own row) | <= 10 mV | 4.2 mV at ff_cold, code 0, 0.6 V | extracted | `gate_shift` |
 | bias_margin (own row) | >= 100 mV | 30 mV at ss_cold, missed | extracted | `bias` |
 | pushing_stretch (stretch) | <= 100 MHz/V | 122.4 MHz/V at ss_hot, missed | extracted | `pushing` |
 | phase_noise, agreement, flow rows | | not built | | |
@@ -73,8 +74,8 @@ made by `make plots` from the same run, and the drawn blocks (core, bank, varact
 
 `make run` runs the whole IP at typical: the search on transistors with the logic in
 ngspice's d_cosim, then the frequency at VTUNE 0.3 and 0.9 V, and prints them. In the
-run above the tt search took 22 minutes of one core with every other core busy; alone it
-runs at about 0.39 s of CPU a simulated ns (first 300 ns at tt), about 13 minutes.
+CI run above the tt search took 16 minutes of one core with every other core busy; alone
+it runs at about 0.39 s of CPU a simulated ns (first 300 ns at tt), about 13 minutes.
 
 `make test` runs what CI runs: pytest, then `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`.
