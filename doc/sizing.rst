@@ -181,4 +181,6 @@ about 2.5 times the time steps of the same circuit without it (32,903 against 12
 output delay is the cause. That run shared the machine with other work. The whole
 ``.ci/run`` on a clean clone, alone on the machine, then took 24.5 minutes and 136 user CPU
 minutes on 8 cores (``time`` around ``.ci/run``, which holds ``make test``), inside the
-30 minutes and 160 CPU minutes aimed at. On 2 cores that is about 70 minutes.
+30 minutes and 160 CPU minutes aimed at. A second clean-clone run of the next commit
+(documents only) took 27.2 minutes and 150 user CPU minutes with the same figures. On
+2 cores that is about 75 minutes, inside CI's 120.

@@ -22,10 +22,11 @@ PLL locks at any corner from -40 to 125 C and 1.08 to 1.32 V without a per-part 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone on this machine
-(`make test`: pytest, then `signoff run` on `signoff/bank.toml`, `signoff/core.toml`,
-`signoff/nartune.toml` and `signoff/varactor.toml`), which took 24.5 minutes and 136 user
-CPU minutes on 8 cores. Its verdicts were SIGNOFF OPEN for bank, core and nartune and
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 1c154ef on
+this machine (`make test`: pytest, then `signoff run` on `signoff/bank.toml`,
+`signoff/core.toml`, `signoff/nartune.toml` and `signoff/varactor.toml`), which took
+24.5 minutes and 136 user CPU minutes on 8 cores. Later commits changed only documents, and
+a run of the next one gave every figure again. Its verdicts were SIGNOFF OPEN for bank, core and nartune and
 SIGNOFF PASS for the varactor. The core, bank and varactor are drawn (`layout/vco_core.py`), DRC-clean
 and matched by LVS, and every whole-IP bench simulates their extracted netlists
 (capacitance only, fingers joined by `nartune/fingers.py`). The coil, buffer and prescaler
