@@ -182,5 +182,9 @@ output delay is the cause. That run shared the machine with other work. The whol
 ``.ci/run`` on a clean clone, alone on the machine, then took 24.5 minutes and 136 user CPU
 minutes on 8 cores (``time`` around ``.ci/run``, which holds ``make test``), inside the
 30 minutes and 160 CPU minutes aimed at. A second clean-clone run of the next commit
-(documents only) took 27.2 minutes and 150 user CPU minutes with the same figures. On
-2 cores that is about 75 minutes, inside CI's 120.
+(documents only) took 27.2 minutes and 150 user CPU minutes, and a third, of the commit
+after it, 29.3 minutes and 161.5 user CPU minutes, both with the same figures. The whole
+``.ci/run`` was timed, so ``make test`` alone is a minute or two less. The spread of
+136 to 161.5 CPU minutes for the same work puts ``make test`` at the edge of the
+160 minutes, so the budget stays in ``signoff/pending``. On 2 cores the worst run is
+about 81 minutes, inside CI's 120.
