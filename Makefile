@@ -64,8 +64,8 @@ clean:
 .PHONY: stress crossings
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs
 
-# terminal voltages of every MOS device at ff_cold, codes 0 and 15, VTUNE 0.3 and 0.9 V
-stress:
+# terminal voltages of every MOS device at ff_cold, codes 0 and 15, VTUNE 0.3 and 0.9 V, drawn blocks extracted
+stress: extracted
 	rm -rf build/stress
 	$(PYTHON) -m nartune.stress --output build/stress
 

@@ -1,9 +1,11 @@
 """Terminal voltages of every MOS device of the IP in steady oscillation, against the kit's limits.
 
 The whole IP (benches/nartune_dut.inc) runs at a corner with the band code and VTUNE
-of each case. ngspice prints the flattened netlist, from which the drain, gate and
-source node of every MOS device under XDUT are read, and the recorded window of the
-transient gives the largest |VGS|, |VGD| and |VDS| of each device over all cases.
+of each case, the drawn blocks from the extracted netlists that signoff/nartune.toml
+names. ngspice prints the flattened netlist, from which the drain, gate and source node
+of every MOS device under XDUT are read, and the recorded window of the transient gives
+the largest |VGS|, |VGD| and |VDS| of each device over all cases. Magic numbers the
+devices of a drawn block, so those are reported by block and local nets.
 """
 
 import argparse
@@ -11,7 +13,7 @@ import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -23,7 +25,9 @@ CONFIG = ROOT / "signoff" / "nartune.toml"
 CORNER = "ff_cold"
 CASES = ((0, 0.3), (0, 0.9), (15, 0.3), (15, 0.9))
 DUT = "xdut."
+DUT_DECK = ROOT / "benches" / "nartune_dut.inc"
 GROUND = ("0", "gnd")
+TOP_DEVICES = 5
 
 STOP_NS = 200.0
 RECORD_NS = 120.0
@@ -32,6 +36,10 @@ SETTLE_TOLERANCE = 0.01
 
 # a flattened device line of `listing e`: "  286 : n.x1.xm1.nsg13_lv_nmos out in 0 0 x1.xm1:model w=..."
 LISTING_LINE = re.compile(r"^\s*\d+\s*:\s*([nm]\S*)\s+(.*)$", re.IGNORECASE)
+# ngspice warns on stderr for every long .model line of `listing`, and in the joined log the
+# warning lands inside whatever line stdout was flushed in, so it is cut out before reading
+LISTING_WARNING = "Warning: output of command 'listing' will be truncated\n"
+KIT_MOS = re.compile(r"^sg13_(lv|hv)_[np]mos$")
 MODEL_LIMIT = re.compile(r"\b(VGS_MAX|VGD_MAX|VDS_MAX)\s*=\s*([0-9.eE+-]+)")
 
 
@@ -46,6 +54,31 @@ class Device:
     drain: str
     gate: str
     source: str
+    block: str = ""
+    local: str = ""
+    nets: tuple = ()
+    drawn: bool = False
+
+    @property
+    def label(self):
+        if not self.drawn:
+            return self.name
+        drain, gate, source = self.nets
+        return f"{self.block} {self.local} (d {drain}, g {gate}, s {source})"
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    path: Path
+    drawn: bool
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    cell: str
+    nodes: tuple
 
 
 @dataclass(frozen=True)
@@ -102,7 +135,7 @@ def _store(limits, model, found, path):
 def parse_listing(log, prefix=DUT):
     """MOS devices under `prefix` in the output of `listing e`, with their terminal nodes."""
     devices = []
-    for line in log.splitlines():
+    for line in log.replace(LISTING_WARNING, "").splitlines():
         match = LISTING_LINE.match(line)
         if not match:
             continue
@@ -246,23 +279,140 @@ def settled(time, difference, tolerance=SETTLE_TOLERANCE):
     return first, second, abs(second - first) / second <= tolerance
 
 
-# runs
+# cell netlists
 
-def cells_of(config=CONFIG):
-    """Leaf cell files of the sign-off configuration."""
+def load_config(config, root=ROOT):
+    """A sign-off configuration with its included files added in."""
     with open(config, "rb") as handle:
-        library = tomllib.load(handle).get("library", {})
+        data = tomllib.load(handle)
+    library = {}
+    cells = []
+    includes = data.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        inner = load_config(Path(root) / include, root)
+        library.update(inner["library"])
+        cells += inner["cell"]
+    library.update(data.get("library", {}))
+    cells += data.get("cell", [])
+    return {"library": library, "cell": cells}
+
+
+def cells_of(config=CONFIG, schematic=False, root=ROOT):
+    """Leaf cells of the sign-off configuration, each from its extracted netlist where one is named."""
+    data = load_config(config, root)
+    library = data["library"]
     if "cells" not in library or "schematic" not in library:
         raise StressError(f"{config}: [library] has no cells or schematic")
-    files = [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]]
-    absent = [str(path) for path in files if not path.is_file()]
-    if absent:
-        raise StressError(f"cell files not found: {', '.join(absent)}")
-    return files
+    entries = {entry["name"]: entry for entry in data["cell"]}
+    names = list(library["cells"]) + [name for name in entries if name not in library["cells"]]
 
+    cells = []
+    for name in names:
+        entry = entries.get(name, {})
+        extracted = "" if schematic else entry.get("extracted", library.get("extracted", ""))
+        if extracted:
+            path = Path(root) / extracted.format(cell=name)
+            if not path.is_file():
+                raise StressError(f"cell {name}: extracted netlist {path} not found; run make extracted, "
+                                  "or pass --schematic")
+            cells.append(Cell(name, path, True))
+            continue
+        path = Path(root) / entry.get("schematic", library["schematic"]).format(cell=name)
+        if not path.is_file():
+            raise StressError(f"cell {name}: schematic {path} not found")
+        cells.append(Cell(name, path, False))
+    return cells
+
+
+def instances(text):
+    """Subcircuit calls of a netlist by the subcircuit that holds them, the top level under ''."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    found = {"": []}
+    current = ""
+    for line in lines:
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1:
+            current = words[1].lower()
+            found[current] = []
+        elif head == ".ends":
+            current = ""
+        elif head.startswith("x"):
+            positional = []
+            for word in words[1:]:
+                if "=" in word:
+                    break
+                positional.append(word)
+            if positional:
+                found.setdefault(current, []).append(Instance(words[0], positional[-1].lower(), tuple(positional[:-1])))
+    return found
+
+
+def netlist_instances(paths, root=ROOT):
+    """instances() over several files and the files they include, which are read from the project root."""
+    found = {"": []}
+    seen = set()
+    pending = [Path(path) for path in paths]
+    while pending:
+        path = pending.pop(0)
+        if path in seen:
+            continue
+        seen.add(path)
+        text = path.read_text(errors="replace")
+        for match in re.finditer(r"^\s*\.include\s+(\S+)", text, re.IGNORECASE | re.MULTILINE):
+            name = Path(match.group(1).strip("'\""))
+            pending.append(name if name.is_absolute() else Path(root) / name)
+        for cell, calls in instances(text).items():
+            found.setdefault(cell, []).extend(calls)
+    return found
+
+
+def place(devices, found, drawn, prefix=DUT):
+    """Devices with the block that holds them and their nets there; `drawn` names the extracted blocks."""
+    blocks = {}
+
+    def walk(path, cell):
+        blocks[path] = cell
+        for call in found.get(cell, []):
+            if call.cell in found:
+                walk(f"{path}.{call.name.lower()}", call.cell)
+
+    for call in found[""]:
+        if call.cell in found:
+            walk(call.name.lower(), call.cell)
+
+    # a MOS device of a known block that the listing lacks would go unjudged
+    expected = {f"{path}.{call.name.lower()}" for path, cell in blocks.items() if f"{path}.".startswith(prefix)
+                for call in found.get(cell, []) if KIT_MOS.match(call.cell)}
+    missing = sorted(expected - {device.name for device in devices})
+    if missing:
+        raise StressError(f"{len(missing)} MOS devices missing from the flattened netlist, first {missing[0]}")
+
+    placed = []
+    for device in devices:
+        parent, _, local = device.name.rpartition(".")
+        cell = blocks.get(parent)
+        call = next((call for call in found.get(cell, []) if call.name.lower() == local), None)
+        if call is None or len(call.nodes) < 3:
+            placed.append(device)
+            continue
+        placed.append(replace(device, block=cell, local=call.name, nets=call.nodes[:3], drawn=cell in drawn))
+    return placed
+
+
+# runs
 
 def case_deck(code, vtune, cells, stdcells):
-    includes = "\n".join(f".include {path}" for path in [stdcells, *cells])
+    includes = "\n".join(f".include {path}" for path in [stdcells, *(cell.path for cell in cells)])
     step = STEP_PS * 1e-12
     return f"""Nartune stress, code {code}, VTUNE {vtune:g} V
 {includes}
@@ -298,7 +448,8 @@ def run_case(code, vtune, folder, corner=CORNER, cells=None, keep_raw=False):
     except spice.SpiceError as error:
         raise StressError(str(error)) from None
 
-    devices = parse_listing(result.log)
+    found = netlist_instances([DUT_DECK, *(cell.path for cell in cells)])
+    devices = place(parse_listing(result.log), found, {cell.name for cell in cells if cell.drawn})
     waves = read_raw(result.folder / "stress.raw")
     for node in ("time", "tankp", "tankn"):
         if node not in waves:
@@ -311,13 +462,17 @@ def run_case(code, vtune, folder, corner=CORNER, cells=None, keep_raw=False):
     return devices, device_stress(devices, waves), (first, second, steady)
 
 
-def table(stresses, limits):
-    lines = [f"{'device':<44} {'model':<20} {'|VGS|':>6} {'|VGD|':>6} {'|VDS|':>6} {'limit':>6}  case"]
-    for stress in stresses:
+def table(stresses, limits, cases=True):
+    """Devices from the most stressed down, with the limit of each and, if asked, the case of its worst."""
+    ordered = sorted(stresses, key=lambda stress: (-stress.worst, stress.device.name))
+    width = max([len("device")] + [len(stress.device.label) for stress in ordered])
+    lines = [f"{'device':<{width}} {'model':<20} {'|VGS|':>6} {'|VGD|':>6} {'|VDS|':>6} {'limit':>6}"
+             + ("  case" if cases else "")]
+    for stress in ordered:
         limit = limit_of(stress.device, limits)
         flag = "  over" if stress.worst > limit else ""
-        lines.append(f"{stress.device.name:<44} {stress.device.model:<20} {stress.vgs:6.3f} {stress.vgd:6.3f} "
-                     f"{stress.vds:6.3f} {limit:6.2f}  {stress.case}{flag}")
+        lines.append(f"{stress.device.label:<{width}} {stress.device.model:<20} {stress.vgs:6.3f} {stress.vgd:6.3f} "
+                     f"{stress.vds:6.3f} {limit:6.2f}" + (f"  {stress.case}" if cases else "") + flag)
     return "\n".join(lines)
 
 
@@ -334,12 +489,14 @@ def main(argv=None):
     parser.add_argument("--corner", default=CORNER)
     parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--keep-raw", action="store_true", help="keep each case's raw file")
+    parser.add_argument("--schematic", action="store_true", help="every block from its schematic")
+    parser.add_argument("--top", type=int, default=TOP_DEVICES, help="devices listed for each case")
     arguments = parser.parse_args(argv)
 
     output = Path(arguments.output)
     try:
         limits = kit_limits(spice.kit_folder("ihp-sg13g2") / "models")
-        cells = cells_of()
+        cells = cells_of(schematic=arguments.schematic)
         if output.exists() and any(output.iterdir()):
             raise StressError(f"{output} is not empty; remove it first")
 
@@ -354,20 +511,28 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
 
+    drawn = [cell.name for cell in cells if cell.drawn]
+    lines = [f"corner {arguments.corner}, each case {STOP_NS:g} ns, recorded from {RECORD_NS:g} ns, step {STEP_PS:g} ps, "
+             f"settled when the two halves of the recorded swing agree within {100 * SETTLE_TOLERANCE:g}%",
+             f"extracted: {', '.join(drawn)}" if drawn else "extracted: none, every block from its schematic"]
+
     runs = {}
     unsettled = []
-    lines = [f"corner {arguments.corner}, each case {STOP_NS:g} ns, recorded from {RECORD_NS:g} ns, step {STEP_PS:g} ps"]
-    for (code, vtune), (_, stresses, (first, second, steady)) in zip(CASES, outcomes):
-        label = f"code {code}, {vtune:g} V"
-        runs[label] = stresses
-        worst = worst_of(stresses)
-        lines.append(f"{label}: peak swing {1000 * first:.1f} mV then {1000 * second:.1f} mV differential, "
-                     f"{'settled' if steady else 'not settled'}, worst {worst.worst:.3f} V at {worst.device.name}")
-        if not steady:
-            unsettled.append(label)
-
-    merged = merge(runs)
     try:
+        for (code, vtune), (_, stresses, (first, second, steady)) in zip(CASES, outcomes):
+            label = f"code {code}, {vtune:g} V"
+            runs[label] = stresses
+            lines.append("")
+            lines.append(f"{label}: peak swing {1000 * first:.1f} mV then {1000 * second:.1f} mV differential "
+                         f"({1e6 * (second - first):+.0f} uV), {'settled' if steady else 'not settled'}")
+            ranked = sorted(stresses, key=lambda stress: -stress.worst)[:arguments.top]
+            lines.append(table(ranked, limits, cases=False))
+            if not steady:
+                unsettled.append(label)
+
+        merged = merge(runs)
+        lines.append("")
+        lines.append("every device, worst over the cases")
         lines.append(table(merged, limits))
         worst = worst_of(merged)
         limit = limit_of(worst.device, limits)
@@ -378,7 +543,7 @@ def main(argv=None):
     lines.append(f"devices = {len(merged)}")
     lines.append(f"over_limit = {len(over)}")
     lines.append(f"worst_v = {worst.worst:.4f}")
-    lines.append(f"worst device {worst.device.name} ({worst.case}), {worst.worst:.3f} V against {limit:g} V")
+    lines.append(f"worst device {worst.device.label} ({worst.case}), {worst.worst:.3f} V against {limit:g} V")
     report = "\n".join(lines) + "\n"
     print(report, end="")
     (output / "report.txt").write_text(report)

@@ -85,6 +85,15 @@ def test_listing_devices():
     ]
 
 
+def test_listing_warning_inside_a_device_line():
+    line = ("  424 : n.xdut.xbank.x259.nsg13_lv_pmos xdut.xbank.vmid xdut.b0 xdut.xbank.bias0 vdd "
+            "xdut.xbank.x259:sg13g2_lv_pmos_psp w=1e-06\n")
+    log = line[:40] + stress.LISTING_WARNING + line[40:]
+    device, = stress.parse_listing(log)
+    assert device == stress.Device("xdut.xbank.x259", "sg13g2_lv_pmos_psp", "xdut.xbank.vmid", "xdut.b0",
+                                   "xdut.xbank.bias0")
+
+
 def test_listing_without_devices_raises():
     with pytest.raises(stress.StressError, match="no MOS device"):
         stress.parse_listing("   12 : r1 a b 1k\n   13 : .end\n")
@@ -165,3 +174,140 @@ def test_settling():
     growing = steady * (1 + time / 40e-9 * 0.1)
     first, second, ok = stress.settled(time, growing)
     assert not ok and second > first
+
+
+# cell netlists
+
+def write_config(root, cells, extra=""):
+    (root / "cells").mkdir(exist_ok=True)
+    for cell in cells:
+        (root / "cells" / f"{cell}.spice").write_text(f".subckt {cell} A B\n.ends\n")
+    listed = ", ".join(f'"{cell}"' for cell in cells)
+    config = root / "nartune.toml"
+    config.write_text(f'[library]\ncells = [{listed}]\nschematic = "cells/{{cell}}.spice"\n{extra}')
+    return config
+
+
+DRAWN_CORE = '[[cell]]\nname = "core"\nextracted = "build/merged/core.spice"\n'
+
+
+def test_extracted_netlist_takes_the_place_of_the_schematic(tmp_path):
+    config = write_config(tmp_path, ["coil", "core"], DRAWN_CORE)
+    (tmp_path / "build" / "merged").mkdir(parents=True)
+    (tmp_path / "build" / "merged" / "core.spice").write_text(".subckt core A B\n.ends core\n")
+
+    coil, core = stress.cells_of(config, root=tmp_path)
+    assert (coil.path, coil.drawn) == (tmp_path / "cells" / "coil.spice", False)
+    assert (core.path, core.drawn) == (tmp_path / "build" / "merged" / "core.spice", True)
+
+    _, core = stress.cells_of(config, schematic=True, root=tmp_path)
+    assert (core.path, core.drawn) == (tmp_path / "cells" / "core.spice", False)
+
+
+def test_missing_extracted_netlist_raises(tmp_path):
+    config = write_config(tmp_path, ["coil", "core"], DRAWN_CORE)
+    with pytest.raises(stress.StressError, match=r"cell core: extracted netlist .*core.spice not found; run make extracted"):
+        stress.cells_of(config, root=tmp_path)
+
+
+def test_included_file_adds_cells(tmp_path):
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "core.spice").write_text(".subckt core A B\n.ends\n")
+    (tmp_path / "drawn.toml").write_text('[[cell]]\nname = "core"\nextracted = "build/core.spice"\n')
+    config = write_config(tmp_path, ["core"])
+    config.write_text('include = "drawn.toml"\n' + config.read_text())
+    core, = stress.cells_of(config, root=tmp_path)
+    assert core.drawn and core.path == tmp_path / "build" / "core.spice"
+
+
+def test_project_schematics():
+    cells = stress.cells_of(schematic=True)
+    assert "core" in [cell.name for cell in cells]
+    assert not any(cell.drawn for cell in cells)
+
+
+# devices of the drawn blocks
+
+TOP = """* top
+.include cells/top.spice
+XDUT tankp tankn vdd 0 top
+"""
+
+TOP_CELL = """.subckt top TANKP TANKN VDD VSS
+XCORE TANKP TANKN VDD VSS core   ; drawn
+XBUF TANKP TANKN
++ VDD VSS buffer
+.ends
+.subckt buffer INP INN VDD VSS
+XM4 OUT INP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+.ends
+"""
+
+EXTRACTED_CORE = """* core, extracted by Magic
+.subckt core TANKP TANKN VDD VSS
+X23 TANKN TANKP tail VSS sg13_lv_nmos ad=30.4p pd=190.4u as=30.4p ps=190.4u w=160u l=0.13u ng=80
+Cw16 TANKN TANKP 1.5e-14
+.ends core
+"""
+
+LISTING = """\
+  286 : n.xdut.xcore.x23.nsg13_lv_nmos tankn tankp xdut.xcore.tail 0 xdut.xcore.x23:sg13g2_lv_nmos_psp w=1.6e-04
+  290 : n.xdut.xbuf.xm4.nsg13_lv_pmos xdut.xbuf.out tankp vdd vdd xdut.xbuf.xm4:sg13g2_lv_pmos_psp w=4e-06
+"""
+
+
+def placed_devices(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "top.spice").write_text(TOP_CELL)
+    (tmp_path / "dut.inc").write_text(TOP)
+    (tmp_path / "core.spice").write_text(EXTRACTED_CORE)
+    found = stress.netlist_instances([tmp_path / "dut.inc", tmp_path / "core.spice"], root=tmp_path)
+    return stress.place(stress.parse_listing(LISTING), found, {"core"})
+
+
+def test_extracted_device_named_by_block_and_nets(tmp_path):
+    core, buffer = placed_devices(tmp_path)
+    assert (core.block, core.local, core.nets, core.drawn) == ("core", "X23", ("TANKN", "TANKP", "tail"), True)
+    assert core.label == "core X23 (d TANKN, g TANKP, s tail)"
+
+    # a schematic device keeps its own name
+    assert (buffer.block, buffer.nets, buffer.drawn) == ("buffer", ("OUT", "INP", "VDD"), False)
+    assert buffer.label == "xdut.xbuf.xm4"
+
+
+def test_device_missing_from_the_listing_raises(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "top.spice").write_text(TOP_CELL)
+    (tmp_path / "dut.inc").write_text(TOP)
+    (tmp_path / "core.spice").write_text(EXTRACTED_CORE)
+    found = stress.netlist_instances([tmp_path / "dut.inc", tmp_path / "core.spice"], root=tmp_path)
+    devices = stress.parse_listing(LISTING.splitlines()[1])
+    with pytest.raises(stress.StressError, match="1 MOS devices missing .* first xdut.xcore.x23"):
+        stress.place(devices, found, {"core"})
+
+
+def test_device_outside_the_known_cells_keeps_its_name():
+    device = stress.Device("xdut.xd0.xm1", "sg13g2_lv_nmos_psp", "a", "b", "0")
+    placed, = stress.place([device], {"": []}, {"core"})
+    assert placed == device and placed.label == "xdut.xd0.xm1"
+
+
+def test_instances_join_continuation_lines():
+    found = stress.instances(TOP_CELL)
+    assert [(call.name, call.cell, call.nodes) for call in found["top"]] == [
+        ("XCORE", "core", ("TANKP", "TANKN", "VDD", "VSS")),
+        ("XBUF", "buffer", ("TANKP", "TANKN", "VDD", "VSS")),
+    ]
+    assert found["buffer"][0].cell == "sg13_lv_pmos"
+
+
+def test_table_lists_worst_first_by_label(tmp_path):
+    core, buffer = placed_devices(tmp_path)
+    limits = {"sg13g2_lv_nmos_psp": {"VGS_MAX": 1.6, "VGD_MAX": 1.6, "VDS_MAX": 1.6},
+              "sg13g2_lv_pmos_psp": {"VGS_MAX": 1.6, "VGD_MAX": 1.6, "VDS_MAX": 1.6}}
+    text = stress.table([stress.Stress(buffer, 1.2, 1.3, 1.1, "code 15, 0.3 V"),
+                         stress.Stress(core, 1.655, 1.641, 1.655, "code 0, 0.9 V")], limits)
+    header, first, second = text.splitlines()
+    assert first.startswith("core X23 (d TANKN, g TANKP, s tail)")
+    assert first.endswith("code 0, 0.9 V  over")
+    assert second.startswith("xdut.xbuf.xm4") and not second.endswith("over")
