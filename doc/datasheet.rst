@@ -115,7 +115,7 @@ Gate shift in steady oscillation           <= 10 mV      4.2 mV (ff_cold, code 0
 Bias margin of the replica's feed          >= 100 mV     30 mV (ss_cold), short
 Least amplitude                                          473 mV (ss_hot, code 15, 0.3 V)
 Supply pushing (stretch)                   <= 100 MHz/V  122.4 MHz/V (ss_hot), missed
-Largest device voltage, ff_cold            <= 1.6 V      1.655 V (pair, code 0, 0.9 V, schematic), over
+Largest device voltage, ff_cold            <= 1.6 V      1.681 V (pair, code 0, 0.9 V, extracted), over
 =========================================  ============  ====================================
 
 The band map at tt, from the ``range`` bench of the same run (made by ``make plots``):
@@ -150,8 +150,8 @@ Known limits
   VDD. The upper half window is therefore 1.9 to 3.0 band steps, short of the 2.5 that
   the calibration budget assumes at ss_hot and ss_cold, and the replica's feed still has
   only 30 mV (ss_cold) and 50 mV (ss_hot) of margin against the 100 mV aimed at.
-* At ff_cold, code 0, the tank swings 1.64 V peak differential and the pair sees 1.655 V,
-  above the kit's 1.6 V (``make stress``). An amplitude limit is the cure.
+* At ff_cold, code 0, the tank swings 1.67 V peak differential and the pair sees 1.681 V,
+  above the kit's 1.6 V (``make stress``, extracted). An amplitude limit is the cure.
 * Each coupling capacitor puts 137 fF of bottom plate on its varactor gate, which lowers
   the varactor's capacitance ratio from about 4.2 on the schematic to 2.9 drawn.
 * Supply pushing is 42 to 122 MHz/V over the corners, against the stretch aim of

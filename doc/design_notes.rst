@@ -183,12 +183,20 @@ Stress run
 ----------
 
 ``make stress`` (``nartune/stress.py``) runs the whole IP at ff_cold for 200 ns at codes 0
-and 15 and VTUNE 0.3 and 0.9 V, checks that the peak swing agrees within 0.1 mV between
-120 to 160 ns and 160 to 200 ns, and prints the largest VGS, VGD and VDS of each of the
-135 devices against the kit's limits. Swings were 1474, 1641, 1131 and 1263 mV peak
-differential. The cross-coupled pair reaches 1.655 V (VGS and VDS) at code 0, 0.9 V, over
-the kit's 1.6 V, and every other device stays at or below 1.57 V (the prescaler's first
-stage). Bulk voltages are not reported.
+and 15 and VTUNE 0.3 and 0.9 V, with the core, bank and varactor taken from their extracted
+netlists, checks that the peak swing agrees within 1% between 120 to 160 ns and 160 to
+200 ns, and prints the largest VGS, VGD and VDS of every device against the kit's limits.
+Swings were 1511, 1667, 1159 and 1286 mV peak differential, and each case had settled to
+9 uV. The cross-coupled pair reaches 1.681 V (VGS and VDS) and 1.667 V (VGD) at code 0,
+0.9 V, over the kit's 1.6 V. Of the other 139 devices none exceeds 1.566 V (the
+prescaler's first stage). The bank stays at or below 1.351 V and the varactor at or below
+1.208 V. Bulk voltages are not reported.
+
+The first run on the schematics gave 1.655 V for the pair, but its reader lost four or five
+devices a run, because ngspice's warnings about long ``.model`` lines land inside the device
+lines of ``listing``. The script now removes them and stops if a device of a project cell is
+missing. The schematics of today give 1.714 V with ``--schematic``, so the drawn pair sees
+33 mV less than its schematic.
 
 Extracted netlists ten times slower
 -----------------------------------
@@ -229,3 +237,27 @@ the bias margin 80 mV against 100. At ff, 1.32 V, -40 C with slow passives range
 buffer divided from 0.35 V everywhere, and its loop kept at least 101.4 degrees. The
 coarse range covers the four corners but not both ends of the crossings, which is kept in
 ``signoff/pending``.
+
+Negative conductance at ss_hot
+------------------------------
+
+The core's own row asks twice the plan's tank loss at ss_hot (15.4 mS), and the drawn core
+gives 11.5 mS. Three changes were run on copies of the core schematic with ``core_gm`` at
+ss_hot (``signoff sim`` on a scratch configuration), the bank and varactor staying
+extracted for the whole-IP runs:
+
+=====================================  ========  ============  ======================================
+Change                                 g_neg     Core C        Whole IP
+=====================================  ========  ============  ======================================
+none (drawn sizes)                     11.5 mS   208 fF
+tail mirror 57 to 70 times IREF        13.1 mS   210 fF
+pair 160 to 240 um                     13.0 mS   304 fF
+both                                   14.9 mS   307 fF        8.57 mA at tt, range_high 2.518 GHz
+                                                               at ss_cold, start-up 6.8 ns
+=====================================  ========  ============  ======================================
+
+Even the last falls short, and its 100 fF more of pair capacitance lowers range_high by
+115 MHz. Taking that back with a smaller XCF raises range_low at ff_cold past 2.2 GHz, and
+the larger tail adds to the 1.66 V peak swing at ff_cold that already stresses the pair, so
+none of the three is kept. The gap is the plan's current against its coil, and an amplitude
+loop that could run a larger tail only at the slow corners is the route left.

@@ -50,9 +50,9 @@ the last column are schematic simulations at the corner named, made with
        1.6 V limit of the thin-oxide devices.
      - costs reliability margin
      - Off plates held at VDD/2 from one shared divider.
-     - Not yet run. The stress run at ff_cold, code 0, VTUNE 0.3 and 0.9 V is listed in
-       ``signoff/pending``. Note that the swarm's sizes give 1.54 V peak differential at
-       ff_cold, code 0, more than the plan's 1.3 V, which this run must judge.
+     - ``make stress`` at ff_cold, codes 0 and 15, VTUNE 0.3 and 0.9 V, extracted: the
+       bank's devices stay at or below 1.351 V. The pair is over at 1.681 V
+       (``signoff/pending``).
    * - R6. (a) A search that rejects every trial ends at code 0 without counting it.
        (b) A counter cleared only by DIV8 edges reads its last count after DIV8 stops,
        and the search walks to code 15.
@@ -163,7 +163,9 @@ are the rows V1 to V13. Figures in the last column are schematic simulations mad
    * - F8. 1.74 V peak differential at ff_cold.
      - costs reliability margin
      - ``make stress`` prints the largest VGS, VGD and VDS of every device.
-     - ``doc/design_notes.rst``.
+     - ``doc/design_notes.rst``. On the extracted blocks the pair reaches 1.681 V at
+       code 0, 0.9 V, over the kit's 1.6 V, and stays in ``signoff/pending`` with its
+       cure, an amplitude limit.
    * - F9. The buffer did not divide from 0.4 V at ss_cold.
      - risks start-up and calibration
      - Buffer resized (``cells/buffer.spice``).

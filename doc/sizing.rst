@@ -177,8 +177,14 @@ The drift command's own time was not recorded.
 The cal runs set the length. Each takes about 13 minutes alone at tt (0.39 s a simulated
 ns, measured over its first 300 ns), but the logic's co-simulation makes ngspice take
 about 2.5 times the time steps of the same circuit without it (32,903 against 12,708 over
-150 ns at ff_cold), and neither the DIV8 input, the reference clock nor the co-simulator's
-output delay is the cause. That run shared the machine with other work. The whole
+150 ns at ff_cold). Runs of the first 300 ns of ``cal`` at tt narrowed it down. With no
+XSPICE device the solver took 25,528 time points, 225 of them rejected, in 107 s of CPU.
+A single ``adc_bridge`` on any one input, with no co-simulation and no ``dac_bridge``,
+gave 38,800 time points with 7,900 rejected, and the whole bench gave 37,237 with 7,029
+rejected in 124 s. The bridge's delay, the co-simulator's output delay (10 or 30 ps),
+hysteresis on the DIV8 input and ``trtol`` left these counts unchanged, so the rejections
+come from ngspice's handling of event-driven devices and not from the logic's activity.
+The cause inside ngspice was not found. That run shared the machine with other work. The whole
 ``.ci/run`` on a clean clone, alone on the machine, then took 24.5 minutes and 136 user CPU
 minutes on 8 cores (``time`` around ``.ci/run``, which holds ``make test``), inside the
 30 minutes and 160 CPU minutes aimed at. A second clean-clone run of the next commit

@@ -64,7 +64,7 @@ is 2.89 to 2.98 (at least 2.5), the bank's step is 47.7 fF at ff_cold against it
 (missed). The `range` bench also prints the span of each half of the VTUNE window. The
 least is 1.92 band steps (0.6 to 0.9 V at ss_hot), against the 2.5 that the calibration
 budget assumes. The least amplitude is 473 mV peak differential (ss_hot, code 15). The
-stress run (`make stress`, outside CI, on the schematics) finds the pair at 1.655 V at
+stress run (`make stress`, outside CI, core, bank and varactor extracted) finds the pair at 1.681 V at
 ff_cold, code 0, against the kit's 1.6 V. The band map at tt is in `doc/band_map.png`,
 made by `make plots` from the same run, and the drawn blocks (core, bank, varactor) are in
 `doc/layout.png`, made by `make layout-plot`.
@@ -79,7 +79,10 @@ CI run above the tt search took 16 minutes of one core with every other core bus
 it runs at about 0.39 s of CPU a simulated ns (first 300 ns at tt), about 13 minutes.
 
 `make test` runs what CI runs: pytest, then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`.
+`signoff/`, and prints `signoff/pending`. Each run also plants its configuration's faults
+(`tests/faults/`) in a copy of the project and expects a check to fail: two slips in the
+layout script (the core's pair drains, two bank nets swapped), caught by LVS, and a
+decimal slip in the buffer's load resistors, caught by the `current` row.
 
 `make layout` writes the drawn blocks' GDS under `build/layout/`, and `make extracted`
 extracts them with `signoff extract` and joins their fingers into `build/merged/`, which
