@@ -18,7 +18,7 @@ XI3 BIAS3 B3 VMID VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XJ3 BIAS3 B3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * fixed tank capacitance
-XCF TANKP TANKN cap_cmim w=24u l=24u      ; 0.87 pF puts 2.4 GHz near code 6 at 0.6 V, drawn parasitics included
+XCF TANKP TANKN cap_cmim w=22.5u l=22.5u  ; 0.76 pF, code 0 at 0.9 V clears 2.6 GHz with slow passives
 
 * bit 0, 1 unit
 XU1 TANKP TANKN B0 BIAS0 VSS bank_unit
@@ -45,16 +45,16 @@ XU15 TANKP TANKN B3 BIAS3 VSS bank_unit
 
 .ends
 
-* unit cell, about 73 fF across the tank when on
+* unit cell, about 84 fF across the tank when on
 
 .subckt bank_unit TANKP TANKN SW BIAS VSS
 
 * unit capacitors
-XC1 TANKP PLATEP cap_cmim w=9.8u l=9.8u          ; 144 fF, two in series give a 72 fF on-state branch
-XC2 TANKN PLATEN cap_cmim w=9.8u l=9.8u
+XC1 TANKP PLATEP cap_cmim w=10.5u l=10.5u        ; 167 fF, keeps the drawn step above 53 fF at ff_cold
+XC2 TANKN PLATEN cap_cmim w=10.5u l=10.5u
 
 * differential switch
-XM1 PLATEP SW PLATEN VSS sg13_lv_nmos w=46u l=0.13u ng=23   ; about 22 ohm on, keeps the branch Q near 40
+XM1 PLATEP SW PLATEN VSS sg13_lv_nmos w=46u l=0.13u ng=23   ; about 22 ohm on, branch Q near 36
 
 * plate pull-downs, fast settling when the unit turns on
 XM2 PLATEP SW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1

@@ -159,14 +159,39 @@ every corner.
 Bank step smaller than planned
 ------------------------------
 
-The drawn bank, extracted, steps by 47 to 60 fF across the corners, not the plan's 73 fF.
-The plan counted the 72.8 fF on-state branch and left out the 12 fF that an off unit still
-holds across the tank, and the drawn plates add about 15 fF each, which costs another 7 fF.
-The whole IP's steps are measured by ``range`` and its rows hold, but the bank's own row in
-``signoff/bank.toml`` is open. Units of 10.8 um with a 56 um switch met it (58.4 fF at
-ff_cold), but with XCF unchanged they lowered range_high to 2.601 GHz at ss_cold and the
-upper half window to 1.45 band steps at ss_hot, so the 9.8 um unit was kept. Its drawing
-kept the attempt's lower plate parasitics (about 0.6 fF more step).
+The first drawn bank, extracted, stepped by 47 to 60 fF across the corners, not the plan's
+73 fF. The plan counted the 72.8 fF on-state branch and left out the 12 fF that an off unit
+still holds across the tank, and the drawn plates add about 15 fF each, which costs another
+7 fF. With 9.8 um units the bank's own row in ``signoff/bank.toml`` was missed at ff_cold
+(47.7 fF against 53), and at the corner crossing ff, 1.32 V, -40 C with slow passives code 0
+at 0.9 V reached only 2.567 GHz.
+
+A larger unit widens the coarse range and a smaller XCF lifts both ends, so the two were
+changed together. Three attempts were run, each with ``bank_unit`` at its three corners and
+``range`` at the four corners and at the two crossings that bound the range (ss, 1.08 V,
+-40 C with fast passives for range_low and ff, 1.32 V, -40 C with slow passives for
+range_high). Steps are in fF, frequencies in GHz, and the half window is the least span of
+0.6 to 0.9 V in band steps.
+
+========  =======  ======  =======  ==================  ============  ============  ===========
+Attempt   Unit     Switch  XCF      Step tt, ss_hot,    range_low     range_high    Upper half
+                                    ff_cold             worst         worst         window
+========  =======  ======  =======  ==================  ============  ============  ===========
+before    9.8 um   46 um   24 um    54.2, 60.7, 47.7    2.194         2.567         1.92
+1         10.8 um  56 um   24 um    58.4 at ff_cold     not recorded  2.601         1.45
+2         10.8 um  46 um   22.4 um  68.7, 76.7, 60.7    2.151         2.637         1.44
+3 (kept)  10.5 um  46 um   22.5 um  64.2, 71.8, 56.7    2.174         2.634         1.58
+========  =======  ======  =======  ==================  ============  ============  ===========
+
+Attempt 1 kept XCF, so the extra off-state capacitance of the wider switch pulled code 0
+down to 2.601 GHz at ss_cold. A 56 um switch no longer fits beside 10.8 um plates in the
+40 um unit pitch, because its gate bar then runs into the plate stacks and LVS fails, so
+attempts 2 and 3 keep the 46 um switch. Both meet every row. We kept attempt 3, because the
+larger step of attempt 2 leaves only 1.44 band steps in the upper half window at ss_hot and
+lowers the bank's Q at code 15 and ss_hot from 68.5 to 49.9 (54.0 for attempt 3), for about
+10 MHz more at each end of the range. Attempt 3 still clears both ends of the crossings by
+26 MHz or more, and its search margin is at least 33.1 MHz there. The price is the half
+window, which is kept in ``signoff/pending``.
 
 Buffer operating point and second stage
 ---------------------------------------
@@ -226,6 +251,7 @@ fast passives every row held (range 2.138 to 2.792 GHz, search margin 52.0 MHz, 
 165 mV). At ss, 1.08 V, -40 C with fast passives range_low was 2.194 GHz against 2.2 and
 the bias margin 80 mV against 100. At ff, 1.32 V, -40 C with slow passives range_high was
 2.567 GHz against 2.6, with 94.4 MHz of search margin. Start-up took 3.3 to 6.5 ns, the
-buffer divided from 0.35 V everywhere, and its loop kept at least 101.4 degrees. The
-coarse range covers the four corners but not both ends of the crossings, which is kept in
-``signoff/pending``.
+buffer divided from 0.35 V everywhere, and its loop kept at least 101.4 degrees. These
+runs were made with the 9.8 um bank. With the 10.5 um unit and the 22.5 um XCF only
+``range`` was run again at the crossings, where both ends of the range now hold (see the
+bank step above).

@@ -9,8 +9,9 @@ import tempfile
 
 import gdstk
 
-# bank sizes, as in cells/bank.spice
-UNIT_CAP = 9.8           # XC1, XC2 of bank_unit
+# Bank sizes, as in cells/bank.spice. A wider switch needs a wider UNIT_WIDTH, because at 28
+# fingers beside 10.8 um plates the gate bar runs into the plate stacks and LVS fails.
+UNIT_CAP = 10.5          # XC1, XC2 of bank_unit
 SWITCH_W = 46            # XM1 of bank_unit
 SWITCH_FINGERS = 23
 SMALL_W = 1              # XM2, XM3 of bank_unit, XI0 to XJ3 of bank
@@ -18,7 +19,7 @@ PLATE_RES_L = 37         # XR1, XR2 of bank_unit (rhigh)
 RES_W = 0.5
 DIVIDER_L = 115          # XR1, XR2 of bank (rppd)
 DECOUPLING_CAP = 20      # XC1 of bank
-FIXED_CAP = 24.0         # XCF of bank
+FIXED_CAP = 22.5         # XCF of bank
 LENGTH = 0.13
 
 # core sizes, as in cells/core.spice; two-micron fingers throughout
