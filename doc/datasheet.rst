@@ -136,7 +136,7 @@ the kit allows at most 5625 um2 in one. TANKP and TANKN leave on TopMetal2 for t
 Block      Area (um2)    Own row, extracted
 =========  ============  ==============================================
 core       4245          negative conductance 11.5 mS at ss_hot (15.4 asked)
-bank       34681         mean step 47.7 fF at ff_cold (53 asked)
+bank       34358         mean step 56.7 fF at ff_cold (53 asked)
 varactor   51423         capacitance ratio 2.89 at ss_hot (2.5 asked)
 =========  ============  ==============================================
 
@@ -156,7 +156,9 @@ Known limits
   the varactor's capacitance ratio from about 4.2 on the schematic to 2.9 drawn.
 * Supply pushing is 42 to 122 MHz/V over the corners, against the stretch aim of
   100 MHz/V.
-* At the corner crossing ff, 1.32 V, -40 C with slow passives, code 0 at 0.9 V reaches
-  only 2.567 GHz, and at ss, 1.08 V, -40 C with fast passives code 15 at 0.3 V sits at
-  2.194 GHz (``make crossings``). The coarse range is just wide enough for the four
-  corners, not for every crossing.
+* The upper half window shrank to 1.6 band steps at ss_hot when the bank's unit grew to
+  10.5 um so that the range covers the corner crossings (2.174 to 2.634 GHz at its
+  narrowest ends, ``make crossings``). The search still leaves 33 MHz of margin or more
+  there, because the counter's rule chooses the code nearest 2.4 GHz.
+* The pair's small-signal negative conductance is 1.5 times the tank loss at ss_hot, not
+  twice. Start-up still takes about 10 ns against the 50 ns allowed.

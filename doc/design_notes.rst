@@ -275,9 +275,12 @@ none of the three is kept. The gap is the plan's current against its coil, and a
 loop that could run a larger tail only at the slow corners is the route left.
 =======
 buffer divided from 0.35 V everywhere, and its loop kept at least 101.4 degrees. These
-runs were made with the 9.8 um bank. With the 10.5 um unit and the 22.5 um XCF only
-``range`` was run again at the crossings, where both ends of the range now hold (see the
-bank step above).
+runs were made with the 9.8 um bank. With the 10.5 um unit and the 22.5 um XCF ``range``
+was run again at the crossings, where both ends of the range now hold (see the bank step
+above), and so were ``startup``, ``bias`` and ``precharge`` (``signoff sim
+sweeps/crossings.toml BENCH --corner CORNER``). Start-up took 3.5 to 6.8 ns, the precharge
+error was at most 0.95 mV and the first-window offset at most 5.6 mV, and the bias margin
+was unchanged, 80 mV at ss, 1.08 V, -40 C and 165 mV or more at the other two.
 
 Negative conductance at ss_hot
 ------------------------------

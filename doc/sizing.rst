@@ -75,9 +75,9 @@ pair_w             160 um, 80 fingers
 tail_ratio         57 (456 um output device)
 varactor_w         310 um, 155 fingers
 coupling           cap_cmim 90.9 x 90.9 um (12.4 pF)
-unit               cap_cmim 9.8 x 9.8 um (144 fF)
+unit               cap_cmim 9.8 x 9.8 um (144 fF), later 10.5 um
 switch_w           46 um, 23 fingers
-fixed              cap_cmim 22.9 x 22.9 um (0.79 pF), later 25.5 and then 24 um
+fixed              cap_cmim 22.9 x 22.9 um (0.79 pF), later 25.5, 24 and 22.5 um
 replica_l          27.4 um (about 7 kOhm)
 =================  ========================================
 
