@@ -90,32 +90,32 @@ and ``count[7:0]``.
 Results
 -------
 
-Figures from one whole ``.ci/run`` on a clean clone (``signoff run`` on every
-configuration in ``signoff/``), core, bank and varactor extracted unless the line says
+Figures from one whole ``.ci/run`` on a clean clone of commit 24f6655 (``signoff run`` on
+every configuration in ``signoff/``), core, bank and varactor extracted unless the line says
 schematic. The worst value over the corners is given with where it fell.
 
 =========================================  ============  ====================================
 Figure                                     Limit         Result
 =========================================  ============  ====================================
-Margin after the search, tt                >= 0 MHz      49.5 MHz (code 7)
-Margin after the search, all corners       >= 0 MHz      46.3 MHz at ss_cold (80.9 at ff_cold)
-Lowest frequency, code 15 at 0.3 V         <= 2.2 GHz    2.142 GHz (ff_cold)
-Highest frequency, code 0 at 0.9 V         >= 2.6 GHz    2.633 GHz (ss_cold)
-Band overlap                               >= 2 steps    4.61 steps (ss_cold)
-Fine range of a band                       >= 3 steps    5.68 steps (ss_cold)
-Half window, 0.6 to 0.9 V                  >= 2.5 steps  1.92 steps (ss_hot), short
-Search-rule margin on the range run        >= 0 MHz      54.4 MHz (ss_cold)
-EN to 300 mV peak differential             <= 50 ns      9.9 ns (ss_hot, code 15, 0.3 V)
-EN to first DIV8 edge                      <= 100 ns     8.1 ns (ss_cold, code 0, 0.9 V)
-Drift margin, band frozen at 27 C          >= 0 MHz      40.7 MHz (tt)
+Margin after the search, tt                >= 0 MHz      65.1 MHz (code 7)
+Margin after the search, all corners       >= 0 MHz      35.0 MHz at ff_cold (code 9)
+Lowest frequency, code 15 at 0.3 V         <= 2.2 GHz    2.122 GHz (ff_cold)
+Highest frequency, code 0 at 0.9 V         >= 2.6 GHz    2.702 GHz (ss_cold)
+Band overlap                               >= 2 steps    3.69 steps (ss_cold)
+Fine range of a band                       >= 3 steps    4.74 steps (ss_cold)
+Half window, 0.6 to 0.9 V                  >= 2.5 steps  1.58 steps (ss_hot), short
+Search-rule margin on the range run        >= 0 MHz      58.6 MHz (ss_hot)
+EN to 300 mV peak differential             <= 50 ns      10.5 ns (ss_hot, code 15, 0.3 V)
+EN to first DIV8 edge                      <= 100 ns     8.0 ns (ss_cold, code 15, 0.9 V)
+Drift margin, band frozen at 27 C          >= 0 MHz      44.6 MHz (ss_hot)
 Supply current at 1.2 V, tt                <= 9 mA       7.37 mA
 Buffer loop phase margin (schematic)       >= 45 deg     101.8 deg (ff_cold)
-Gate offset in the first window            <= 10 mV      4.7 mV (ff_cold, VTUNE from VDD)
-Gate shift in steady oscillation           <= 10 mV      4.2 mV (ff_cold, code 0, 0.6 V)
+Gate offset in the first window            <= 10 mV      4.8 mV (ff_cold, VTUNE from VDD)
+Gate shift in steady oscillation           <= 10 mV      4.7 mV (ff_cold)
 Bias margin of the replica's feed          >= 100 mV     30 mV (ss_cold), short
-Least amplitude                                          473 mV (ss_hot, code 15, 0.3 V)
-Supply pushing (stretch)                   <= 100 MHz/V  122.4 MHz/V (ss_hot), missed
-Largest device voltage, ff_cold            <= 1.6 V      1.681 V (pair, code 0, 0.9 V, extracted), over
+Least amplitude                                          454 mV (ss_hot, code 15, 0.3 V)
+Supply pushing (stretch)                   <= 100 MHz/V  126.4 MHz/V (ss_hot), missed
+Largest device voltage, ff_cold            <= 1.6 V      1.681 V (pair, ``make stress``), over
 =========================================  ============  ====================================
 
 The band map at tt, from the ``range`` bench of the same run (made by ``make plots``):
@@ -147,18 +147,18 @@ Known limits
 
 * The C-V middle of the varactors sits near VTUNE 0.5 V, not the plan's 0.6 V, because an
   inversion-mode NMOS varactor would need its gate near 1.03 V at ss_cold, 50 mV under
-  VDD. The upper half window is therefore 1.9 to 3.0 band steps, short of the 2.5 that
-  the calibration budget assumes at ss_hot and ss_cold, and the replica's feed still has
-  only 30 mV (ss_cold) and 50 mV (ss_hot) of margin against the 100 mV aimed at.
+  VDD. The upper half window is therefore 1.6 to 2.6 band steps, short of the 2.5 that
+  the calibration budget assumes at tt, ss_hot and ss_cold, and the replica's feed still
+  has only 30 mV (ss_cold) and 50 mV (ss_hot) of margin against the 100 mV aimed at.
 * At ff_cold, code 0, the tank swings 1.67 V peak differential and the pair sees 1.681 V,
   above the kit's 1.6 V (``make stress``, extracted). An amplitude limit is the cure.
 * Each coupling capacitor puts 137 fF of bottom plate on its varactor gate, which lowers
   the varactor's capacitance ratio from about 4.2 on the schematic to 2.9 drawn.
-* Supply pushing is 42 to 122 MHz/V over the corners, against the stretch aim of
+* Supply pushing is 43 to 126 MHz/V over the corners, against the stretch aim of
   100 MHz/V.
-* The upper half window shrank to 1.6 band steps at ss_hot when the bank's unit grew to
-  10.5 um so that the range covers the corner crossings (2.174 to 2.634 GHz at its
-  narrowest ends, ``make crossings``). The search still leaves 33 MHz of margin or more
+* The bank's unit grew to 10.5 um so that the range covers the corner crossings (2.174 to
+  2.634 GHz at its narrowest ends, ``make crossings``), which took the upper half window
+  at ss_hot from 1.9 to 1.6 band steps. The search still leaves 33 MHz of margin or more
   there, because the counter's rule chooses the code nearest 2.4 GHz.
 * The pair's small-signal negative conductance is 1.5 times the tank loss at ss_hot, not
   twice. Start-up still takes about 10 ns against the 50 ns allowed.

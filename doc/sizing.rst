@@ -191,6 +191,12 @@ minutes on 8 cores (``time`` around ``.ci/run``, which holds ``make test``), ins
 (documents only) took 27.2 minutes and 150 user CPU minutes, and a third, of the commit
 after it, 29.3 minutes and 161.5 user CPU minutes, both with the same figures. The whole
 ``.ci/run`` was timed, so ``make test`` alone is a minute or two less. The spread of
-136 to 161.5 CPU minutes for the same work puts ``make test`` at the edge of the
-160 minutes, so the budget stays in ``signoff/pending``. On 2 cores the worst run is
-about 81 minutes, inside CI's 120.
+136 to 161.5 CPU minutes for the same work put ``make test`` at the edge of the
+160 minutes. On 2 cores the worst run is about 81 minutes, inside CI's 120.
+
+``.ci/run`` now times ``make test`` on its own. With the 10.5 um bank and the planted
+buffer fault (one more ``current`` run, 31 s), a whole ``.ci/run`` on a clean clone of
+24f6655 with an empty HOME, alone on the machine, passed with ``make test`` at
+23.2 minutes and 129.4 user CPU minutes on 8 cores (23.6 and 129.8 for the whole
+``.ci/run``). The four ``cal`` runs took 11 to 21 minutes each, and ``signoff/nartune.toml``
+took 22 minutes. On 2 cores ``make test`` would take about 65 minutes.
