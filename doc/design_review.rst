@@ -174,7 +174,8 @@ are the rows V1 to V13. Figures in the last column are schematic simulations mad
    * - V1. With the middle at 0.43 V the upper half window starves.
      - blocks calibration
      - Middle raised to about 0.5 V, the most that 100 mV of headroom allows.
-     - ``range`` prints ``upper_half_steps``: 2.64 at tt.
+     - ``range`` prints ``upper_half_steps``: 2.21 at tt and 1.58 at ss_hot with the
+       10.5 um bank (``signoff/pending``, ``half_window``).
    * - V2. VB is about 18 kOhm, so the gates settle with 0.73 us through it.
      - blocks the window rows
      - 120 pF reservoir on VB.
@@ -193,7 +194,7 @@ are the rows V1 to V13. Figures in the last column are schematic simulations mad
        crossing.
      - blocks the shift row there
      - None needed at the corners. The quasi-static estimate overstated it: read at steady
-       state, the shift is 4.2 mV at ff_cold, code 0, VTUNE 0.6 V. VTUNE 0.3 V and the
+       state, the shift is at most 4.7 mV, at ff_cold (CI run of 24f6655). VTUNE 0.3 V and the
        crossings were not run with the new bench.
      - Row ``gate_shift`` (``gate_shift``).
    * - V6. At the ff, 1.08 V, 125 C, bcs crossing the upper half of codes 9 to 15 spans

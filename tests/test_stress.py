@@ -256,13 +256,16 @@ LISTING = """\
 """
 
 
-def placed_devices(tmp_path):
+def instances_with_extracted_core(tmp_path):
     (tmp_path / "cells").mkdir()
     (tmp_path / "cells" / "top.spice").write_text(TOP_CELL)
     (tmp_path / "dut.inc").write_text(TOP)
     (tmp_path / "core.spice").write_text(EXTRACTED_CORE)
-    found = stress.netlist_instances([tmp_path / "dut.inc", tmp_path / "core.spice"], root=tmp_path)
-    return stress.place(stress.parse_listing(LISTING), found, {"core"})
+    return stress.netlist_instances([tmp_path / "dut.inc", tmp_path / "core.spice"], root=tmp_path)
+
+
+def placed_devices(tmp_path):
+    return stress.place(stress.parse_listing(LISTING), instances_with_extracted_core(tmp_path), {"core"})
 
 
 def test_extracted_device_named_by_block_and_nets(tmp_path):
@@ -276,11 +279,7 @@ def test_extracted_device_named_by_block_and_nets(tmp_path):
 
 
 def test_device_missing_from_the_listing_raises(tmp_path):
-    (tmp_path / "cells").mkdir()
-    (tmp_path / "cells" / "top.spice").write_text(TOP_CELL)
-    (tmp_path / "dut.inc").write_text(TOP)
-    (tmp_path / "core.spice").write_text(EXTRACTED_CORE)
-    found = stress.netlist_instances([tmp_path / "dut.inc", tmp_path / "core.spice"], root=tmp_path)
+    found = instances_with_extracted_core(tmp_path)
     devices = stress.parse_listing(LISTING.splitlines()[1])
     with pytest.raises(stress.StressError, match="1 MOS devices missing .* first xdut.xcore.x23"):
         stress.place(devices, found, {"core"})
