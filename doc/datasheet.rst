@@ -118,7 +118,8 @@ Supply pushing (stretch)                   <= 100 MHz/V  126.4 MHz/V (ss_hot), m
 Largest device voltage, ff_cold            <= 1.6 V      1.681 V (pair, ``make stress``), over
 =========================================  ============  ====================================
 
-The band map at tt, from the ``range`` bench of the same run (made by ``make plots``):
+The band map at tt, from a rerun of the ``range`` bench at tt on the same design (made by
+``doc/band_map.py``, extracted blocks):
 
 .. image:: band_map.png
 

@@ -64,8 +64,9 @@ bench also prints the span of each half of the VTUNE window. The least is 1.58 b
 (0.6 to 0.9 V at ss_hot), against the 2.5 that the calibration budget assumes. The least
 amplitude is 454 mV peak differential (ss_hot, code 15). The stress run (`make stress`,
 outside CI, core, bank and varactor extracted) finds the pair at 1.681 V at ff_cold, code 0,
-against the kit's 1.6 V. The band map at tt is in `doc/band_map.png`, made by `make plots`
-from the same run, and the drawn blocks (core, bank, varactor) are in `doc/layout.png`,
+against the kit's 1.6 V. The band map at tt is in `doc/band_map.png`, made by
+`doc/band_map.py` from a local rerun of `range` at tt on commit 5e2cc3f (the design
+of the CI run, 77.4 MHz of search margin), and the drawn blocks (core, bank, varactor) are in `doc/layout.png`,
 made by `make layout-plot`.
 
 ![Core, bank and varactor](doc/layout.png)
