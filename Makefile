@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 DRAWN := core bank varactor
 
-.PHONY: all run test pytest signoff size plots clean layout extracted layout-plot
+.PHONY: all run test pytest docs signoff size plots clean layout extracted layout-plot
 
 all: cosim extracted
 
@@ -40,7 +40,18 @@ signoff: cosim extracted
 		signoff run $$config || exit 1; \
 	done
 
-test: pytest signoff
+# every document rendered, any docutils warning fails (a broken table or a stray merge marker)
+DOCS := $(wildcard doc/*.rst)
+docs:
+	@test -n "$(DOCS)" || { echo "error: no documents under doc/" >&2; exit 1; }
+	@mkdir -p build/doc
+	@for document in $(DOCS); do \
+		$(PYTHON) -m docutils --halt=warning --exit-status=warning $$document \
+			build/doc/$$(basename $$document .rst).html || { echo "error: $$document does not render cleanly" >&2; exit 1; }; \
+	done
+	@echo "== docs: $(words $(DOCS)) documents rendered without warnings"
+
+test: pytest docs signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

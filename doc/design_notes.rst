@@ -259,21 +259,6 @@ fast passives every row held (range 2.138 to 2.792 GHz, search margin 52.0 MHz, 
 165 mV). At ss, 1.08 V, -40 C with fast passives range_low was 2.194 GHz against 2.2 and
 the bias margin 80 mV against 100. At ff, 1.32 V, -40 C with slow passives range_high was
 2.567 GHz against 2.6, with 94.4 MHz of search margin. Start-up took 3.3 to 6.5 ns, the
-Change                                 g_neg     Core C        Whole IP
-=====================================  ========  ============  ======================================
-none (drawn sizes)                     11.5 mS   208 fF
-tail mirror 57 to 70 times IREF        13.1 mS   210 fF
-pair 160 to 240 um                     13.0 mS   304 fF
-both                                   14.9 mS   307 fF        8.57 mA at tt, range_high 2.518 GHz
-                                                               at ss_cold, start-up 6.8 ns
-=====================================  ========  ============  ======================================
-
-Even the last falls short, and its 100 fF more of pair capacitance lowers range_high by
-115 MHz. Taking that back with a smaller XCF raises range_low at ff_cold past 2.2 GHz, and
-the larger tail adds to the 1.66 V peak swing at ff_cold that already stresses the pair, so
-none of the three is kept. The gap is the plan's current against its coil, and an amplitude
-loop that could run a larger tail only at the slow corners is the route left.
-=======
 buffer divided from 0.35 V everywhere, and its loop kept at least 101.4 degrees. These
 runs were made with the 9.8 um bank. With the 10.5 um unit and the 22.5 um XCF ``range``
 was run again at the crossings, where both ends of the range now hold (see the bank step
@@ -290,4 +275,18 @@ gives 11.5 mS. Three changes were run on copies of the core schematic with ``cor
 ss_hot (``signoff sim`` on a scratch configuration), the bank and varactor staying
 extracted for the whole-IP runs:
 
-=====================================  ========  ============  ===============================
+=====================================  ========  ============  ======================================
+Change                                 g_neg     Core C        Whole IP
+=====================================  ========  ============  ======================================
+none (drawn sizes)                     11.5 mS   208 fF
+tail mirror 57 to 70 times IREF        13.1 mS   210 fF
+pair 160 to 240 um                     13.0 mS   304 fF
+both                                   14.9 mS   307 fF        8.57 mA at tt, range_high 2.518 GHz
+                                                               at ss_cold, start-up 6.8 ns
+=====================================  ========  ============  ======================================
+
+Even the last falls short, and its 100 fF more of pair capacitance lowers range_high by
+115 MHz. Taking that back with a smaller XCF raises range_low at ff_cold past 2.2 GHz, and
+the larger tail adds to the 1.66 V peak swing at ff_cold that already stresses the pair, so
+none of the three is kept. The gap is the plan's current against its coil, and an amplitude
+loop that could run a larger tail only at the slow corners is the route left.
