@@ -61,7 +61,7 @@ clean:
 
 # Longer runs outside CI, each recorded with its result
 
-.PHONY: stress crossings
+.PHONY: stress crossings vtune
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs
 
 # terminal voltages of every MOS device at ff_cold, codes 0 and 15, VTUNE 0.3 and 0.9 V, drawn blocks extracted
@@ -82,3 +82,7 @@ crossings: extracted
 		done; \
 	done; \
 	exit $$status
+
+# VTUNE's pin impedance and the tuning gain's doublet at tt, drawn blocks extracted
+vtune: extracted
+	signoff sim sweeps/vtune.toml vtune_pin tuning_gain --corner tt -j 2 --out build/vtune
