@@ -291,3 +291,89 @@ ss_hot (``signoff sim`` on a scratch configuration), the bank and varactor stayi
 extracted for the whole-IP runs:
 
 =====================================  ========  ============  ===============================
+
+Supply pushing with the tank running
+------------------------------------
+
+The first ``pushing`` bench compared settled runs at VDD 5% above and below its corner value,
+where VB holds the varactor gates. With the tank running the gates follow the tank, which
+sits at VDD, through the 12.4 pF coupling capacitors, and reach VB only through Rb, with a
+time constant near 8 us. A scratch ac run from VDD to the varactors' gate-to-channel voltage
+(code 5, VTUNE 0.6 V, tt, core, bank and varactor extracted, commit af2cc35) gives 0.22 at
+100 Hz, where the gates follow VB, 0.40 at 10 kHz, 0.79 at 100 kHz, 0.83 at 1 MHz and 0.94
+at 100 MHz, above the gates' charge sharing with X through Ra.
+
+The bench now also steps VDD by 5% of its corner value, from 2.5% below it to 2.5% above and
+back, with 1 ns edges and the tank running. It reads the frequency over 20 whole periods
+before the up edge and from 35 ns after each edge, once X has taken its share of the step,
+and its figure is the worse of the settled and the stepped pushing. The run below is
+``signoff sim signoff/nartune.toml pushing`` on commit af2cc35 (core, bank and varactor
+extracted), in MHz/V. Every figure is a fall of the frequency with a rise of VDD.
+
+=========  =======  =======  =========
+Corner     Settled  Step up  Step down
+=========  =======  =======  =========
+tt         65.2     275.1    275.8
+ss_hot     126.4    361.3    362.5
+ss_cold    106.3    241.5    241.8
+ff_cold    43.6     222.2    220.1
+=========  =======  =======  =========
+
+About 1 ns after a step from 1.20 to 1.26 V, before X takes its share, a scratch run at
+tt (commit c32d159) read 303 MHz/V. The bench takes about 80 s of CPU at tt,
+against 24 s for the settled runs alone.
+The stretch row stays missed, now at 362.5 MHz/V at ss_hot, and the cure is a regulated
+supply for the centre tap and the bias branch.
+
+VTUNE pin and tuning gain
+-------------------------
+
+``make vtune`` runs two decks at tt outside CI, with the core, bank and varactor extracted.
+``vtune_pin`` drives the pin alone through 100 ohm, without the benches' loop filter. Its ac
+run at the operating point, where the tank does not swing, gives the pin's capacitance and
+series resistance from 10 kHz to 1.1 GHz. The swing spreads the varactors' C-V curve, so the
+deck also steps the source by 20 mV with the tank running and takes the capacitance from the
+charge that passes the 100 ohm in the next 30 ns. ``tuning_gain`` takes the doublet from an
+ac run of the transfer from the pin to the varactors' gate-to-channel voltage, 100 Hz to
+100 MHz, and the gain under oscillation from a 30 mV step of the loop filter's source,
+read 50 to 59 ns after it, against two settled runs. The figures below come from commit
+af2cc35. ``vtune_pin`` took 68 s of CPU and ``tuning_gain`` 122 s.
+
+=====  ===========  =============  ==========  ==========  =============  =========
+VTUNE  C at 1 MHz,  C under        R at        Corner, ac  Corner under   R at
+       ac           oscillation    10 MHz                  oscillation    10 kHz
+=====  ===========  =============  ==========  ==========  =============  =========
+0.3 V  23.53 pF     22.76 pF       51.2 ohm    133.7 MHz   136.5 MHz      12.0 kohm
+0.6 V  20.93 pF     21.92 pF       50.8 ohm    150.1 MHz   143.0 MHz      250 ohm
+0.9 V  20.83 pF     21.14 pF       50.8 ohm    150.8 MHz   148.3 MHz      141 ohm
+=====  ===========  =============  ==========  ==========  =============  =========
+
+The corner is where the resistance equals the reactance. Below about 100 kHz the varactors'
+channel reaches VB through Rb, which shows as loss, most at 0.3 V where the varactors are
+inverted. Near the PLL's 1 MHz crossing the pin is 21 to 23 pF behind 51 ohm, which the PLL
+counts as part of its C2.
+
+=====  ========  ========  ========  =========  ==========  ============  ==========
+VTUNE  ac ratio  Pole      Zero      Tail       Kv settled  Kv after the  Step ratio
+                                                            step
+=====  ========  ========  ========  =========  ==========  ============  ==========
+0.3 V  0.910     18.3 kHz  20.2 kHz  8.7 us     407 MHz/V   370 MHz/V     0.909
+0.6 V  0.984     19.5 kHz  19.8 kHz  8.2 us     366 MHz/V   358 MHz/V     0.978
+0.9 V  0.987     19.5 kHz  19.7 kHz  8.2 us     126 MHz/V   124 MHz/V     0.988
+=====  ========  ========  ========  =========  ==========  ============  ==========
+
+The ac ratio and the step ratio agree within 0.6%, so the swing barely changes the ratio.
+Both decks read the pole and zero from the circuit, so they follow any change of Rb or of
+the capacitor on X.
+
+``bias`` at tt with the present loop filter (commit af2cc35) printed a first-window offset
+of 3.70 mV and a margin of 150 mV. A scratch copy of its transient put VTUNE within 1 mV of
+0.6 V 80 ns after ``hold`` and within 0.1 mV from 180 ns on, with the C1 node settling at a time
+constant near 25 ns, so the step has settled before the window at 250 ns.
+
+Four ngspice traps were met while these decks were written. ``{vdd}`` is not known in
+``.control`` lines, so the pushing deck reads the supply's value as ``@vdd[dc]``. A ``meas ac`` at the
+last point of a sweep failed as out of interval, so the pin's sweep runs to 1.1 GHz. Neither
+``$&edges[0]`` in a ``meas`` argument nor a variable named from a loop variable inside a
+``let`` expression was expanded, so the values are copied into plain vectors and the pin's
+ac and transient runs share one loop. The first deck also printed its ``f_high_mhz`` in Hz.
