@@ -80,7 +80,7 @@ foreach tune 30 60 90
 end
 
 * Gain under oscillation. A settled run at the upper VTUNE gives the static gain, and a run
-* that steps the loop filter's source from the lower to the upper VTUNE at 20 ns gives the
+* that steps the loop filter's source from the lower to the upper VTUNE at 24 ns gives the
 * gain after the step, both against the pin's own average over the same periods. The reading
 * after the step opens 50 ns after it, once the loop filter has brought the pin within a
 * fraction of a percent and X has shared the gates' charge through Ra, and is over within
@@ -95,15 +95,15 @@ foreach tune 30 60 90
   alterparam vtune = $upper
   reset
   save v(tankp) v(tankn) v(vtune)
-  tran $step 20n 0 $step
+  tran $step 24n 0 $step
   let vd = v(tankp) - v(tankn)
   let pin = v(vtune)
   let first = -1
   let last = -1
-  meas tran first when vd=0 rise=1 td=10n
-  meas tran last when vd=0 rise=21 td=10n
+  meas tran first when vd=0 rise=1 td=12n
+  meas tran last when vd=0 rise=21 td=12n
   if first le 0 or last le first
-    echo error: no 20 periods after 10 ns at VTUNE $upper V
+    echo error: no 20 periods after 12 ns at VTUNE $upper V
     quit 1
   end
   let pin_settled = -1
@@ -117,13 +117,13 @@ foreach tune 30 60 90
   * step from the lower VTUNE
   alterparam vtune = $lower
   reset
-  alter @VTUNE[pwl] = [ 0 $lower 20n $lower 21n $upper ]
+  alter @VTUNE[pwl] = [ 0 $lower 24n $lower 25n $upper ]
   save v(tankp) v(tankn) v(vtune)
-  tran $step 80n 0 $step
+  tran $step 88n 0 $step
   let vd = v(tankp) - v(tankn)
   let pin = v(vtune)
-  compose opens values 10e-9 71e-9
-  compose closes values 20e-9 80e-9
+  compose opens values 12e-9 75e-9
+  compose closes values 24e-9 88e-9
   let freqs = vector(2)
   let pins = vector(2)
   let k = 0
@@ -134,7 +134,7 @@ foreach tune 30 60 90
     meas tran first when vd=0 rise=1 td=$&opening
     meas tran last when vd=0 rise=21 td=$&opening
     if first le 0 or last le first or last gt closes[k]
-      echo error: no 20 periods between $&opening s and the window's end at VTUNE $lower V
+      echo error: no 20 periods between $&opening s and the end of its window at VTUNE $lower V
       quit 1
     end
     let level = -1
