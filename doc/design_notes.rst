@@ -295,13 +295,13 @@ extracted for the whole-IP runs:
 Supply pushing with the tank running
 ------------------------------------
 
-The first ``pushing`` bench compared settled runs at VDD 5% above and below its corner value,
-where VB holds the varactor gates. With the tank running the gates follow the tank, which
-sits at VDD, through the 12.4 pF coupling capacitors, and reach VB only through Rb, with a
-time constant near 8 us. A scratch ac run from VDD to the varactors' gate-to-channel voltage
-(code 5, VTUNE 0.6 V, tt, core, bank and varactor extracted, commit af2cc35) gives 0.22 at
-100 Hz, where the gates follow VB, 0.40 at 10 kHz, 0.79 at 100 kHz, 0.83 at 1 MHz and 0.94
-at 100 MHz, above the gates' charge sharing with X through Ra.
+The first ``pushing`` bench compared settled runs at VDD 5% above and below its corner
+value, where VB holds the varactor gates. With the tank running the gates follow the tank,
+which sits at VDD, through the 12.4 pF coupling capacitors, and reach VB only through Rb,
+with a time constant near 8 us. A scratch ac run from VDD to the varactors' gate-to-channel
+voltage (code 5, VTUNE 0.6 V, tt, core, bank and varactor extracted, commit af2cc35) gives
+0.22 at 100 Hz, where the gates follow VB, 0.40 at 10 kHz, 0.79 at 100 kHz, 0.83 at 1 MHz
+and 0.94 at 100 MHz, above the gates' charge sharing with X through Ra.
 
 The bench now also steps VDD by 5% of its corner value, from 2.5% below it to 2.5% above and
 back, with 1 ns edges and the tank running. It reads the frequency over 20 whole periods
@@ -319,11 +319,10 @@ ss_cold    106.3    241.5    241.8
 ff_cold    43.6     222.2    220.1
 =========  =======  =======  =========
 
-About 1 ns after a step from 1.20 to 1.26 V, before X takes its share, a scratch run at
-tt (commit c32d159) read 303 MHz/V. The bench takes about 80 s of CPU at tt,
-against 24 s for the settled runs alone.
-The stretch row stays missed, now at 362.5 MHz/V at ss_hot, and the cure is a regulated
-supply for the centre tap and the bias branch.
+About 1 ns after a step from 1.20 to 1.26 V, before X takes its share, a scratch run at tt
+(commit c32d159) read 303 MHz/V. The bench takes about 80 s of CPU at tt, against 24 s for
+the settled runs alone. The stretch row stays missed, now at 362.5 MHz/V at ss_hot, and the
+cure is a regulated supply for the centre tap and the bias branch.
 
 VTUNE pin and tuning gain
 -------------------------
@@ -334,10 +333,10 @@ run at the operating point, where the tank does not swing, gives the pin's capac
 series resistance from 10 kHz to 1.1 GHz. The swing spreads the varactors' C-V curve, so the
 deck also steps the source by 20 mV with the tank running and takes the capacitance from the
 charge that passes the 100 ohm in the next 30 ns. ``tuning_gain`` takes the doublet from an
-ac run of the transfer from the pin to the varactors' gate-to-channel voltage, 100 Hz to
-100 MHz, and the gain under oscillation from a 30 mV step of the loop filter's source,
-read 50 to 59 ns after it, against two settled runs. The figures below come from commit
-af2cc35. ``vtune_pin`` took 68 s of CPU and ``tuning_gain`` 122 s.
+ac run of the transfer from the pin to the varactors' gate-to-channel voltage, 100 Hz to 100
+MHz, and the gain under oscillation from a 30 mV step of the loop filter's source, read 50
+to 59 ns after it, against two settled runs. The pin's figures come from commit af2cc35 and
+the gain's from 2592189. ``vtune_pin`` took 68 s of CPU and ``tuning_gain`` 134 s.
 
 =====  ===========  =============  ==========  ==========  =============  =========
 VTUNE  C at 1 MHz,  C under        R at        Corner, ac  Corner under   R at
@@ -357,23 +356,30 @@ counts as part of its C2.
 VTUNE  ac ratio  Pole      Zero      Tail       Kv settled  Kv after the  Step ratio
                                                             step
 =====  ========  ========  ========  =========  ==========  ============  ==========
-0.3 V  0.910     18.3 kHz  20.2 kHz  8.7 us     407 MHz/V   370 MHz/V     0.909
-0.6 V  0.984     19.5 kHz  19.8 kHz  8.2 us     366 MHz/V   358 MHz/V     0.978
-0.9 V  0.987     19.5 kHz  19.7 kHz  8.2 us     126 MHz/V   124 MHz/V     0.988
+0.3 V  0.910     18.3 kHz  20.2 kHz  8.7 us     407 MHz/V   371 MHz/V     0.912
+0.6 V  0.984     19.5 kHz  19.8 kHz  8.2 us     365 MHz/V   358 MHz/V     0.980
+0.9 V  0.987     19.5 kHz  19.7 kHz  8.2 us     125 MHz/V   124 MHz/V     0.993
 =====  ========  ========  ========  =========  ==========  ============  ==========
 
-The ac ratio and the step ratio agree within 0.6%, so the swing barely changes the ratio.
-Both decks read the pole and zero from the circuit, so they follow any change of Rb or of
-the capacitor on X.
+The ac ratio and the step ratio agree within 0.6%, so at tt the swing barely changes the
+ratio. Moving the step and its windows by 4 ns moved the step ratio by up to 0.5%, which is
+the step reading's resolution. Both decks read the pole and zero from the circuit, so they
+follow any change of Rb or of the capacitor on X. The same ``tuning_gain`` deck on a scratch
+configuration with the other corners gave a pole of 16.9 to 17.7 kHz and a tail of 9.0 to
+9.4 us at ss_hot, 11.8 to 12.5 kHz and 12.7 to 13.5 us at ss_cold, and 23.1 to 24.8 kHz and
+6.4 to 6.9 us at ff_cold. The ratio at 0.3 V was 0.89 to 0.92 at every corner, and at
+ff_cold, where the swing is largest, the step ratio fell to 0.973 at 0.6 V against an ac
+ratio of 0.984.
 
 ``bias`` at tt with the present loop filter (commit af2cc35) printed a first-window offset
 of 3.70 mV and a margin of 150 mV. A scratch copy of its transient put VTUNE within 1 mV of
-0.6 V 80 ns after ``hold`` and within 0.1 mV from 180 ns on, with the C1 node settling at a time
-constant near 25 ns, so the step has settled before the window at 250 ns.
+0.6 V 80 ns after ``hold`` and within 0.1 mV from 180 ns on, with the C1 node settling at a
+time constant near 25 ns, so the step has settled before the window at 250 ns.
 
 Four ngspice traps were met while these decks were written. ``{vdd}`` is not known in
-``.control`` lines, so the pushing deck reads the supply's value as ``@vdd[dc]``. A ``meas ac`` at the
-last point of a sweep failed as out of interval, so the pin's sweep runs to 1.1 GHz. Neither
-``$&edges[0]`` in a ``meas`` argument nor a variable named from a loop variable inside a
-``let`` expression was expanded, so the values are copied into plain vectors and the pin's
-ac and transient runs share one loop. The first deck also printed its ``f_high_mhz`` in Hz.
+``.control`` lines, so the pushing deck reads the supply's value as ``@vdd[dc]``. A
+``meas ac`` at the last point of a sweep failed as out of interval, so the pin's sweep runs
+to 1.1 GHz. Neither ``$&edges[0]`` in a ``meas`` argument nor a variable named from a loop variable
+inside a ``let`` expression was expanded, so the values are copied into plain vectors and
+the pin's ac and transient runs share one loop. The earlier pushing deck printed its
+``f_high_mhz`` in Hz.
