@@ -70,7 +70,7 @@ destroy all
 
 * dynamic: VDD steps by 5% of its corner value, centred on it, up at 30 ns and back down at
 * 75 ns, with 1 ns edges. The gates jump with the tank through the coupling capacitors and
-* then share charge with X through Ra (time constant near 8 ns), while VB and the gates'
+* then share charge with X through Ra (time constant near 7 ns), while VB and the gates'
 * path through Rb take microseconds. Each reading therefore opens 35 ns after an edge, once
 * the charge sharing has settled to a fraction of a percent of the step's effect, and is
 * over 45 ns after it. The first reading, before the up edge, opens at 20 ns, after the
