@@ -350,7 +350,9 @@ VTUNE  C at 1 MHz,  C under        R at        Corner, ac  Corner under   R at
 The corner is where the resistance equals the reactance. Below about 100 kHz the varactors'
 channel reaches VB through Rb, which shows as loss, most at 0.3 V where the varactors are
 inverted. Near the PLL's 1 MHz crossing the pin is 21 to 23 pF behind 51 ohm, which the PLL
-counts as part of its C2.
+counts as part of its C2. The same deck at the other three corners (scratch configuration,
+commit 18f6f1b) gave 18.8 to 25.5 pF in the ac run and 19.6 to 25.1 pF under oscillation,
+behind 47.0 ohm at ff_cold to 55.4 ohm at ss_cold, with the corner between 114 and 181 MHz.
 
 =====  ========  ========  ========  =========  ==========  ============  ==========
 VTUNE  ac ratio  Pole      Zero      Tail       Kv settled  Kv after the  Step ratio
