@@ -324,7 +324,7 @@ About 1 ns after a step from 1.20 to 1.26 V, before X takes its share, a scratch
 the settled runs alone. The stretch row stays missed, now at 362.5 MHz/V at ss_hot, and the
 cure is a regulated supply for the centre tap and the bias branch.
 
-To see the slow end, the up step was run for 9 us at tt (scratch deck, commit c32d159, 57
+To see the slow end, the up step was run for 9 us at tt (scratch deck, commit af2cc35, 57
 minutes of CPU). The frequency's fall read 275.1 MHz/V at 66 ns, as the bench does, 263.3 at
 0.5 us, 229.9 at 2 us, 188.6 at 5 us and 160.7 at 9 us. VB rose by 13.6 mV, 0.23 of the
 step, with a time constant near 1.9 us and had settled by 8 us. X was still 8.3 mV above VB
