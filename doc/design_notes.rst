@@ -290,3 +290,104 @@ Even the last falls short, and its 100 fF more of pair capacitance lowers range_
 the larger tail adds to the 1.66 V peak swing at ff_cold that already stresses the pair, so
 none of the three is kept. The gap is the plan's current against its coil, and an amplitude
 loop that could run a larger tail only at the slow corners is the route left.
+
+Supply pushing with the tank running
+------------------------------------
+
+The first ``pushing`` bench compared settled runs at VDD 5% above and below its corner
+value, where VB holds the varactor gates. With the tank running the gates follow the tank,
+which sits at VDD, through the 12.4 pF coupling capacitors, and reach VB only through Rb,
+with a time constant near 8 us. A scratch ac run from VDD to the varactors' gate-to-channel
+voltage (code 5, VTUNE 0.6 V, tt, core, bank and varactor extracted, commit af2cc35) gives
+0.22 at 100 Hz, where the gates follow VB, 0.40 at 10 kHz, 0.79 at 100 kHz, 0.83 at 1 MHz
+and 0.94 at 100 MHz, above the gates' charge sharing with X through Ra.
+
+The bench now also steps VDD by 5% of its corner value, from 2.5% below it to 2.5% above and
+back, with 1 ns edges and the tank running. It reads the frequency over 20 whole periods
+before the up edge and from 35 ns after each edge, once X has taken its share of the step,
+and its figure is the worse of the settled and the stepped pushing. The run below is
+``signoff sim signoff/nartune.toml pushing`` on commit af2cc35 (core, bank and varactor
+extracted), in MHz/V. Every figure is a fall of the frequency with a rise of VDD.
+
+=========  =======  =======  =========
+Corner     Settled  Step up  Step down
+=========  =======  =======  =========
+tt         65.2     275.1    275.8
+ss_hot     126.4    361.3    362.5
+ss_cold    106.3    241.5    241.8
+ff_cold    43.6     222.2    220.1
+=========  =======  =======  =========
+
+About 1 ns after a step from 1.20 to 1.26 V, before X takes its share, a scratch run at tt
+(commit c32d159) read 303 MHz/V. The bench takes about 80 s of CPU at tt, against 24 s for
+the settled runs alone. The stretch row stays missed, now at 362.5 MHz/V at ss_hot, and the
+cure is a regulated supply for the centre tap and the bias branch.
+
+To see the slow end, the up step was run for 9 us at tt (scratch deck, commit af2cc35, 57
+minutes of CPU). The frequency's fall read 275.1 MHz/V at 66 ns, as the bench does, 263.3 at
+0.5 us, 229.9 at 2 us, 188.6 at 5 us and 160.7 at 9 us. VB rose by 13.6 mV, 0.23 of the
+step, with a time constant near 1.9 us and had settled by 8 us. X was still 8.3 mV above VB
+at 9 us and closing on it with a time constant near 9 us, so the run ends before the
+settled figure. A single exponential through the last readings puts that near 80 MHz/V.
+
+VTUNE pin and tuning gain
+-------------------------
+
+``make vtune`` runs two decks at tt outside CI, with the core, bank and varactor extracted.
+``vtune_pin`` drives the pin alone through 100 ohm, without the benches' loop filter. Its ac
+run at the operating point, where the tank does not swing, gives the pin's capacitance and
+series resistance from 10 kHz to 1.1 GHz. The swing spreads the varactors' C-V curve, so the
+deck also steps the source by 20 mV with the tank running and takes the capacitance from the
+charge that passes the 100 ohm in the next 30 ns. ``tuning_gain`` takes the doublet from an
+ac run of the transfer from the pin to the varactors' gate-to-channel voltage, 100 Hz to 100
+MHz, and the gain under oscillation from a 30 mV step of the loop filter's source, read 50
+to 59 ns after it, against two settled runs. The pin's figures come from commit af2cc35 and
+the gain's from 2592189. ``vtune_pin`` took 68 s of CPU and ``tuning_gain`` 134 s.
+
+=====  ===========  =============  ==========  ==========  =============  =========
+VTUNE  C at 1 MHz,  C under        R at        Corner, ac  Corner under   R at
+       ac           oscillation    10 MHz                  oscillation    10 kHz
+=====  ===========  =============  ==========  ==========  =============  =========
+0.3 V  23.53 pF     22.76 pF       51.2 ohm    133.7 MHz   136.5 MHz      12.0 kohm
+0.6 V  20.93 pF     21.92 pF       50.8 ohm    150.1 MHz   143.0 MHz      250 ohm
+0.9 V  20.83 pF     21.14 pF       50.8 ohm    150.8 MHz   148.3 MHz      141 ohm
+=====  ===========  =============  ==========  ==========  =============  =========
+
+The corner is where the resistance equals the reactance. Below about 100 kHz the varactors'
+channel reaches VB through Rb, which shows as loss, most at 0.3 V where the varactors are
+inverted. Near the PLL's 1 MHz crossing the pin is 21 to 23 pF behind 51 ohm, which the PLL
+counts as part of its C2. The same deck at the other three corners (scratch configuration,
+commit 18f6f1b) gave 18.8 to 25.5 pF in the ac run and 19.6 to 25.1 pF under oscillation,
+behind 47.0 ohm at ff_cold to 55.4 ohm at ss_cold, with the corner between 114 and 181 MHz.
+
+=====  ========  ========  ========  =========  ==========  ============  ==========
+VTUNE  ac ratio  Pole      Zero      Tail       Kv settled  Kv after the  Step ratio
+                                                            step
+=====  ========  ========  ========  =========  ==========  ============  ==========
+0.3 V  0.910     18.3 kHz  20.2 kHz  8.7 us     407 MHz/V   371 MHz/V     0.912
+0.6 V  0.984     19.5 kHz  19.8 kHz  8.2 us     365 MHz/V   358 MHz/V     0.980
+0.9 V  0.987     19.5 kHz  19.7 kHz  8.2 us     125 MHz/V   124 MHz/V     0.993
+=====  ========  ========  ========  =========  ==========  ============  ==========
+
+The ac ratio and the step ratio agree within 0.6%, so at tt the swing barely changes the
+ratio. Moving the step and its windows by 4 ns moved the step ratio by up to 0.5%, which is
+the step reading's resolution. Both decks read the pole and zero from the circuit, so they
+follow any change of Rb or of the capacitor on X. The same ``tuning_gain`` deck on a scratch
+configuration with the other corners gave a pole of 16.9 to 17.7 kHz and a tail of 9.0 to
+9.4 us at ss_hot, 11.8 to 12.5 kHz and 12.7 to 13.5 us at ss_cold, and 23.1 to 24.8 kHz and
+6.4 to 6.9 us at ff_cold. The ratio at 0.3 V was 0.89 to 0.92 at every corner, and at
+ff_cold, where the swing is largest, the step ratio fell to 0.973 at 0.6 V against an ac
+ratio of 0.984.
+
+``bias`` at tt with the present loop filter (commit af2cc35) printed a first-window offset
+of 3.70 mV and a margin of 150 mV. A scratch copy of its transient put VTUNE within 1 mV of
+0.6 V 80 ns after ``hold`` and within 0.1 mV from 180 ns on, with the C1 node settling at a
+time constant near 25 ns, so the step has settled before the window at 250 ns.
+
+Four ngspice traps were met while these decks were written. ``{vdd}`` is not known in
+``.control`` lines, so the pushing deck reads the supply's value as ``@vdd[dc]``. A
+``meas ac`` at the last point of a sweep failed as out of interval, so the pin's sweep runs
+to 1.1 GHz. Neither ``$&edges[0]`` in a ``meas`` argument nor a variable named from a loop variable
+inside a ``let`` expression was expanded, so the values are copied into plain vectors and
+the pin's ac and transient runs share one loop. The earlier pushing deck printed its
+``f_high_mhz`` in Hz.
