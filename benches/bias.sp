@@ -54,9 +54,11 @@ echo middle_v = $&middle_v
 echo margin_mv = $&margin_mv
 destroy all
 
-* gate offset at the first window, 230 ns after hold (150 ns to ready, 80 ns to the window)
+* Gate offset at the first window, 230 ns after hold (150 ns to ready, 80 ns to the window),
+* against VB before hold. The VTUNE step pushes charge into VB through the reset switches, so
+* VB at the window is no reference.
 reset
-save v(tankp) v(tankn) v(xdut.xtank.xvar.gatep) v(xdut.xtank.ivb)
+save v(tankp) v(tankn) v(xdut.xtank.xvar.gatep) v(xdut.xtank.ivb) v(vtune)
 tran 12p 262n 0 12p
 let vd = v(tankp) - v(tankn)
 let gate = v(xdut.xtank.xvar.gatep)
@@ -67,5 +69,13 @@ meas tran t_last when vd=0 rise=21 td=250n
 meas tran gate_window avg gate from=$&t_first to=$&t_last
 let window_offset_mv = 1000 * abs(gate_window - bias_before)
 echo window_offset_mv = $&window_offset_mv
+
+* VTUNE through the loop filter, 50 ns after hold and over the first window
+meas tran vtune_early find v(vtune) at=70n
+meas tran vtune_window avg v(vtune) from=$&t_first to=$&t_last
+let vtune_early_mv = 1000 * abs(vtune_early - 0.6)
+let vtune_window_mv = 1000 * abs(vtune_window - 0.6)
+echo vtune_early_mv = $&vtune_early_mv
+echo vtune_window_mv = $&vtune_window_mv
 .endc
 .end

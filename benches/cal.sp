@@ -73,14 +73,24 @@ let bit2 = b2 gt 0.6
 let bit3 = b3 gt 0.6
 let band = bit0 + 2 * bit1 + 4 * bit2 + 8 * bit3
 
-* gate against VB at the first window, which opens 4 reference cycles after ready
+* Gate at the first window, which opens 4 reference cycles after ready, against VB just
+* before hold. The VTUNE step at hold pushes charge into VB through the reset switches, so VB
+* at the window is no reference.
 let vd = v(tankp) - v(tankn)
-let offset = v(xdut.xfront.xtank.xvar.gatep) - v(xdut.xfront.xtank.ivb)
+let gate = v(xdut.xfront.xtank.xvar.gatep)
+let t_hold = -1
+meas tran t_hold when v(hold_l)=0.5 rise=1
+if t_hold < 0
+  echo error: hold never rose
+  quit 1
+end
+let t_before = t_hold - 1n
+meas tran bias_before find v(xdut.xfront.xtank.ivb) at=$&t_before
 let t_window = 196n + 4 * 20n
 meas tran t_first when vd=0 rise=1 td=$&t_window
 meas tran t_last when vd=0 rise=21 td=$&t_window
-meas tran window_offset avg offset from=$&t_first to=$&t_last
-let window_offset_mv = 1000 * abs(window_offset)
+meas tran gate_window avg gate from=$&t_first to=$&t_last
+let window_offset_mv = 1000 * abs(gate_window - bias_before)
 let done_us = t_done * 1e6
 set band_found = "$&band"
 set done_found = "$&done_us"

@@ -39,15 +39,16 @@ CFN2 fn2 0 1p
 * is set high so that the truncation error never cuts the 12 ps step.
 .option method=trap reltol=1e-6 trtol=70000
 .control
-* Cases: code 0 at 0.9 V, the largest swing, and code 0 at 0.6 V. The search decides at
-* 0.6 V, and any code it can choose adds bank capacitance and loss to code 0, so at 0.6 V its
-* swing, and with it the gate current, is below that of code 0.
-set codes = ( 0 0 )
-set tunes = ( 0.9 0.6 )
-set names = ( c0_v90 c0_v60 )
+* Cases: code 0 at 0.9 V, the largest swing, code 0 at 0.6 V, where the search decides, and
+* code 0 at 0.3 V, where the gate sits furthest above the channel and tunnels most. Any other
+* code adds bank capacitance and loss to code 0, so its swing, and with it the gate current,
+* is below that of code 0 at the same VTUNE.
+set codes = ( 0 0 0 )
+set tunes = ( 0.9 0.6 0.3 )
+set names = ( c0_v90 c0_v60 c0_v30 )
 set worst = 0
 set index = 1
-while $index <= 2
+while $index <= 3
   set code = $codes[$index]
   set tune = $tunes[$index]
   set name = $names[$index]

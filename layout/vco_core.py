@@ -697,15 +697,15 @@ SWITCH_PMOS_FINGERS = 2  # XM3, XM4, two-micron fingers
 REPLICA_FINGERS = 20     # XM5, two-micron fingers
 RESERVOIR_FINGERS = 10   # XM6, per device; five devices each side of the axis, 100 fingers in all
 RESERVOIR_L = 10.0
-GATE_RES_L = 7.5         # XR1, XR2 (rppd)
-BIAS_RES_L = 155         # XR5, XR6 (rhigh), drawn straight
+GATE_RES_L = 3.75        # XR1, XR2 (rppd)
+BIAS_RES_L = 61          # XR5, XR6 (rhigh), drawn straight
 REPLICA_RES_W, REPLICA_RES_L = 1, 72     # XR3 (rppd)
 TUNE_RES_W, TUNE_RES_L = 7, 1.1          # XR4 (rppd)
-FILTER_CAP = 36          # XC5, XC6
-# The kit's deck allows 5625 um2 in one MIM (MIM.g), so XC1 and XC2 (90.9 um square) are
-# drawn as three 45.45 x 60.6 um plates each and XC4 (115 um square) as four 50 x 66.125 um
+FILTER_CAP = 44          # XC5, XC6
+# The kit's deck allows 5625 um2 in one MIM (MIM.g), so XC1 and XC2 (148.44 um square) are
+# drawn as four 45.45 x 121.2 um plates each and XC4 (115 um square) as four 50 x 66.125 um
 # plates. LVS adds parallel plates up, so the areas compare exactly.
-COUPLING_W, COUPLING_L, COUPLING_PLATES = 45.45, 60.6, 3
+COUPLING_W, COUPLING_L, COUPLING_PLATES = 45.45, 121.2, 4
 TUNE_CAP_W, TUNE_CAP_L, TUNE_CAP_PLATES = 50.0, 66.125, 4
 
 # floorplan heights: reservoir rows, bias strip, varactor row, coupling plates
@@ -713,7 +713,7 @@ RESERVOIR_Y = [8.0 + 14.0 * k for k in range(5)]
 BIAS_Y = 78.5
 VARACTOR_Y = 92.0
 COUPLING_Y = 96.5
-VARACTOR_NORTH = 160.0
+VARACTOR_NORTH = COUPLING_Y + COUPLING_L + 2.9
 
 
 def varactor_half(library, kit):
@@ -756,7 +756,10 @@ def varactor_half(library, kit):
     # XR5 along the strip, XP at the outer end and IVB at the axis
     bias = kit("rhigh", w="0.5u", l=um(BIAS_RES_L), b="0")
     cell.add(gdstk.Reference(bias, (-3.5, BIAS_Y), rotation=math.pi / 2))
-    box(cell, "Metal1", -159.0, BIAS_Y + 0.02, -158.6, BIAS_Y + 1.95)
+    end = -3.5 - BIAS_RES_L - 0.28
+    box(cell, "Metal1", end - 0.2, BIAS_Y + 0.02, end + 0.2, BIAS_Y + 1.95)
+    via(cell, "Metal1", end - 0.2, BIAS_Y + 1.45, end + 0.2, BIAS_Y + 1.95)
+    box(cell, "Metal1", -159.0, BIAS_Y + 1.45, -158.6, BIAS_Y + 1.95)
     via(cell, "Metal1", -159.0, BIAS_Y + 1.45, -158.6, BIAS_Y + 1.95)
 
     # XP on Metal2 from XR1 and XR5 to the reset switch
