@@ -61,7 +61,7 @@ clean:
 
 # Longer runs outside CI, each recorded with its result
 
-.PHONY: stress crossings
+.PHONY: stress crossings settle
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs
 
 # terminal voltages of every MOS device at ff_cold, codes 0 and 15, VTUNE 0.3 and 0.9 V, drawn blocks extracted
@@ -82,3 +82,7 @@ crossings: extracted
 		done; \
 	done; \
 	exit $$status
+
+# varactor gates followed for 8 us at ff_cold, code 0, VTUNE 0.3 V, drawn blocks extracted
+settle: extracted
+	signoff sim sweeps/settle.toml gate_settle --corner ff_cold -j 1 --out build/settle

@@ -291,3 +291,62 @@ ss_hot (``signoff sim`` on a scratch configuration), the bank and varactor stayi
 extracted for the whole-IP runs:
 
 =====================================  ========  ============  ===============================
+Varactor gate bias against tunnelling and noise
+-----------------------------------------------
+
+At code 0 and VTUNE 0.3 V the gate sits furthest above the channel, and the gate's
+tunnelling current through Ra and Rb (504 kOhm) shifted it by 16.7 mV at ff_cold
+(``gate_shift`` with its third case, blocks extracted, design of c32d159). The new
+``bias_noise`` bench put the bias network's phase noise of that design at -127.0 dBc/Hz at
+tt and -123.8 at ss_hot, so the old network missed both rows.
+
+The gate's noise at 1 MHz is the Nyquist noise of the real part of the impedance seen from
+the gate (4kT Re Z). With the coupling capacitor and the varactor as C, Re Z is close to
+1/(w C)^2 divided by Ra + Rb, while the shift grows with Ra + Rb, so the product of the two
+is fixed unless C grows. This sum matched the simulated mean gate noise within 5% in the
+two cases we checked (1.55 against 1.49 to 1.60 nV/rtHz, and 2.79 against 2.65 to 2.80).
+Three sets of values were run on the schematic at ff_cold (shift) and tt or ss_hot (noise):
+
+==========================================  ===========  ===============================
+Values                                      Shift        Bias phase noise at 1 MHz
+==========================================  ===========  ===============================
+Rb 200 kOhm, 9.6 pF on X                    5.8 mV       -120.8 dBc/Hz at tt
+Coupling 24.8 pF, Rb 200 kOhm, 2 pF on X    9.2 mV       -127.2 at tt, -124.4 at ss_hot
+Coupling 33 pF, Ra 2 kOhm, Rb 180 kOhm,     7.6 mV       -128.7 at tt, -126.0 at ss_hot
+3 pF on X (kept)
+==========================================  ===========  ===============================
+
+A large capacitor on X fails because Ra's own noise then reaches the gate through the
+divider of Ra and the gate capacitance (Re Z of 937 Ohm against 292 before). A larger
+coupling capacitor lowers the gate impedance at 1 MHz, but it also raises the gate's share
+of the tank swing, so the tunnelling current per ohm grew by about 36% from 12.4 to 24.8 pF.
+The kept values take the coupling to 33 pF (four 45.45 x 121.2 um plates a side) and halve
+Ra, so the gate still settles within the first window after a VTUNE step (Ra times the gate
+capacitance is about 70 ns). Ra now takes about twice its former share of the tank loss.
+
+With the blocks extracted (design of b783195) the gate shift is 6.89 mV at ff_cold, 1.74 mV
+at tt, 0.85 mV at ss_cold and 0.33 mV at ss_hot, and the bias phase noise is -127.2 dBc/Hz
+at ss_hot, -129.7 at tt, -131.5 at ff_cold and -134.9 at ss_cold. The varactor's capacitance
+ratio is 2.71 to 2.85. ``make settle`` followed the gates for 8 us at ff_cold, code 0,
+VTUNE 0.3 V. The gate ended 8.14 mV below VB's DC value, with VB itself 1.22 mV lower, so
+6.91 mV from VB against the 6.89 mV that ``gate_shift`` predicts. Its approach from 0.2 us
+fits one exponential of 2.2 us, shorter than the 5.8 us of ``gate_shift``'s slope, because
+VB and X move on their own time constants as well.
+
+The noise bench reads the gate gain from two short transients with a DC push of 20 nA into
+each gate, not from a small-signal resonance. At the DC point the resonance follows the bare
+C-V slope, 1453 MHz/V at VTUNE 0.45 V and 7 MHz/V at 0.75 V (tt), where the swing averages
+the curve to 250 to 420 MHz/V. The deck leaves the prescaler's first stages off the clocks,
+because their latches stopped the operating point of ``.noise`` ("Too many iterations
+without convergence"). The input source of ``.noise`` needs an AC value, and after the
+analysis the spectrum is in the plot before the current one. Both kit resistors make noise
+in ``.noise`` (body and end thermal noise and 1/f of rhigh and rppd, listed per device with a
+summary point).
+
+The first window is now read against VB before hold. With VTUNE stepping from 0 V at hold
+(a scratch copy of ``bias``), the gate sat 7.3 mV from it at ss_hot on the schematic of the
+kept values.
+
+The larger gate capacitance costs the precharge. VB must now charge 192 pF through the
+replica's 20 kOhm instead of about 150 pF, and ``precharge`` reads 8.9 mV at ss_hot against
+1.6 mV before. A start-up path that charges VB faster while EN is low would take it back.
