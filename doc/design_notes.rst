@@ -347,6 +347,17 @@ The first window is now read against VB before hold. With VTUNE stepping from 0 
 (a scratch copy of ``bias``), the gate sat 7.3 mV from it at ss_hot on the schematic of the
 kept values.
 
+The corner crossings (``sweeps/crossings.toml``, blocks extracted, design of b783195) find
+both rows missed where the passives move against them. At ff, 1.08 V, 125 C with fast
+passives the bias phase noise is -123.7 dBc/Hz (VTUNE 0.45 V, gate gain 585 MHz/V). At ff,
+1.32 V, -40 C with slow passives ``gate_shift`` stops on its guard at code 0, 0.3 V: both
+readings sit above the steady state (-7.0 mV drifting -0.69 mV/us, and -1.1 mV drifting
+-1.22 mV/us after the push), and the line through them, taken from a copy of the deck
+without the guard, ends at -14.7 mV with 11.2 us. With these capacitances the passive
+network has no values left that hold both rows there, so the cure is a gate bias whose DC
+resistance is not its noise, such as a slow servo onto X, or a thick-oxide varactor that
+does not tunnel.
+
 The larger gate capacitance costs the precharge. VB must now charge 192 pF through the
 replica's 20 kOhm instead of about 150 pF, and ``precharge`` reads 8.9 mV at ss_hot against
 1.6 mV before. A start-up path that charges VB faster while EN is low would take it back.
