@@ -18,7 +18,7 @@ XDUT vdd 0 iref en hold vtune band0 band1 band2 band3 clkp clkn tankp tankn vco_
 * mean of the two gates, the voltage that moves the frequency
 EMEAN mean 0 value = {(v(xdut.xtank.xvar.gatep) + v(xdut.xtank.xvar.gaten)) / 2}
 
-* DC current into each gate, 20 nA moves the gates by 4 to 10 mV through Ra and Rb
+* DC current into each gate, 20 nA moves the gates by about 4 mV through Ra and Rb
 ISHIFTP 0 xdut.xtank.xvar.gatep dc {push}
 ISHIFTN 0 xdut.xtank.xvar.gaten dc {push}
 
