@@ -358,6 +358,14 @@ network has no values left that hold both rows there, so the cure is a gate bias
 resistance is not its noise, such as a slow servo onto X, or a thick-oxide varactor that
 does not tunnel.
 
+The larger coupling widens the tuning of each band. ``range`` on the extracted blocks
+(b783195) gives 2.014 to 2.731 GHz at tt and 1.929 to 2.712 GHz at ss_hot, half windows of
+3.63 and 2.40 band steps at tt and 3.97 and 1.67 at ss_hot (2.21 and 1.58 before), and a
+search margin of 82.1 MHz at tt, 66.4 MHz at ss_hot and 79.2 MHz or more over the 8 samples.
+The least amplitude fell from 454 to 429 mV (ss_hot, code 15), the share of the smaller Ra.
+The search at tt (``cal``) chose code 5 with 105.5 MHz of margin, and its first window sat
+5.6 mV from VB before hold.
+
 The larger gate capacitance costs the precharge. VB must now charge 192 pF through the
 replica's 20 kOhm instead of about 150 pF, and ``precharge`` reads 8.9 mV at ss_hot against
 1.6 mV before. A start-up path that charges VB faster while EN is low would take it back.
