@@ -72,7 +72,7 @@ clean:
 
 # Longer runs outside CI, each recorded with its result
 
-.PHONY: stress crossings vtune
+.PHONY: stress crossings vtune settle
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs
 
 # terminal voltages of every MOS device at ff_cold, codes 0 and 15, VTUNE 0.3 and 0.9 V, drawn blocks extracted
@@ -84,7 +84,7 @@ stress: extracted
 crossings: extracted
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do \
-		for bench in startup bufloop buffer range bias precharge; do \
+		for bench in startup bufloop buffer range bias precharge gate_shift bias_noise; do \
 			at=""; \
 			if [ $$bench = startup ]; then at="--at code=15 --at vtune=0.3"; fi; \
 			echo "== signoff sim sweeps/crossings.toml $$bench --corner $$corner $$at"; \
@@ -97,3 +97,7 @@ crossings: extracted
 # VTUNE's pin impedance and the tuning gain's doublet at tt, drawn blocks extracted
 vtune: extracted
 	signoff sim sweeps/vtune.toml vtune_pin tuning_gain --corner tt -j 2 --out build/vtune
+
+# varactor gates followed for 8 us at ff_cold, code 0, VTUNE 0.3 V, drawn blocks extracted
+settle: extracted
+	signoff sim sweeps/settle.toml gate_settle --corner ff_cold -j 1 --out build/settle
