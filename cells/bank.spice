@@ -1,20 +1,15 @@
-* Four-bit binary cap_cmim bank, 15 equal units and the shared plate-bias divider
+* Four-bit binary cap_cmim bank, 15 equal units with their own plate dividers
 
 .subckt bank TANKP TANKN B0 B1 B2 B3 VDD VSS
 
-* plate-bias divider, VDD/2 at 10 uA
-XR1 VDD VMID VSS rppd w=0.5u l=115u      ; 60 kohm
-XR2 VMID VSS VSS rppd w=0.5u l=115u
-XC1 VMID VSS cap_cmim w=20u l=20u        ; 600 fF holds VMID against plate coupling
-
-* plate bias, one inverter a bit, VMID while off and VSS while on
-XI0 BIAS0 B0 VMID VDD sg13_lv_pmos w=1u l=0.13u ng=1
+* plate-bias drivers, one a bit: VDD while the bit is off, VSS while it is on
+XI0 BIAS0 B0 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XJ0 BIAS0 B0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XI1 BIAS1 B1 VMID VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XI1 BIAS1 B1 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XJ1 BIAS1 B1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XI2 BIAS2 B2 VMID VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XI2 BIAS2 B2 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XJ2 BIAS2 B2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XI3 BIAS3 B3 VMID VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XI3 BIAS3 B3 VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4
 XJ3 BIAS3 B3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * fixed tank capacitance
@@ -60,8 +55,10 @@ XM1 PLATEP SW PLATEN VSS sg13_lv_nmos w=46u l=0.13u ng=23   ; about 22 ohm on, b
 XM2 PLATEP SW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XM3 PLATEN SW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* plate bias from the bit's inverter
-XR1 PLATEP BIAS VSS rhigh w=0.5u l=37u             ; 100 kohm, loads an off plate by 10 uS
-XR2 PLATEN BIAS VSS rhigh w=0.5u l=37u
+* Plate dividers: an off plate sits at VDD/2 behind 20 kohm, about 5 ns at tt with its 0.25 pF.
+XR1 PLATEP BIAS VSS rhigh w=0.5u l=13.4u           ; 40 kohm
+XR2 PLATEP VSS VSS rhigh w=0.5u l=13.4u
+XR3 PLATEN BIAS VSS rhigh w=0.5u l=13.4u
+XR4 PLATEN VSS VSS rhigh w=0.5u l=13.4u
 
 .ends

@@ -14,11 +14,11 @@ import gdstk
 UNIT_CAP = 10.5          # XC1, XC2 of bank_unit
 SWITCH_W = 46            # XM1 of bank_unit
 SWITCH_FINGERS = 23
-SMALL_W = 1              # XM2, XM3 of bank_unit, XI0 to XJ3 of bank
-PLATE_RES_L = 37         # XR1, XR2 of bank_unit (rhigh)
+SMALL_W = 1              # XM2, XM3 of bank_unit, XJ0 to XJ3 of bank
+PLATE_RES_L = 13.4       # XR1 to XR4 of bank_unit (rhigh)
 RES_W = 0.5
-DIVIDER_L = 115          # XR1, XR2 of bank (rppd)
-DECOUPLING_CAP = 20      # XC1 of bank
+DRIVER_W = 8             # XI0 to XI3 of bank, two-micron fingers
+DRIVER_FINGERS = 4
 FIXED_CAP = 22.5         # XCF of bank
 LENGTH = 0.13
 
@@ -43,6 +43,8 @@ CAP_X, CAP_Y = 1.0, 6.2      # corner of the left unit capacitor; the right one 
 STRIPE_WIDTH = 6.7           # TopMetal2 tank stripe over each column of top plates
 STRIPE_LEFT = CAP_X + UNIT_CAP / 2 - STRIPE_WIDTH / 2
 PITCH = LENGTH + 0.38        # finger pitch of the kit's MOS PCells
+RESISTOR_ROWS = (0.5, 2.1)   # y of the lower (VSS) and upper (BIAS) plate resistors
+BIAS_X = 19.0                # BIAS riser, onto the upper row's bar
 SWITCH_X = round(UNIT_WIDTH / 2 - (SWITCH_FINGERS * PITCH + 0.3) / 2, 3)
 ROWS, COLUMNS = 5, 3
 BITS = [[3, 2, 3],
@@ -178,17 +180,22 @@ def bank_unit(library, kit):
         box(cell, "TopMetal2", left, CAP_Y + inset, left + STRIPE_WIDTH, CAP_Y + UNIT_CAP - inset)
         via(cell, "TopMetal1", left, CAP_Y + inset, left + STRIPE_WIDTH, CAP_Y + UNIT_CAP - inset)
 
-    # plate resistors centred in the unit, XR1 left to right and XR2 mirrored, BIAS between their rows
-    shift = UNIT_WIDTH / 2 - 20.0
+    # Plate dividers in two rows, PLATEP's resistors on the left and PLATEN's mirrored on the
+    # right: the lower row runs to VSS at the middle riser, the upper row to BIAS.
     resistor = kit("rhigh", w=um(RES_W), l=um(PLATE_RES_L))
-    cell.add(gdstk.Reference(resistor, (shift + 38.01, 0.5), rotation=math.pi / 2),
-             gdstk.Reference(resistor, (shift + 38.99, 2.1), rotation=math.pi / 2))
-    box(cell, "Metal1", shift + 1.58, 1.24, shift + 38.42, 1.46)
-    box(cell, "Metal1", shift + 38.16, 0.52, shift + 38.42, 1.46)
-    box(cell, "Metal1", shift + 1.58, 1.24, shift + 1.84, 2.58)
+    inner = PLATE_RES_L + 1.29
+    for y in RESISTOR_ROWS:
+        cell.add(gdstk.Reference(resistor, (inner - 0.28, y), rotation=math.pi / 2),
+                 gdstk.Reference(resistor, (UNIT_WIDTH - 1.01, y), rotation=math.pi / 2))
+        box(cell, "Metal1", inner - 0.13, y + 0.02, UNIT_WIDTH - inner + 0.13, y + 0.48)
+    low, high = RESISTOR_ROWS[0] + 0.02, RESISTOR_ROWS[1] + 0.48
+    box(cell, "Metal1", 0.60, low, 0.86, high)
+    box(cell, "Metal1", UNIT_WIDTH - 0.86, low, UNIT_WIDTH - 0.60, high)
+    middle = RESISTOR_ROWS[0] + 0.25
+    via(cell, "Metal1", UNIT_WIDTH / 2 - 0.145, middle - 0.145, UNIT_WIDTH / 2 + 0.145, middle + 0.145)
 
-    # resistor ends up to the bottom plates
-    for x, y, stack_left in ((shift + 0.73, 0.75, shift + 0.45), (shift + 39.27, 2.35, shift + 38.75)):
+    # outer ends up to the bottom plates
+    for x, y, stack_left in ((0.73, RESISTOR_ROWS[0] + 0.25, 0.45), (UNIT_WIDTH - 0.73, RESISTOR_ROWS[1] + 0.25, UNIT_WIDTH - 1.25)):
         via(cell, "Metal1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
         box(cell, "Metal2", x - 0.145, y - 0.145, x + 0.145, CAP_Y)
         stack(cell, "Metal2", "Metal5", stack_left, CAP_Y - 0.4, stack_left + 0.8, CAP_Y + 0.4)
@@ -300,11 +307,11 @@ def bank_dummy(library, kit):
 
 
 # Metal3 tracks at the foot of each row
-SIGNALS = ["B0", "B1", "B2", "B3", "BIAS0", "BIAS1", "BIAS2", "BIAS3", "VDD", "VMID"]
+SIGNALS = ["B0", "B1", "B2", "B3", "BIAS0", "BIAS1", "BIAS2", "BIAS3", "VDD"]
 TRACKS = {"VSS": (0.3, 0.9)} | {name: (1.15 + 0.5 * k, 1.4 + 0.5 * k) for k, name in enumerate(SIGNALS)}
 # Metal2 buses on the west side
 BUSES = {name: (-1.4 - k, -0.8 - k) for k, name in enumerate(
-    ["B3", "B2", "B1", "B0", "BIAS3", "BIAS2", "BIAS1", "BIAS0", "VMID"])} | {"VDD": (-10.8, -9.8), "VSS": (-12.2, -11.2)}
+    ["B3", "B2", "B1", "B0", "BIAS3", "BIAS2", "BIAS1", "BIAS0"])} | {"VDD": (-9.8, -8.8), "VSS": (-11.2, -10.2)}
 
 
 def tracks(cell, y, names, east, reach):
@@ -323,7 +330,9 @@ def bank(library, kit):
     east = (COLUMNS + 2) * UNIT_WIDTH
     reach = {name: [] for name in BUSES}
 
-    # units in a ring of dummies, bit groups centred on the middle unit
+    # units in a ring of dummies, bit groups centred on the middle unit, numbered as in the
+    # schematic so that the extracted plates carry the names of their units
+    numbers = {0: 1, 1: 2, 2: 4, 3: 8}
     for row in range(ROWS + 2):
         y = row * UNIT_HEIGHT
         for column in range(COLUMNS + 2):
@@ -333,29 +342,37 @@ def bank(library, kit):
             if active:
                 bit = BITS[row - 1][column - 1]
                 riser(top, x + SWITCH_X + 0.315, y + sum(TRACKS[f"B{bit}"]) / 2, y + 5.6, False)
-                riser(top, x + SWITCH_X + 2.215, y + sum(TRACKS[f"BIAS{bit}"]) / 2, y + 1.35, False)
+                riser(top, x + BIAS_X, y + sum(TRACKS[f"BIAS{bit}"]) / 2, y + RESISTOR_ROWS[1] + 0.25, False)
+                label(top, "Metal2", f"XU{numbers[bit]}_PLATEP", x + 0.73, y + 3.0)
+                label(top, "Metal2", f"XU{numbers[bit]}_PLATEN", x + UNIT_WIDTH - 0.73, y + 4.0)
+                numbers[bit] += 1
         names = ["VSS"] + SIGNALS[:8] if 0 < row <= ROWS else ["VSS"]
         tracks(top, y, names, east, reach)
 
-    # plate-bias inverters, one a bit, in a row of their own above the array
+    # Plate-bias drivers, one a bit, in a row of their own above the array. The PMOS drains
+    # share a Metal2 strip over its channel with the NMOS drain, sources go up to a VDD bar
+    # round to the well tie, and both gates sit on one Metal1 bar below.
     y = (ROWS + 2) * UNIT_HEIGHT
-    tracks(top, y, ["VSS"] + SIGNALS, 34.0, reach)
+    tracks(top, y, ["VSS"] + SIGNALS, 4.0 + 9.0 * 4, reach)
     nmos = kit("nmos", w=um(SMALL_W), l=um(LENGTH), ng="1")
-    pmos = kit("pmos", w=um(SMALL_W), l=um(LENGTH), ng="1")
     device_y = y + 7.0
     for bit in range(4):
-        x = 2.0 + 8.0 * bit
-        top.add(gdstk.Reference(nmos, (x, device_y)), gdstk.Reference(pmos, (x + 1.6, device_y)),
-                gdstk.Reference(kit("ntap1", w="1u", l="1u"), (x + 3.0, device_y)),
-                gdstk.Reference(kit("ptap1", w="1u", l="1u"), (x + 5.0, device_y)))
-        box(top, "NWell", x + 1.29, device_y - 0.31, x + 4.24, device_y + 1.31)
-        for device_x in (x, x + 1.6):
-            gate_pad(top, device_x, device_y)
-        box(top, "Metal1", x + 0.255, device_y - 0.55, x + 2.155, device_y - 0.25)
-        box(top, "Metal1", x + 0.58, device_y + 0.3, x + 1.83, device_y + 0.6)
-        for riser_x, name, riser_top, pad in ((x + 0.15, "VSS", 0.5, True), (x + 0.85, f"B{bit}", -0.4, False),
-                                               (x + 1.45, f"BIAS{bit}", 0.45, False), (x + 2.26, "VMID", 0.5, True),
-                                               (x + 3.5, "VDD", 0.5, False), (x + 5.5, "VSS", 0.5, False)):
+        x = 2.0 + 9.0 * bit
+        top.add(gdstk.Reference(nmos, (x, device_y)))
+        gate_pad(top, x, device_y)
+        strips = ["up" if j % 2 == 0 else "via" for j in range(DRIVER_FINGERS + 1)]
+        driver = Row(top, kit, "pmos", DRIVER_W / DRIVER_FINGERS, LENGTH, ["B"] * DRIVER_FINGERS, strips, x + 1.6, device_y)
+        driver.channel("Metal2", x + 0.515, driver.right + 0.3)
+        tie = snap(driver.right + 0.8)
+        top.add(gdstk.Reference(kit("ntap1", w="1u", l="1u"), (tie, device_y)),
+                gdstk.Reference(kit("ptap1", w="1u", l="1u"), (tie + 1.8, device_y)))
+        box(top, "NWell", x + 1.29, device_y - 0.31, tie + 1.31, device_y + driver.width + 0.31)
+        box(top, "Metal1", x + 0.255, device_y - 0.55, driver.spans["B"][1], device_y - 0.25)
+        box(top, "Metal1", driver.spans["T"][0], device_y + driver.width + 0.43, tie + 0.75, device_y + driver.width + 0.69)
+        box(top, "Metal1", tie + 0.25, device_y + 0.2, tie + 0.75, device_y + driver.width + 0.69)
+        for riser_x, name, riser_top, pad in ((x + 0.15, "VSS", 0.5, True), (x + 0.66, f"BIAS{bit}", 0.5, True),
+                                               (x + 1.2, f"B{bit}", -0.4, False), (tie + 0.5, "VDD", 0.5, False),
+                                               (tie + 2.3, "VSS", 0.5, False)):
             riser(top, riser_x, y + sum(TRACKS[name]) / 2, device_y + riser_top, pad)
 
     # tank stripes on TopMetal2, TANKN bus below TANKP bus on TopMetal1
@@ -390,42 +407,12 @@ def bank(library, kit):
     via(top, "Metal5", patch, fixed_base + 1.5, lead, fixed_base + 7.5)
     via(top, "TopMetal1", patch, fixed_base + 1.5, lead, fixed_base + 7.5)
 
-    # plate-bias divider along the west edge: VDD and VSS at the foot, VMID at the head
-    divider = kit("rppd", w=um(RES_W), l=um(DIVIDER_L))
-    upper, lower = BUSES["VSS"][0] - 1.8, BUSES["VSS"][0] - 3.4
-    top.add(gdstk.Reference(divider, (upper, 2.0)), gdstk.Reference(divider, (lower, 0.0)))
-    box(top, "Metal1", upper + 0.02, 1.57, BUSES["VDD"][1], 1.87)
-    via(top, "Metal1", BUSES["VDD"][0], 1.51, BUSES["VDD"][1], 1.93)
-    box(top, "Metal1", lower + 0.02, -0.43, BUSES["VSS"][1], -0.13)
-    via(top, "Metal1", BUSES["VSS"][0], -0.49, BUSES["VSS"][1], -0.07)
-    head = DIVIDER_L + 2.13
-    box(top, "Metal1", lower + 0.02, DIVIDER_L + 0.13, lower + 0.48, head + 0.3)
-    box(top, "Metal1", lower + 0.02, head, BUSES["VMID"][1], head + 0.3)
-    via(top, "Metal1", BUSES["VMID"][0], head - 0.06, BUSES["VMID"][1], head + 0.36)
-    reach["VDD"] += [1.45]
-    reach["VSS"] += [-0.55]
-    reach["VMID"] += [head - 0.1, head + 0.4]
-
-    # VMID decoupling in the north-west corner
-    decoupling = kit("cmim", w=um(DECOUPLING_CAP), l=um(DECOUPLING_CAP))
-    base = tank_p[1] + 2.5
-    top.add(gdstk.Reference(decoupling, (2.0, base)))
-    box(top, "Metal5", BUSES["VSS"][0], base, 1.4, base + 1.6)
-    stack(top, "Metal2", "Metal5", BUSES["VSS"][0], base, BUSES["VSS"][1], base + 1.6)
-    reach["VSS"] += [base + 1.6]
-    middle_x = sum(BUSES["VMID"]) / 2
-    box(top, "TopMetal1", middle_x - 0.85, base + 14.0, 3.0, base + 17.0)
-    box(top, "Metal5", middle_x - 0.85, base + 14.0, middle_x + 0.85, base + 17.0)
-    via(top, "Metal5", middle_x - 0.85, base + 14.0, middle_x + 0.85, base + 17.0)
-    stack(top, "Metal2", "Metal4", middle_x - 0.4, base + 14.0, middle_x + 0.4, base + 17.0)
-    via(top, "Metal4", middle_x - 0.4, base + 14.0, middle_x + 0.4, base + 17.0)
-    reach["VMID"] += [base + 17.0]
-
     # west buses with the ports
     for name, (left, right) in BUSES.items():
         box(top, "Metal2", left, min(reach[name]), right, max(reach[name]))
         if name in ("B0", "B1", "B2", "B3", "VDD", "VSS"):
-            label(top, "Metal2", name, (left + right) / 2, min(reach[name]) + 1.0)
+            low, high = min(reach[name]), max(reach[name])
+            label(top, "Metal2", name, (left + right) / 2, low + min(1.0, (high - low) / 2))
     return top
 
 
