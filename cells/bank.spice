@@ -55,10 +55,11 @@ XM1 PLATEP SW PLATEN VSS sg13_lv_nmos w=46u l=0.13u ng=23   ; about 22 ohm on, b
 XM2 PLATEP SW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XM3 PLATEN SW VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* Plate dividers: an off plate sits at VDD/2 behind 20 kohm, about 5 ns at tt with its 0.25 pF.
-XR1 PLATEP BIAS VSS rhigh w=0.5u l=13.4u           ; 40 kohm
-XR2 PLATEP VSS VSS rhigh w=0.5u l=13.4u
-XR3 PLATEN BIAS VSS rhigh w=0.5u l=13.4u
-XR4 PLATEN VSS VSS rhigh w=0.5u l=13.4u
+* Plate dividers: an off plate sits at 0.6 VDD behind 20 kohm, about 5 ns at tt with its
+* 0.25 pF. Above VDD/2 it keeps clear of VSS at the largest swing of the slow cold corner.
+XR1 PLATEP BIAS VSS rhigh w=0.5u l=11.2u           ; 33 kohm
+XR2 PLATEP VSS VSS rhigh w=0.5u l=16.8u            ; 50 kohm
+XR3 PLATEN BIAS VSS rhigh w=0.5u l=11.2u
+XR4 PLATEN VSS VSS rhigh w=0.5u l=16.8u
 
 .ends

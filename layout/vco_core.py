@@ -15,7 +15,7 @@ UNIT_CAP = 10.5          # XC1, XC2 of bank_unit
 SWITCH_W = 46            # XM1 of bank_unit
 SWITCH_FINGERS = 23
 SMALL_W = 1              # XM2, XM3 of bank_unit, XJ0 to XJ3 of bank
-PLATE_RES_L = 13.4       # XR1 to XR4 of bank_unit (rhigh)
+PLATE_RES_L = (16.8, 11.2)  # XR2, XR4 to VSS and XR1, XR3 to BIAS of bank_unit (rhigh)
 RES_W = 0.5
 DRIVER_W = 8             # XI0 to XI3 of bank, two-micron fingers
 DRIVER_FINGERS = 4
@@ -182,9 +182,9 @@ def bank_unit(library, kit):
 
     # Plate dividers in two rows, PLATEP's resistors on the left and PLATEN's mirrored on the
     # right: the lower row runs to VSS at the middle riser, the upper row to BIAS.
-    resistor = kit("rhigh", w=um(RES_W), l=um(PLATE_RES_L))
-    inner = PLATE_RES_L + 1.29
-    for y in RESISTOR_ROWS:
+    for y, length in zip(RESISTOR_ROWS, PLATE_RES_L):
+        resistor = kit("rhigh", w=um(RES_W), l=um(length))
+        inner = length + 1.29
         cell.add(gdstk.Reference(resistor, (inner - 0.28, y), rotation=math.pi / 2),
                  gdstk.Reference(resistor, (UNIT_WIDTH - 1.01, y), rotation=math.pi / 2))
         box(cell, "Metal1", inner - 0.13, y + 0.02, UNIT_WIDTH - inner + 0.13, y + 0.48)
