@@ -73,7 +73,7 @@ stress: extracted
 crossings: extracted
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do \
-		for bench in startup bufloop buffer range bias precharge; do \
+		for bench in startup bufloop buffer range bias precharge bank_settle; do \
 			at=""; \
 			if [ $$bench = startup ]; then at="--at code=15 --at vtune=0.3"; fi; \
 			echo "== signoff sim sweeps/crossings.toml $$bench --corner $$corner $$at"; \

@@ -42,9 +42,9 @@ RN tankn_src tankn 5
 .control
 * Largest steady swing, code 0 at VTUNE 0.9 V, in V peak differential, told apart by supply
 * and temperature and taken as the larger of each corner and its crossing. The range runs of
-* this bank (core, bank and varactor extracted) gave 1.260 at tt, 0.918 at ss_hot and 0.981 at
-* ff_hot_low, 1.428 at ss_cold and 1.466 at ss_cold_bcs, 1.606 at ff_cold and 1.560 at
-* ff_cold_wcs, and make stress gave 1.609 at ff_cold after 200 ns.
+* this bank (core, bank and varactor extracted) gave 1.262 at tt, 0.919 at ss_hot and 0.982 at
+* ff_hot_low, 1.428 at ss_cold and 1.466 at ss_cold_bcs, 1.607 at ff_cold and 1.564 at
+* ff_cold_wcs, and make stress gave 1.610 at ff_cold after 200 ns.
 op
 let supply = v(vdd)
 let celsius = $temp
