@@ -291,3 +291,100 @@ ss_hot (``signoff sim`` on a scratch configuration), the bank and varactor stayi
 extracted for the whole-IP runs:
 
 =====================================  ========  ============  ===============================
+Off-plate bias of the bank
+--------------------------
+
+The first drawn bank held its off plates at VMID, a shared 60 kOhm divider at VDD/2, through
+one 1 um PMOS a bit whose only gate drive was VMID itself. At ss_cold that PMOS is below
+threshold, so after bit 3 turned off its plates sat at -88 mV 50 ns later and -39 mV after
+2 us, and at a 1.0 V swing the drain junctions of the off switches forward-biased. The bank
+now gives each plate its own divider: 50 kOhm of rhigh (16.8 um) to VSS and 33 kOhm
+(11.2 um) to the bit's node BIAS. Each bit's driver, an 8 um PMOS (four fingers) with its
+source on VDD and a 1 um NMOS, pulls BIAS to VDD while the bit is off and to VSS while it is
+on. An off plate then sits at 0.6 of BIAS behind 20 kOhm, and an on plate at VSS. The VMID
+divider, its 600 fF and the 1 um PMOS are gone.
+
+The plate starts 0.62 V from its bias when its bit turns off and settles with the divider's
+20 kOhm and about 0.25 pF (the unit's 167 fF MIM to the driven tank, the switch's junctions
+and overlap, and the plate wiring). rhigh is about 1.44 times its typical value with slow
+passives at -40 C, which gives about 7.5 ns at ss_cold. The search changes the code on a
+reference edge and opens the window two reference cycles (40 ns) later, and counting starts
+two DIV8 edges after that. The plate is within 10 mV after about 4.1 time constants (31 ns),
+so the two cycles that the search waits are enough and ``SETTLE_CYCLES`` stays at 2.
+
+The ``bank_settle`` bench drives the extracted bank at the corner's largest steady swing
+(code 0, 0.9 V) around VDD through 5 Ohm, moves the code from 8 to 4 through the kit's band
+drivers 100 ns into the run, and reads bit 3's sixteen plates averaged over four RF periods
+from 40 ns after the move, against a second run that starts at code 4. The row holds the
+error within 10 mV at every corner. Three dividers were tried, each with the bench on the
+extracted bank:
+
+===========  =====================  ==================  ===================  ===============
+Attempt      Divider                Error, ss_cold      Error, ff_cold_wcs   Lowest off plate
+===========  =====================  ==================  ===================  ===============
+1            50k to BIAS, 50k VSS   7.23 mV             7.08 mV              not recorded
+2            40k to BIAS, 40k VSS   2.72 mV             2.39 mV              -77.5 mV, ss_cold
+3 (kept)     33k to BIAS, 50k VSS   3.20 mV             2.83 mV              +25.5 mV, ss_cold
+===========  =====================  ==================  ===================  ===============
+
+Attempt 1 met the row, but with 28% left, because the plate capacitance and slow passives
+give 8.8 ns (a schematic run at ss_cold) where 5.5 ns had been estimated. Its swings were
+placeholders (1.25 V at ss_cold, 1.70 V at ff_cold_wcs), as was attempt 2's at ff_cold_wcs,
+and both ran before the bench held its time step (below). Attempt 2 settled fast enough, but
+at ss_cold the settled off plate swung down to -77.5 mV at 1.468 V peak differential, so a
+plate at VDD/2 does not stay above VSS at the largest swing of the slow cold corner (the
+plate swings about 0.82 of the tank node). Attempt 3 raises the plate to 0.6 VDD with the
+same 20 kOhm. Its figures, on commit 2bf1a27, are:
+
+============  =========  ==========  ================
+Corner        Swing      Error       Lowest off plate
+============  =========  ==========  ================
+tt            1263 mV    0.154 mV    182 mV
+ss_hot        978 mV     0.381 mV    209 mV
+ss_cold       1468 mV    3.20 mV     25.5 mV
+ff_cold       1619 mV    0.016 mV    127 mV
+ff_hot_low    984 mV     0.001 mV    216 mV
+ss_cold_bcs   1478 mV    0.030 mV    29.2 mV
+ff_cold_wcs   1609 mV    2.83 mV     117 mV
+============  =========  ==========  ================
+
+The swing is read at the tank in the settled run. The bench's swing for each supply and
+temperature is the larger of the corner and its crossing in the ``range`` runs of this bank,
+and ``make stress`` at ff_cold (1.610 V after 200 ns). A first version of the bench let the
+truncation error cut the time step after the move, which shifted that run's time grid
+against the reference and read the two plates of a unit up to 0.5 mV apart with opposite
+signs (2.79 and 3.52 mV at ss_cold). It now holds the step (``trtol``), and the two plates
+agree within 0.07 mV. One corner takes about 45 s of CPU (ss_cold, two 141 ns transients).
+
+The driver's PMOS carries bit 3's sixteen dividers, about 0.14 mA at ss_cold, and drops 40 mV
+there (BIAS3 at 1.040 V), which moves the plates down by 24 mV. The dividers draw about
+0.43 mA at code 0 and tt, and ``current`` reads 7.76 mA there against 7.37 mA with the old
+bias (7.25 mA at code 15). They
+add tank loss at code 0, which lowered the steady swing at ff_cold, code 0, 0.9 V in
+``make stress`` from 1667 to 1610 mV. The pair then reads 1.625 V against the kit's 1.6 V,
+still over. The bank's own devices stay at or below 1.440 V (an off switch's gate to its
+plate). The step row (``signoff/bank.toml``) reads 56.8 fF at ff_cold, 64.4 fF at tt and
+71.9 fF at ss_hot, and ``range`` at the four corners gives range_low 2.122 GHz at ff_cold,
+range_high 2.715 GHz at ss_cold, 3.77 steps of overlap, 4.82 steps of fine range and 60.4
+MHz of search margin at ss_hot. At the crossings range_low is 2.174 GHz at ss_cold_bcs and
+range_high 2.644 GHz at ff_cold_wcs, with 35.1 MHz of search margin at ss_cold_bcs. Start-up
+at ss_hot, code 15, 0.3 V takes 10.5 ns, and one ``cal`` at ss_cold chose code 5 with 80.0
+MHz of margin and a first-window offset of 1.2 mV. These ran on commit 292d0e7 (``cal`` on
+aed935f, the same design), with the core, bank and varactor extracted and no mismatch
+samples.
+
+Once, outside CI, the move was run for 3 us at ss_cold on the extracted bank, with the
+settled run beside it (a scratch copy of the bench, before ``trtol`` was raised). Bit 3's
+plates, averaged over four periods, were 379, 192, 49.1, 12.7 and 3.6 mV below the reference
+5, 10, 20, 30 and 40 ns after the move, a time constant of 7.4 to 7.9 ns. From 80 ns to
+1 us the mean of each unit's two plates stayed within 0.01 mV of the reference, the plates
+reading 0.47 mV apart with opposite signs from the time-grid effect above. BIAS3 fell to
+0.988 V at 5 ns and was back within 0.1 mV by 50 ns. Bit 2's plates reached 6 mV at 5 ns and
+0.1 mV by 10 ns. The off plates of bits 0 and 1 dipped by 5.0 and 3.3 mV at 5 ns (BIAS1 by
+13.5 mV) and recovered within 40 ns. Nothing moved by more than 1 mV after 100 ns, and the
+settled run itself drifted by 0.4 mV over 3 us, opposite on the two plates.
+
+Magic extracts a floating piece at one end of each rhigh body, with about 2 fF to VSS, and
+signoff ties it to ground through 1e15 Ohm. The first drawn bank had the same pieces. The
+planted layout fault of the bank now swaps the band bit and BIAS risers of the drivers,
+since the PMOS source it used to move onto VDD is there by design.
