@@ -17,14 +17,20 @@ The core is an NMOS cross-coupled pair on a centre-tapped 2 nH coil whose centre
 sits on VDD. Its tail is a 57:1 NMOS mirror fed with 100 uA at IREF, switched by EN
 through a series NMOS while the mirror gate stays biased, so the tail turns on within
 a nanosecond. A 4-bit bank of 15 equal switched cap_cmim units sets the band. Each unit
-is two capacitors and a differential NMOS switch, with its plates at VDD/2 while off and
-at VSS while on, set by one inverter for each bit. Code 0 is the highest band.
+is two capacitors and a differential NMOS switch. Each plate has its own rhigh divider,
+50 kOhm to VSS and 33 kOhm to its bit's node, which an 8 um PMOS pulls to VDD while the bit
+is off and an NMOS pulls to VSS while it is on. An off plate therefore sits at 0.6 VDD
+behind 20 kOhm, high enough that it stays above VSS at the largest swing of the slow cold
+corner, and it settles within the two reference cycles that the search waits after a code
+change. Code 0 is the highest band.
 
 Fine tuning uses two inversion-mode NMOS varactors, AC-coupled to the tank through
-12.4 pF of cap_cmim, with their sources and drains on an inner VTUNE node behind 50 Ohm
-and 20 pF (a pole near 160 MHz, inside the IP). Each gate reaches its bias through 4 kOhm
-of rppd to a node held near AC ground by 2 pF, and from there through 500 kOhm of rhigh to
-VB, so nothing that could rectify the RF swing touches a gate. VB comes from a
+33 pF of cap_cmim, with their sources and drains on an inner VTUNE node behind 50 Ohm
+and 20 pF (a pole near 160 MHz, inside the IP). Each gate reaches its bias through 2 kOhm
+of rppd to a node X held near AC ground by 3 pF, and from there through 180 kOhm of rhigh to
+VB, so nothing that could rectify the RF swing touches a gate. The gates' tunnelling current
+flows through these resistors, and their noise reaches the gates through the coupling
+capacitors, so the values are a balance between the gate shift and the bias noise. VB comes from a
 diode-connected replica of the varactor device on rppd, fed with 25 uA from the core, so
 the middle of the C-V curve tracks the threshold and sits near VTUNE = 0.5 V at every
 corner. A thin-oxide NMOS capacitor of 120 pF holds VB.
@@ -33,8 +39,8 @@ A PMOS switch joins each gate's 2 pF node to VB while EN is low or ``hold`` is h
 (a kit nor2b gate makes the control from EN and HOLD). While EN is low this precharges
 the gates, and while the search runs it shares any displacement of the gates, such as
 the one that the VTUNE step at ``hold`` couples in, with the 120 pF reservoir within
-about 55 ns. Once ``hold`` falls the gates are free and relax with a 7 us time constant,
-as any AC-coupled varactor does inside a PLL.
+tens of ns. Once ``hold`` falls the gates are free and relax with a time constant of 6 to
+12 us over the corners, as any AC-coupled varactor does inside a PLL.
 
 Two AC-coupled self-biased inverters and their drivers turn the tank swing into the
 full-swing CLKP and CLKN. CLKP drives three TSPC divide-by-2 stages (DIV8), and CLKN a
@@ -77,7 +83,7 @@ VSS        ground
 IREF       input      100 uA reference current sunk by the tail mirror
 EN         input      oscillator enable, active high
 HOLD       input      ``hold`` of the band search, closes the varactor gate reset
-VTUNE      input      fine tuning, 0.3 to 0.9 V locked, 50 Ohm and 20 pF inside
+VTUNE      input      fine tuning, 0.3 to 0.9 V locked, about 23 pF behind 51 Ohm
 BAND[3:0]  input      band code from the search, 0 is the highest band
 CLKP/CLKN  output     full-swing clocks at the VCO frequency
 DIV8       output     CLKP divided by 8
@@ -87,39 +93,100 @@ The band search ``nartune_cal`` has the inputs ``clk_ref``, ``clk_div`` (DIV8),
 ``rst_n``, ``start`` and ``ready``, and the outputs ``band[3:0]``, ``hold``, ``done``
 and ``count[7:0]``.
 
+VTUNE
+-----
+
+The VTUNE pin is a capacitive load. Inside the IP it carries 20 pF of cap_cmim behind 50 Ohm
+of rppd, which keeps the varactors' second-harmonic current off the pin, and the varactors'
+channel adds the rest. The PLL's loop filter must count this capacitance as part of its C2.
+The benches' own filter does so, with 2 pF of routing beside the pin, C1 = 250 pF and
+R1 = 2.2 kOhm, which gives about 56 degrees of phase lead at a 1 MHz loop crossing. During
+``hold`` the PLL forces VTUNE and precharges C1, so the step to 0.6 V settles within tens of
+ns.
+
+The figures below come from ``make vtune`` at tt (``benches/vtune_pin.sp`` and
+``benches/tuning_gain.sp``, core, bank and varactor extracted, on the design of commit 73a64f6). The pin's
+capacitance and series resistance are read from an ``.ac`` run at the operating point, which
+has no swing, and again from a 20 mV step with the tank oscillating (the charge into the pin
+over whole periods against the change of the pin's average). The corner is where the series
+resistance equals the pin's reactance.
+
+=====  ==========  ==============  ===========  ===================
+VTUNE  C, ``.ac``  C, oscillating  R at 10 MHz  Corner, oscillating
+=====  ==========  ==============  ===========  ===================
+0.3 V  23.7 pF     22.9 pF         50.9 Ohm     137 MHz
+0.6 V  20.9 pF     22.0 pF         50.8 Ohm     142 MHz
+0.9 V  20.8 pF     21.1 pF         50.8 Ohm     149 MHz
+=====  ==========  ==============  ===========  ===================
+
+Below about 100 kHz the pin also shows the loss of the varactors' channel reaching VB through
+Rb, most at 0.3 V.
+
+Because the varactor gates are AC-coupled, the tuning gain has a pole-zero doublet near
+18 kHz at tt. Below it the gates sit at VB and the whole VTUNE change reaches the
+varactors. Above it part of the change couples onto the gates, so Kv falls to a fraction of
+its settled value, and after a VTUNE step the frequency creeps to its settled gain with a
+time constant of about 9 us. The ``.ac`` transfer from the pin to the varactors'
+gate-to-channel voltage gives the pole, the zero and the high-frequency ratio. A 30 mV VTUNE
+step with the tank running, read over 20 whole periods just after the step, against two
+settled runs, gives the ratio under oscillation.
+
+=====  ========  ========  ==============  ===========  ==========
+VTUNE  Pole      Zero      Ratio, ``.ac``  Ratio, step  Kv settled
+=====  ========  ========  ==============  ===========  ==========
+0.3 V  17.8 kHz  18.5 kHz  0.962           0.962        434 MHz/V
+0.6 V  17.7 kHz  17.8 kHz  0.994           0.992        406 MHz/V
+0.9 V  17.6 kHz  17.7 kHz  0.995           0.999        111 MHz/V
+=====  ========  ========  ==============  ===========  ==========
+
+Supply pushing has two values. For slow supply changes the gates sit at VB, which moves
+little with VDD. For changes faster than the doublet the gates follow the tank, which sits at
+VDD, through the coupling capacitors, so most of a VDD step reaches the varactors at once.
+The ``pushing`` bench prints both at code 5 and VTUNE 0.6 V, and the results table gives
+each. The two values join over tens of microseconds, as VB and X follow the supply. A
+regulated supply for the centre tap and the bias branch is the cure, planned with the
+amplitude loop.
+
 Results
 -------
 
-Figures from one whole ``.ci/run`` on a clean clone of commit 24f6655 (``signoff run`` on
+Figures from one whole ``.ci/run`` on a clean clone of commit 97e753f (``signoff run`` on
 every configuration in ``signoff/``), core, bank and varactor extracted unless the line says
-schematic. The worst value over the corners is given with where it fell.
+schematic. The worst value over the corners is given with where it fell. The stretch aim for
+supply pushing (100 MHz/V) is judged on the worse of the static and the step figure. The
+stress line comes from ``make stress`` on the bank of this run with the varactor before its
+33 pF coupling, run outside CI.
 
-=========================================  ============  ====================================
-Figure                                     Limit         Result
-=========================================  ============  ====================================
-Margin after the search, tt                >= 0 MHz      65.1 MHz (code 7)
-Margin after the search, all corners       >= 0 MHz      35.0 MHz at ff_cold (code 9)
-Lowest frequency, code 15 at 0.3 V         <= 2.2 GHz    2.122 GHz (ff_cold)
-Highest frequency, code 0 at 0.9 V         >= 2.6 GHz    2.702 GHz (ss_cold)
-Band overlap                               >= 2 steps    3.69 steps (ss_cold)
-Fine range of a band                       >= 3 steps    4.74 steps (ss_cold)
-Half window, 0.6 to 0.9 V                  >= 2.5 steps  1.58 steps (ss_hot), short
-Search-rule margin on the range run        >= 0 MHz      58.6 MHz (ss_hot)
-EN to 300 mV peak differential             <= 50 ns      10.5 ns (ss_hot, code 15, 0.3 V)
-EN to first DIV8 edge                      <= 100 ns     8.0 ns (ss_cold, code 15, 0.9 V)
-Drift margin, band frozen at 27 C          >= 0 MHz      44.6 MHz (ss_hot)
-Supply current at 1.2 V, tt                <= 9 mA       7.37 mA
-Buffer loop phase margin (schematic)       >= 45 deg     101.8 deg (ff_cold)
-Gate offset in the first window            <= 10 mV      4.8 mV (ff_cold, VTUNE from VDD)
-Gate shift in steady oscillation           <= 10 mV      4.7 mV (ff_cold)
-Bias margin of the replica's feed          >= 100 mV     30 mV (ss_cold), short
-Least amplitude                                          454 mV (ss_hot, code 15, 0.3 V)
-Supply pushing (stretch)                   <= 100 MHz/V  126.4 MHz/V (ss_hot), missed
-Largest device voltage, ff_cold            <= 1.6 V      1.681 V (pair, ``make stress``), over
-=========================================  ============  ====================================
+========================================  ==============  =====================================
+Figure                                    Limit           Result
+========================================  ==============  =====================================
+Margin after the search, tt               >= 0 MHz        36.6 MHz (code 7)
+Margin after the search, all corners      >= 0 MHz        36.6 MHz at tt (code 7)
+Lowest frequency, code 15 at 0.3 V        <= 2.2 GHz      2.085 GHz (ff_cold)
+Highest frequency, code 0 at 0.9 V        >= 2.6 GHz      2.677 GHz (ss_cold)
+Band overlap                              >= 2 steps      4.29 steps (ss_cold)
+Fine range of a band                      >= 3 steps      5.38 steps (ss_cold)
+Half window, 0.6 to 0.9 V                 >= 2.5 steps    1.67 steps (ss_hot), short
+Search-rule margin on the range run       >= 0 MHz        68.3 MHz (ss_hot)
+EN to 300 mV peak differential            <= 50 ns        11.7 ns (ss_hot, code 15, 0.3 V)
+EN to first DIV8 edge                     <= 100 ns       8.0 ns (ss_cold, code 15, 0.9 V)
+Drift margin, band frozen at 27 C         >= 0 MHz        52.9 MHz (ff_cold)
+Supply current at 1.2 V, tt               <= 9 mA         7.74 mA (code 0)
+Buffer loop phase margin (schematic)      >= 45 deg       101.8 deg (ff_cold)
+Off plates after code 8 to 4 (bank only)  <= 10 mV        3.2 mV (ss_cold)
+Gate against VB 20 us after IREF          <= 10 mV        8.9 mV (ss_hot)
+Gate offset in the first window           <= 10 mV        5.6 mV (tt, VTUNE from 0 V)
+Gate shift in steady oscillation          <= 10 mV        5.7 mV (ff_cold, 0.3 V)
+Bias-network phase noise, 1 MHz           <= -125 dBc/Hz  -126.6 dBc/Hz (ss_hot), estimate
+Bias margin of the replica's feed         >= 100 mV       30 mV (ss_cold), short
+Least amplitude                                           429 mV (ss_hot, code 15, 0.3 V)
+Supply pushing, static                                    47 to 138 MHz/V
+Supply pushing, VDD step, tank running    <= 100 MHz/V    431 MHz/V (ss_hot), missed
+Largest device voltage, ff_cold           <= 1.6 V        1.625 V (pair, ``make stress``), over
+========================================  ==============  =====================================
 
-The band map at tt, from a rerun of the ``range`` bench at tt on the same design (made by
-``doc/band_map.py``, extracted blocks):
+The band map at tt, from the ``range`` log at tt of the same run (made by ``doc/band_map.py``,
+extracted blocks):
 
 .. image:: band_map.png
 
@@ -130,15 +197,15 @@ The core, bank and varactor are drawn by ``layout/vco_core.py`` from the kit's P
 (``make layout``) and shown below, left to right (``make layout-plot``). The pair and tail
 mirror are interdigitated with dummies, the bank's 15 units sit in a common-centroid array
 inside a ring of dummy units, and the varactor pair, its coupling capacitors and its bias
-are mirrored about the tank's axis. Each coupling capacitor is three MIM plates, because
+are mirrored about the tank's axis. Each coupling capacitor is four MIM plates, because
 the kit allows at most 5625 um2 in one. TANKP and TANKN leave on TopMetal2 for the coil.
 
 =========  ============  ==============================================
 Block      Area (um2)    Own row, extracted
 =========  ============  ==============================================
 core       4245          negative conductance 11.5 mS at ss_hot (15.4 asked)
-bank       34358         mean step 56.7 fF at ff_cold (53 asked)
-varactor   51423         capacitance ratio 2.89 at ss_hot (2.5 asked)
+bank       33449         mean step 56.8 fF at ff_cold (53 asked)
+varactor   84828         capacitance ratio 2.71 at ss_hot (2.5 asked)
 =========  ============  ==============================================
 
 .. image:: layout.png
@@ -148,18 +215,20 @@ Known limits
 
 * The C-V middle of the varactors sits near VTUNE 0.5 V, not the plan's 0.6 V, because an
   inversion-mode NMOS varactor would need its gate near 1.03 V at ss_cold, 50 mV under
-  VDD. The upper half window is therefore 1.6 to 2.6 band steps, short of the 2.5 that
+  VDD. The upper half window is therefore 1.67 to 2.99 band steps, short of the 2.5 that
   the calibration budget assumes at tt, ss_hot and ss_cold, and the replica's feed still
   has only 30 mV (ss_cold) and 50 mV (ss_hot) of margin against the 100 mV aimed at.
-* At ff_cold, code 0, the tank swings 1.67 V peak differential and the pair sees 1.681 V,
-  above the kit's 1.6 V (``make stress``, extracted). An amplitude limit is the cure.
-* Each coupling capacitor puts 137 fF of bottom plate on its varactor gate, which lowers
-  the varactor's capacitance ratio from about 4.2 on the schematic to 2.9 drawn.
-* Supply pushing is 43 to 126 MHz/V over the corners, against the stretch aim of
-  100 MHz/V.
-* The bank's unit grew to 10.5 um so that the range covers the corner crossings (2.174 to
-  2.634 GHz at its narrowest ends, ``make crossings``), which took the upper half window
-  at ss_hot from 1.9 to 1.6 band steps. The search still leaves 33 MHz of margin or more
-  there, because the counter's rule chooses the code nearest 2.4 GHz.
+* At ff_cold, code 0, the pair sees 1.625 V, above the kit's 1.6 V (``make stress``,
+  extracted). An amplitude limit is the cure.
+* The coupling capacitors' bottom plates sit on the varactor gates, which lowers the
+  varactor's capacitance ratio to 2.71 to 2.85 drawn.
+* Supply pushing is 47 to 138 MHz/V for slow supply changes and 278 to 431 MHz/V for a
+  step with the tank running, against the stretch aim of 100 MHz/V.
+* The gate shift and the bias noise are a balance set by the gates' capacitance. At two of
+  the corner crossings one of them misses (``signoff/pending``, ``corner_crossings``).
+* Gate precharge needs the full 20 us from IREF to EN at ss_hot (8.9 mV of its 10 mV),
+  because VB now charges the larger coupling capacitors as well.
 * The pair's small-signal negative conductance is 1.5 times the tank loss at ss_hot, not
-  twice. Start-up still takes about 10 ns against the 50 ns allowed.
+  twice. Start-up still takes about 12 ns against the 50 ns allowed.
+* ``make test`` takes about 171 CPU minutes, over the 160 aimed at, mostly because the
+  bank's 60 plate-divider resistors make every whole-IP time step about 20% dearer.

@@ -568,3 +568,15 @@ Magic extracts a floating piece at one end of each rhigh body, with about 2 fF t
 signoff ties it to ground through 1e15 Ohm. The first drawn bank had the same pieces. The
 planted layout fault of the bank now swaps the band bit and BIAS risers of the drivers,
 since the PMOS source it used to move onto VDD is there by design.
+
+One gate off at reltol 1e-6
+---------------------------
+
+In the CI run of 97e753f ``gate_shift`` at tt, code 0, 0.9 V read +0.03 mV on the P gate and
+-4.29 mV on the N gate, although the two sides are mirror images. The same bench at
+``reltol=1e-5`` (``signoff sim`` at tt, same design, outside CI) read +0.03 and +0.0004 mV
+there, and moved the worst case at ff_cold by less than 0.03 mV (5.705 against 5.729 mV).
+The N reading at 1e-6 is most likely a solver artefact, which may also explain the P/N
+difference noted on earlier runs. The bench was left at 1e-6, because the looser setting
+saved no time, and its row takes the worse gate, so the artefact can only overstate the
+shift.

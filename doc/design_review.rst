@@ -49,7 +49,8 @@ the last column are schematic simulations at the corner named, made with
    * - R5. Off bank plates held at VDD peak near 1.9 V at ff_cold, code 0, against the
        1.6 V limit of the thin-oxide devices.
      - costs reliability margin
-     - Off plates held at VDD/2 from one shared divider.
+     - Off plates held at VDD/2 from one shared divider. Since G1 below, each plate has its
+       own divider to 0.6 VDD.
      - ``make stress`` at ff_cold, codes 0 and 15, VTUNE 0.3 and 0.9 V, extracted: the
        bank's devices stay at or below 1.351 V. The pair is over at 1.681 V
        (``signoff/pending``).
@@ -213,3 +214,83 @@ are the rows V1 to V13. Figures in the last column are schematic simulations mad
      - would block the tank's Q
      - Not used; the specification's inversion-mode pair stays.
      - A C-V run of one 9.74 x 0.8 um x 10 device at tt.
+
+Review of the drawn core
+------------------------
+
+The drawn and extracted design was read again, one reader with no part in it worked cases
+through its netlists, and the cases were run outside CI. The review found five faults that
+the benches could not see, because they started from settled DC states or read an offset
+against a reference that had itself moved. Each fault is a row G1 to G5 below. Figures in
+the last column come from the whole ``.ci/run`` named in ``README.md`` unless the row says
+otherwise, with the core, bank and varactor extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1. After bit 3 turned off, the bank's off plates sat at -88 mV 50 ns later and
+       -39 mV after 2 us at ss_cold, against 0.54 V. The bit's 1 um PMOS passed VMID with only
+       VMID as gate drive. At a 1.0 V swing the off switch's junctions forward-biased, and
+       the bank read 14 to 20 fF high in the window after a rejected trial.
+     - risks calibration and the lock
+     - VMID and its pass devices are gone. Each plate has its own rhigh divider, 50 kOhm to
+       VSS and 33 kOhm to the bit's node, which an 8 um PMOS pulls to VDD while the bit is
+       off. The off plate sits at 0.6 VDD behind 20 kOhm (7.5 ns at ss_cold), because at
+       VDD/2 a settled plate still dipped to -77.5 mV at the ss_cold swing. It settles
+       within the two reference cycles that the search already waits, so the RTL is
+       unchanged. The bank was redrawn with labelled plates.
+     - Row ``bank_settle`` (``bank_settle``), at most 10 mV at every corner: the extracted
+       bank at the corner's largest swing, code 8 to 4 through the kit's band drivers, bit
+       3's plates against a run that starts settled at code 4: 3.2 mV at ss_cold, 0.02 to
+       0.38 mV elsewhere, and at most 2.8 mV at the crossings. The ``unit_step`` row,
+       ``range``, ``current``, ``make stress`` and the crossings were rerun on the new bank
+       (``doc/design_notes.rst``).
+   * - G2. ``pushing`` compared settled operating points, where VB holds the gates. With the
+       tank running, a 60 mV VDD step moved the frequency by -282 MHz/V at tt and
+       -379 MHz/V at ss_hot, against the bench's 64 and 126 MHz/V.
+     - costs the pushing stretch
+     - None in the circuit yet. The bench prints static pushing and the frequency step
+       across a 5% VDD step with the tank running (both edges), and its figure is the worse.
+       The cure is a regulated supply for the centre tap and the bias branch.
+     - Row ``pushing_stretch`` (stretch): static 47 to 138 MHz/V, with the tank running 278
+       to 431 MHz/V, missed and in ``signoff/pending``. The datasheet gives both figures.
+   * - G3. ``gate_shift`` left out VTUNE 0.3 V, where gate tunnelling through Ra and Rb
+       (504 kOhm) shifted the gates by -16.5 mV at ff_cold.
+     - risks the shift row and the lock
+     - The bench has the third case. The bias network became coupling 33 pF, Ra 2 kOhm,
+       Rb 180 kOhm and 3 pF on X, which holds both the shift and the bias noise. A large
+       capacitor on X was tried first and failed the noise, because Ra's own noise then
+       reaches the gate.
+     - Rows ``gate_shift`` (code 0 at 0.3, 0.6 and 0.9 V) and the new ``bias_noise``
+       (at most -125 dBc/Hz at 1 MHz, an estimate from ``.noise`` with the large-signal gate
+       gain), at every corner: at most 5.7 mV (ff_cold, 0.3 V) and -126.6 dBc/Hz (ss_hot).
+       ``make settle`` followed the gates for 8 us at ff_cold, code 0,
+       0.3 V and ended 6.91 mV from VB against the bench's 6.89 mV. Both rows miss at one
+       crossing each (``signoff/pending``, ``corner_crossings``).
+   * - G4. The first-window offset was read against a VB that the VTUNE step at ``hold`` had
+       displaced by about 9 mV, so ``cal`` read 0.5 to 1.7 mV where the gates sat 9.4 to
+       10.5 mV from their settled bias.
+     - a row that measured the wrong thing
+     - Both rows now read the gate against VB before ``hold``, with the tank running. No
+       circuit change was needed.
+     - Rows ``window_offset_from_vdd`` (``bias``) and ``window_offset_from_zero``
+       (``cal``), at most 10 mV at every corner: 3.8 mV at ff_cold and 5.6 mV at tt.
+   * - G5. The IP's own 23 pF on VTUNE made the benches' loop filter (C2 = 2 pF, C1 = 20 pF)
+       give at most 17 degrees of phase lead.
+     - risks the PLL's stability
+     - The benches' filter counts the IP's capacitance in C2 and has C1 = 250 pF and
+       R1 = 2.2 kOhm (about 56 degrees at a 1 MHz crossing). The PLL's forcing precharges C1,
+       so the VTUNE step at ``hold`` settles before the first window.
+     - ``benches/supply.inc``. The datasheet's VTUNE section gives the pin model and the
+       tuning-gain doublet from ``make vtune`` at tt: about 23 pF behind 51 Ohm, and a
+       doublet near 18 kHz above which Kv is 0.96 to 0.99 of its settled value.
+   * - The design notes kept a merge marker and a table spliced into another section.
+     - costs the documents
+     - Mended.
+     - ``make test`` renders every document under ``doc/`` with docutils and fails on any
+       warning.

@@ -200,3 +200,37 @@ buffer fault (one more ``current`` run, 31 s), a whole ``.ci/run`` on a clean cl
 23.2 minutes and 129.4 user CPU minutes on 8 cores (23.6 and 129.8 for the whole
 ``.ci/run``). The four ``cal`` runs took 11 to 21 minutes each, and ``signoff/nartune.toml``
 took 22 minutes. On 2 cores ``make test`` would take about 65 minutes.
+
+The repairs of the review of the drawn core (the bank's plate dividers, the varactor's gate
+bias, dynamic pushing and the new rows ``bank_settle``, ``bias_noise`` and the third case of
+``gate_shift``) took ``make test`` over the budget. A whole ``.ci/run`` on a clean clone of
+97e753f with an empty HOME, alone on the machine, passed with ``make test`` at 28.4 minutes
+and 170.9 user CPU minutes on 8 cores (28.8 minutes and 171.3 CPU minutes for the whole
+``.ci/run``), against the 160 asked. On 2 cores it would take about 86 minutes, inside CI's
+120. The wall time of each bench's runs, summed from the run folders' time stamps with every
+core busy:
+
+===========  =====  ==================
+Bench        Runs   Minutes, loaded
+===========  =====  ==================
+cal          4      75.4 (13.9 to 26.5 each)
+range        4 + 8  42.3
+gate_shift   4      15.9
+startup      16     8.9
+bias_noise   4      5.6
+bias         4      5.4
+pushing      4      5.2
+bank_settle  4      2.8
+others       17     3.7
+===========  =====  ==================
+
+Two causes add up to the overrun. The bank's 60 plate-divider resistors are the kit's rhigh,
+each an OSDI r3 device, and they make every whole-IP time step about 20% dearer: a 10 ns
+``range`` point at tt took 2.98 s against 2.40 s in a timing probe that put plain resistors
+in their place. The new rows add about 17 minutes. Three cures were tried and none was kept.
+``gate_shift`` at ``reltol=1e-5`` took 229 to 261 s a corner alone, no less than the 240 s
+that CI took loaded, although the shift moved by less than 0.03 mV. Operating points by
+source stepping alone (``noopiter`` with ``gminsteps=0``) took 0.07 s against 0.49 s at tt
+and gave the same period, but without ngspice's fallback a failed operating point would
+start the transient unnoticed. Skipping only the direct Newton step saved 0.09 s a point,
+about a minute in all. The overrun stands in ``signoff/pending`` (``ci_time``).

@@ -22,52 +22,56 @@ PLL locks at any corner from -40 to 125 C and 1.08 to 1.32 V without a per-part 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 24f6655 on
-this machine (`make test`: pytest, then `signoff run` on `signoff/bank.toml`,
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 97e753f on
+this machine (`make test`: pytest, the documents, then `signoff run` on `signoff/bank.toml`,
 `signoff/core.toml`, `signoff/nartune.toml` and `signoff/varactor.toml`). `make test` took
-23.2 minutes and 129.4 user CPU minutes on 8 cores. Its verdicts were SIGNOFF PASS for the
-bank and the varactor and SIGNOFF OPEN for the core and nartune. The core, bank and varactor
-are drawn (`layout/vco_core.py`), DRC-clean and matched by LVS, and every whole-IP bench
-simulates their extracted netlists (capacitance only, fingers joined by
-`nartune/fingers.py`). The coil, buffer and prescaler are schematics. The model and the
-flow are not built yet. Rows not met or not built are in `signoff/pending`, which CI prints.
+28.4 minutes and 170.9 user CPU minutes on 8 cores, over the 160 CPU minutes aimed at
+(`ci_time` in `signoff/pending`). Its verdicts were SIGNOFF PASS for the bank and the
+varactor and SIGNOFF OPEN for the core and nartune. The core, bank and varactor are drawn
+(`layout/vco_core.py`), DRC-clean and matched by LVS, and every whole-IP bench simulates
+their extracted netlists (capacitance only, fingers joined by `nartune/fingers.py`). The
+coil, buffer and prescaler are schematics. The model and the flow are not built yet. Rows
+not met or not built are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst, where | Source | Bench |
 |---|---|---|---|---|
-| function_typ, after the search at tt | >= 0 MHz | 65.1 MHz (code 7) | extracted, logic in d_cosim | `cal` |
-| calibration, every corner | >= 0 MHz | 35.0 MHz at ff_cold (code 9) | extracted, logic in d_cosim | `cal` |
-| range_low, code 15 at 0.3 V | <= 2.2 GHz | 2.122 GHz at ff_cold | extracted | `range` |
-| range_high, code 0 at 0.9 V | >= 2.6 GHz | 2.702 GHz at ss_cold | extracted | `range` |
-| band_overlap | >= 2 steps | 3.69 steps at ss_cold | extracted | `range` |
-| band_overlap_mismatch, 8 samples | >= 2 steps | 4.42 steps | extracted | `range` |
-| fine_range | >= 3 steps | 4.74 steps at ss_cold | extracted | `range` |
-| startup, EN to 300 mV | <= 50 ns | 10.5 ns at ss_hot, code 15, 0.3 V | extracted | `startup` |
+| function_typ, after the search at tt | >= 0 MHz | 36.6 MHz (code 7) | extracted, logic in d_cosim | `cal` |
+| calibration, every corner | >= 0 MHz | 36.6 MHz at tt (code 7) | extracted, logic in d_cosim | `cal` |
+| range_low, code 15 at 0.3 V | <= 2.2 GHz | 2.085 GHz at ff_cold | extracted | `range` |
+| range_high, code 0 at 0.9 V | >= 2.6 GHz | 2.677 GHz at ss_cold | extracted | `range` |
+| band_overlap | >= 2 steps | 4.29 steps at ss_cold | extracted | `range` |
+| band_overlap_mismatch, 8 samples | >= 2 steps | 5.11 steps | extracted | `range` |
+| fine_range | >= 3 steps | 5.38 steps at ss_cold | extracted | `range` |
+| startup, EN to 300 mV | <= 50 ns | 11.7 ns at ss_hot, code 15, 0.3 V | extracted | `startup` |
 | startup_chain, EN to first DIV8 edge | <= 100 ns | 8.0 ns at ss_cold, code 15, 0.9 V | extracted | `startup` |
 | buffer_stability | >= 45 deg | 101.8 deg at ff_cold | schematic | `bufloop` |
-| drift, band frozen at 27 C, both count readings | >= 0 MHz | 44.6 MHz at ss_hot | extracted | `drift` |
-| current at 1.2 V, tt | <= 9 mA | 7.37 mA (code 0) | extracted | `current` |
+| drift, band frozen at 27 C, both count readings | >= 0 MHz | 52.9 MHz at ff_cold | extracted | `drift` |
+| current at 1.2 V, tt | <= 9 mA | 7.74 mA (code 0) | extracted | `current` |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | `logic` |
-| search_margin, search rule on the run's frequencies (own row) | >= 0 MHz | 58.6 MHz at ss_hot, 45.4 MHz over 8 samples | extracted | `range` |
+| search_margin, search rule on the run's frequencies (own row) | >= 0 MHz | 68.3 MHz at ss_hot, 53.9 MHz over 8 samples | extracted | `range` |
 | buffer_division, 0.35 V at 2.0 and 3.0 GHz (own row) | <= 0.1 | 2e-5 | schematic | `buffer` |
-| gate_precharge, 20 us after IREF (own row) | <= 10 mV | 1.6 mV at ss_hot | extracted | `precharge` |
-| window_offset_from_zero, first window (own row) | <= 10 mV | 1.5 mV at ss_hot | extracted, logic in d_cosim | `cal` |
-| window_offset_from_vdd, first window (own row) | <= 10 mV | 4.8 mV at ff_cold | extracted | `bias` |
-| gate_shift, steady state under oscillation (own row) | <= 10 mV | 4.7 mV at ff_cold | extracted | `gate_shift` |
+| bank_settle, off plates after code 8 to 4 (own row) | <= 10 mV | 3.2 mV at ss_cold | bank extracted | `bank_settle` |
+| gate_precharge, 20 us after IREF (own row) | <= 10 mV | 8.9 mV at ss_hot | extracted | `precharge` |
+| window_offset_from_zero, first window against VB before hold (own row) | <= 10 mV | 5.6 mV at tt | extracted, logic in d_cosim | `cal` |
+| window_offset_from_vdd, first window against VB before hold (own row) | <= 10 mV | 3.8 mV at ff_cold | extracted | `bias` |
+| gate_shift, code 0 at 0.3, 0.6 and 0.9 V (own row) | <= 10 mV | 5.7 mV at ff_cold, 0.3 V | extracted | `gate_shift` |
+| bias_noise, bias network at 1 MHz, estimate from `.noise` (own row) | <= -125 dBc/Hz | -126.6 dBc/Hz at ss_hot | extracted | `bias_noise` |
 | bias_margin (own row) | >= 100 mV | 30 mV at ss_cold, missed | extracted | `bias` |
-| pushing_stretch (stretch) | <= 100 MHz/V | 126.4 MHz/V at ss_hot, missed | extracted | `pushing` |
+| pushing_stretch, worse of static and dynamic (stretch) | <= 100 MHz/V | 431.4 MHz/V at ss_hot, missed | extracted | `pushing` |
 | phase_noise, agreement, flow rows | | not built | | |
 
 The drawn blocks' own rows, on their extracted netlists: the varactor's capacitance ratio
-is 2.89 to 2.98 (at least 2.5), the bank's step is 56.7 to 71.8 fF (53 to 88), and the
-core's negative conductance is 11.5 mS at ss_hot against its 15.4 (missed). The `range`
-bench also prints the span of each half of the VTUNE window. The least is 1.58 band steps
-(0.6 to 0.9 V at ss_hot), against the 2.5 that the calibration budget assumes. The least
-amplitude is 454 mV peak differential (ss_hot, code 15). The stress run (`make stress`,
-outside CI, core, bank and varactor extracted) finds the pair at 1.681 V at ff_cold, code 0,
-against the kit's 1.6 V. The band map at tt is in `doc/band_map.png`, made by
-`doc/band_map.py` from a local rerun of `range` at tt on commit 5e2cc3f (the design
-of the CI run, 77.4 MHz of search margin), and the drawn blocks (core, bank, varactor) are in `doc/layout.png`,
-made by `make layout-plot`.
+is 2.71 to 2.85 (at least 2.5), the bank's step is 56.8 to 71.9 fF (53 to 88), and the
+core's negative conductance is 11.5 mS at ss_hot against its 15.4 (missed). Supply pushing
+is 47 to 138 MHz/V for slow supply changes and 278 to 431 MHz/V for a step with the tank
+running. The `range` bench also prints the span of each half of the VTUNE window. The
+least is 1.67 band steps (0.6 to 0.9 V at ss_hot), against the 2.5 that the calibration
+budget assumes. The least amplitude is 429 mV peak differential (ss_hot, code 15). The
+stress run (`make stress`, outside CI, core, bank and varactor extracted, on the bank of
+this run and the varactor before its 33 pF coupling) finds the pair at 1.625 V at ff_cold,
+code 0, against the kit's 1.6 V. The band map at tt is in `doc/band_map.png`, made by
+`doc/band_map.py` from the `range` log at tt of the same CI run, and the drawn blocks (core, bank,
+varactor) are in `doc/layout.png`, made by `make layout-plot` on this design.
 
 ![Core, bank and varactor](doc/layout.png)
 
@@ -75,19 +79,23 @@ made by `make layout-plot`.
 
 `make run` runs the whole IP at typical: the search on transistors with the logic in
 ngspice's d_cosim, then the frequency at VTUNE 0.3 and 0.9 V, and prints them. In the
-CI run above the tt search took 15 minutes of one core with every other core busy; alone
+CI run above the tt search took 17 minutes of one core with every other core busy; alone
 it runs at about 0.39 s of CPU a simulated ns (first 300 ns at tt), about 13 minutes.
 
-`make test` runs what CI runs: pytest, then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`. Each run also plants its configuration's faults
+`make test` runs what CI runs: pytest, a docutils rendering of every document under `doc/`
+that fails on any warning, then `signoff run` on every configuration in `signoff/`, and
+prints `signoff/pending`. Each run also plants its configuration's faults
 (`tests/faults/`) in a copy of the project and expects a check to fail: two slips in the
-layout script (the core's pair drains, two bank nets swapped), caught by LVS, and a
+layout script (the core's pair drains, the bank's driver risers on the wrong tracks),
+caught by LVS, and a
 decimal slip in the buffer's load resistors, caught by the `current` row.
 
 `make layout` writes the drawn blocks' GDS under `build/layout/`, and `make extracted`
 extracts them with `signoff extract` and joins their fingers into `build/merged/`, which
-`signoff/nartune.toml` simulates. `make crossings` and `make stress` are longer runs
-outside CI, recorded in `doc/design_notes.rst`.
+`signoff/nartune.toml` simulates. `make crossings`, `make stress`, `make vtune` (VTUNE's
+pin model and the tuning-gain doublet at tt) and `make settle` (the varactor gates followed
+for 8 us at ff_cold) are longer runs outside CI, recorded in `doc/design_notes.rst` and the
+datasheet.
 
 `make size` runs the particle swarm that sized the tank and core (`doc/sizing.rst`).
 
@@ -95,7 +103,7 @@ outside CI, recorded in `doc/design_notes.rst`.
 
 The project needs `signoff`, the sign-off command of this workplace, together with
 ngspice 45 with OSDI and d_cosim, Verilator, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT`, Magic, Netgen and KLayout for the drawn blocks, and Python 3.11 with numpy, pytest, gdstk and the klayout module (matplotlib for `make plots`, and `$PYTHON_EXE` with the klayout module for `make layout-plot`). `.ci/run` installs the Python and
+`$PDK_ROOT`, Magic, Netgen and KLayout for the drawn blocks, and Python 3.11 with numpy, pytest, docutils, gdstk and the klayout module (matplotlib for `make plots`, and `$PYTHON_EXE` with the klayout module for `make layout-plot`). `.ci/run` installs the Python and
 Debian packages and stops with an error where a tool of the machine image is missing.
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off.
