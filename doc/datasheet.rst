@@ -226,6 +226,9 @@ Known limits
   step with the tank running, against the stretch aim of 100 MHz/V.
 * The gate shift and the bias noise are a balance set by the gates' capacitance. At two of
   the corner crossings one of them misses (``signoff/pending``, ``corner_crossings``).
+* The larger coupling capacitors moved the coverage down. At the corner crossing ff,
+  1.32 V, -40 C with slow passives code 0 at 0.9 V reaches 2.602 GHz, 2 MHz above the
+  limit (``make crossings``).
 * Gate precharge needs the full 20 us from IREF to EN at ss_hot (8.9 mV of its 10 mV),
   because VB now charges the larger coupling capacitors as well.
 * The pair's small-signal negative conductance is 1.5 times the tank loss at ss_hot, not

@@ -580,3 +580,18 @@ The N reading at 1e-6 is most likely a solver artefact, which may also explain t
 difference noted on earlier runs. The bench was left at 1e-6, because the looser setting
 saved no time, and its row takes the worse gate, so the artefact can only overstate the
 shift.
+
+Corner crossings on the joined design
+-------------------------------------
+
+The block benches of ``make crossings`` were run once more on the design of 97e753f, in which
+the bank's plate dividers and the new gate bias first meet (``signoff sim
+sweeps/crossings.toml BENCH --corner CORNER``, core, bank and varactor extracted). Three
+rows miss there, as they did on the separate branches. The bias margin is 80 mV at ss,
+1.08 V, -40 C with fast passives. The bias phase noise is -123.0 dBc/Hz at ff, 1.08 V, 125 C
+with fast passives. ``gate_shift`` gives no value at ff, 1.32 V, -40 C with slow passives,
+because its guard stops it at code 0, 0.3 V. Everything else holds. The range reaches
+2.137 GHz at the bottom (ss, 1.08 V, -40 C, fast passives) and 2.602 GHz at the top (ff,
+1.32 V, -40 C, slow passives), only 2 MHz above its limit there, with at least 50.9 MHz of
+search margin. Start-up takes 3.8 to 7.7 ns, the off plates settle to 2.83 mV or better,
+the precharge error is at most 5.1 mV and the first-window offset at most 4.0 mV.
