@@ -52,8 +52,8 @@ the last column are schematic simulations at the corner named, made with
      - Off plates held at VDD/2 from one shared divider. Since G1 below, each plate has its
        own divider to 0.6 VDD.
      - ``make stress`` at ff_cold, codes 0 and 15, VTUNE 0.3 and 0.9 V, extracted: the
-       bank's devices stay at or below 1.351 V. The pair is over at 1.681 V
-       (``signoff/pending``).
+       bank's devices stay at or below 1.440 V with the plate dividers. The pair is over at
+       1.625 V (``signoff/pending``).
    * - R6. (a) A search that rejects every trial ends at code 0 without counting it.
        (b) A counter cleared only by DIV8 edges reads its last count after DIV8 stops,
        and the search walks to code 15.
@@ -165,8 +165,8 @@ are the rows V1 to V13. Figures in the last column are schematic simulations mad
    * - F8. 1.74 V peak differential at ff_cold.
      - costs reliability margin
      - ``make stress`` prints the largest VGS, VGD and VDS of every device.
-     - ``doc/design_notes.rst``. On the extracted blocks the pair reaches 1.681 V at
-       code 0, 0.9 V, over the kit's 1.6 V, and stays in ``signoff/pending`` with its
+     - ``doc/design_notes.rst``. On the extracted blocks the pair reaches 1.625 V at
+       code 0, 0.9 V (1.681 V before the plate dividers), over the kit's 1.6 V, and stays in ``signoff/pending`` with its
        cure, an amplitude limit.
    * - F9. The buffer did not divide from 0.4 V at ss_cold.
      - risks start-up and calibration
