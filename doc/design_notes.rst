@@ -223,6 +223,11 @@ lines of ``listing``. The script now removes them and stops if a device of a pro
 missing. The schematics of today give 1.714 V with ``--schematic``, so the drawn pair sees
 33 mV less than its schematic.
 
+The stress run was repeated on the bank with its plate dividers (``make stress``, core, bank
+and varactor extracted, varactor before its 33 pF coupling). The dividers load the tank at
+code 0, so the pair now reaches 1.625 V, still over the kit's 1.6 V, and the bank's devices
+stay at or below 1.440 V.
+
 Extracted netlists ten times slower
 -----------------------------------
 
@@ -595,8 +600,3 @@ because its guard stops it at code 0, 0.3 V. Everything else holds. The range re
 1.32 V, -40 C, slow passives), only 2 MHz above its limit there, with at least 50.9 MHz of
 search margin. Start-up takes 3.8 to 7.7 ns, the off plates settle to 2.83 mV or better,
 the precharge error is at most 5.1 mV and the first-window offset at most 4.0 mV.
-
-The stress run was repeated on the bank with its plate dividers (``make stress``, core, bank
-and varactor extracted, varactor before its 33 pF coupling). The dividers load the tank at
-code 0, so the pair now reaches 1.625 V, still over the kit's 1.6 V, and the bank's devices
-stay at or below 1.440 V.
