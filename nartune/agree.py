@@ -1,0 +1,94 @@
+"""The model against the whole IP's simulated frequency at every code, VTUNE 0.6 V, one corner."""
+
+import math
+import sys
+from pathlib import Path
+
+from nartune import blocks, model, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+VTUNE = 0.6
+STEP_S = 12e-12
+PERIODS = 10
+
+
+def whole_deck(header, netlist):
+    """Every code from its own DC state, as the range bench runs them."""
+    codes = " ".join(str(code) for code in range(model.CODES))
+    body = f""".include {ROOT}/benches/nartune_front.inc
+.param code = 0
+.param vtune = {VTUNE:g}
+.include {ROOT}/benches/nartune_code.inc
+VEN en_src 0 {{vdd}}
+REN en_src en 100
+IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 4m 0.4n 4m 0.5n 0)
+.option method=trap reltol=1e-3
+.control
+let step = {STEP_S:g}
+save v(tankp) v(tankn)
+foreach code {codes}
+  alterparam code = $code
+  reset
+  tran $&step 10n 0 $&step
+  let vd = v(tankp) - v(tankn)
+  meas tran period trig vd val=0 td=4n rise=1 targ vd val=0 td=4n rise={PERIODS + 1}
+  let shown = {PERIODS} / period
+  echo whole_hz $code $&shown
+  destroy all
+end
+.endc
+"""
+    return blocks.deck_text("Agreement: whole IP at every code, VTUNE 0.6 V", header, netlist, body)
+
+
+def simulated(log):
+    """Frequency of each code from the whole IP's log, the step's slowing undone."""
+    rows = blocks.lines(log, "whole_hz", 2)
+    codes = [int(code) for code in rows[:, 0]]
+    if sorted(codes) != list(range(model.CODES)):
+        raise ValueError(f"the whole-IP run gave codes {codes}, not 0 to {model.CODES - 1} once each")
+    from nartune.measure import trapezoidal_frequency
+    return {code: trapezoidal_frequency(shown, STEP_S) for code, shown in zip(codes, rows[:, 1])}
+
+
+def errors(p, frequencies):
+    """Model against simulation, per cent of the simulated frequency, by code."""
+    return {code: 100 * (model.frequency(p, code, VTUNE) - hz) / hz for code, hz in frequencies.items()}
+
+
+def run(header, netlist, folder, corner):
+    deck = spice.Deck(whole_deck(header, netlist), corner=None, timeout=1800, name="whole")
+    decks = [deck] + blocks.block_decks(header, netlist)
+    outcomes = spice.run_decks(decks, workers=2, folder=folder)
+    runs = {deck.name: outcome for deck, outcome in zip(decks, outcomes)}
+    p = blocks.parameters(corner, header, runs)
+    p.save(folder / "parameters.json")
+
+    frequencies = simulated(runs["whole"].log)
+    differences = errors(p, frequencies)
+    figures = {}
+    for code in range(model.CODES):
+        figures[f"f_c{code}_sim_mhz"] = frequencies[code] / 1e6
+        figures[f"f_c{code}_model_mhz"] = model.frequency(p, code, VTUNE) / 1e6
+        figures[f"error_c{code}_pct"] = differences[code]
+    figures["freq_error_pct"] = max(abs(value) for value in differences.values())
+    return figures
+
+
+def main():
+    try:
+        header, netlist, folder, corner = model._environment()
+        figures = run(header, netlist, folder, corner)
+    except (spice.SpiceError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: figure {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
