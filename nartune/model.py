@@ -21,7 +21,8 @@ from nartune import search
 BOLTZMANN = 1.380649e-23
 CODES = 16
 TARGET_HZ = 2.4e9
-OFFSETS = ((1e4, "10khz"), (1e5, "100khz"), (1e7, "10mhz"))
+OFFSETS = ((1e4, "10khz"), (3e4, "30khz"), (1e5, "100khz"), (3e5, "300khz"), (3e6, "3mhz"), (1e7, "10mhz"),
+           (3e7, "30mhz"), (1e8, "100mhz"))
 
 
 @dataclass(frozen=True)
@@ -261,8 +262,14 @@ class Noise:
     port_noise_a2_per_hz: float
     noise_factor: float
     flicker_corner_hz: float
-    control_noise_v2_per_hz: float
+    control_hz: tuple
+    control_v_per_rthz: tuple
     tuning_gain_hz_per_v: float
+
+    def control_noise(self, offset_hz):
+        """Power density of the varactor's control voltage at an offset, V^2/Hz."""
+        from nartune.blocks import density_at
+        return density_at(np.array(self.control_hz), np.array(self.control_v_per_rthz), offset_hz)
 
 
 def noise_figures(p, code, vtune, port, control, core):
@@ -274,7 +281,7 @@ def noise_figures(p, code, vtune, port, control, core):
     loss_noise = 4 * BOLTZMANN * (p.temperature_c + 273.15) * tank_conductance(p, code, vtune)
     return Noise(code=code, vtune=vtune, carrier_hz=carrier, port_noise_a2_per_hz=port_noise,
                  noise_factor=port_noise / loss_noise, flicker_corner_hz=flicker_corner(*core),
-                 control_noise_v2_per_hz=density_at(*control, 1e6),
+                 control_hz=tuple(control[0]), control_v_per_rthz=tuple(control[1]),
                  tuning_gain_hz_per_v=tuning_gain(p, code, vtune))
 
 
@@ -287,10 +294,10 @@ def signal_power(p, code, vtune):
     return swing(p, code, vtune) ** 2 / 2 * tank_conductance(p, code, vtune)
 
 
-def phase_noise(p, noise, offset_hz, control_density=None):
+def phase_noise(p, noise, offset_hz):
     """Leeson's estimate plus the control's frequency noise, dBc/Hz at `offset_hz`."""
     code, vtune = noise.code, noise.vtune
-    density = noise.control_noise_v2_per_hz if control_density is None else control_density
+    density = noise.control_noise(offset_hz)
     resonator = 10 ** (leeson(offset_hz, noise.carrier_hz, tank_q(p, code, vtune), signal_power(p, code, vtune),
                               noise.noise_factor, noise.flicker_corner_hz, p.temperature_c + 273.15) / 10)
     return 10 * math.log10(resonator + frequency_noise(offset_hz, noise.tuning_gain_hz_per_v, density))
@@ -351,7 +358,7 @@ def bench(header, netlist, folder, corner):
         "noise_factor": noise.noise_factor,
         "flicker_corner_khz": noise.flicker_corner_hz / 1e3,
         "kv_mhz_per_v": noise.tuning_gain_hz_per_v / 1e6,
-        "control_noise_nv": math.sqrt(noise.control_noise_v2_per_hz) * 1e9,
+        "control_noise_nv": math.sqrt(noise.control_noise(1e6)) * 1e9,
         "drift_mhz": drift(cold, hot, code, 0.6) / 1e6,
     })
     for temperature, parameters in ((-40, cold), (125, hot)):
