@@ -600,3 +600,39 @@ because its guard stops it at code 0, 0.3 V. Everything else holds. The range re
 1.32 V, -40 C, slow passives), only 2 MHz above its limit there, with at least 50.9 MHz of
 search margin. Start-up takes 3.8 to 7.7 ns, the off plates settle to 2.83 mV or better,
 the precharge error is at most 5.1 mV and the first-window offset at most 4.0 mV.
+
+Model parameters from the block runs
+------------------------------------
+
+The first fit of the coil took Im(Y) = wC - 1/(wL) over 1.8 to 3.0 GHz as linear in C and
+1/L, and came out with a negative shunt capacitance. The coil's series loss makes its
+apparent inductance fall by 1/(1 + 1/Q^2) as Q rises with frequency, and the fit put that
+slope into C. The fit now takes the C for which 1/(Y - jwC) leaves the least spread in L,
+which gives 2.001 nH and 17.8 fF at tt.
+
+The first varactor sweep ran VTUNE from -0.3 to 1.5 V, which covers gate-to-channel voltages
+of -0.60 to 1.20 V. At ss_cold the gate swings to -0.617 V and at ff_cold to 1.216 V, so the
+model stopped on its own guard against a swing beyond the curve. The sweep now runs from -0.7
+to 1.9 V (53 points of an ``.op`` and a one-point ``.ac``, under 3 s).
+
+The first noise deck read the flicker corner from the noise current at the tank port of the
+whole front end. Below 100 MHz that current is the coil's series resistance seen as a Norton
+source (4kT/R, about 75 pA per root Hz), so it said nothing about the pair. The corner now
+comes from the core alone, its drains held at VDD by noiseless 10 Ohm loads. The pair's
+minimum-length devices then give 11.7 MHz at tt, which costs about 11 dB at 1 MHz in
+Leeson's formula and leaves the estimate at -112.9 dBc/Hz, short of the stretch aim of
+-115 dBc/Hz. Leeson's fc is the corner of the phase noise, which in a balanced pair is
+usually well below the devices' own corner, so this figure is pessimistic. ngspice cannot
+show by how much.
+
+Below about 300 kHz the estimate is set by the varactor's control voltage, not by the tank.
+The mean gate against the channel carries 0.72 uV per root Hz at 10 kHz and 1.87 nV at
+1 MHz at tt, most of it the replica's and the bias copy's flicker noise on VB, which reaches
+both gates alike. Inside the PLL's loop bandwidth the loop removes it.
+
+With these parameters the model agrees with the whole IP (16 codes at VTUNE 0.6 V, core,
+bank and varactor extracted) within 0.55% at tt, 0.50% at ss_hot, 0.93% at ss_cold and
+0.63% at ff_cold (``signoff sim signoff/nartune.toml agree`` at each corner, commit
+c265f8e). A check of all 48 points of the range run of 97e753f against the same model
+gave at most 0.55% at tt and 1.15% at ss_hot (code 15, 0.3 V), so the ends of the VTUNE
+window agree less well than its middle at the slow hot corner.
