@@ -1,4 +1,4 @@
-// Self-checking testbench for nartune_cal, runs the cases of +cases=FILE
+// Self-checking testbench for nartune_cal, runs the cases of +cases=FILE, +events=FILE and +model=FILE
 
 `timescale 1ns / 1fs
 
@@ -6,7 +6,12 @@ module nartune_cal_tb;
 
     localparam real REF_PERIOD = 20.0;
     localparam real START_OFFSET = 3.0;
+    localparam real EVENT_OFFSET = 7.0;
     localparam real CASE_TIMEOUT = 5000.0;
+    localparam real TARGET_MHZ = 2400.0;
+    localparam real COUNT_STEP_MHZ = 25.0;
+    localparam int  TRIAL_CYCLES = 20;
+    localparam int  SEARCH_WINDOWS = 4;
 
     logic       clk_ref = 1'b0;
     logic       clk_div = 1'b0;
@@ -34,6 +39,8 @@ module nartune_cal_tb;
 
     // behavioural VCO and DIV8
     real    frequency_mhz[0:15];
+    real    low_mhz[0:15];
+    real    high_mhz[0:15];
     integer stop_trial = -1;
     integer trial_index = -1;
     logic   div_running;
@@ -71,23 +78,30 @@ module nartune_cal_tb;
         end
     end
 
-    // case runner
+    // tally
     integer failures = 0;
     integer cases = 0;
+    integer model_cases = 0;
+    real    least_margin_mhz;
+    string  misses = "";
 
-    task automatic run_case(input string name, input integer ready_ns, input integer stop,
-                            input integer expect_code, input integer expect_count,
-                            input string expect_tried, input integer windows);
-        realtime t_ready;
-        realtime t_done;
-        logic    timed_out;
-        logic    ok;
-        string   note;
+    task automatic tally(input string name, input logic ok);
+        cases = cases + 1;
+        if (!ok) begin
+            failures = failures + 1;
+            misses = {misses, " ", name};
+        end
+    endtask
 
-        stop_trial = stop;
-        tried = "";
-        trial_index = -1;
-        hold_error = 1'b0;
+    function automatic logic outputs_at_reset();
+        return band === 4'd8 && hold === 1'b0 && done === 1'b0 && count === 8'd0;
+    endfunction
+
+    // one search
+    // start is raised just after a reference edge and held for two cycles,
+    // and the call returns one cycle after done rises or at the time-out.
+    task automatic search(input integer ready_ns, output realtime t_ready, output realtime t_done,
+                          output logic timed_out);
         timed_out = 1'b0;
 
         // DIV8 is stopped until ready, as when the PLL has not yet started it
@@ -113,47 +127,228 @@ module nartune_cal_tb;
             end
         join_none
 
-        fork : wait_done
+        wait_done(CASE_TIMEOUT + ready_ns, t_done, timed_out);
+    endtask
+
+    task automatic wait_done(input realtime timeout, output realtime t_done, output logic timed_out);
+        timed_out = 1'b0;
+        fork : wait_for_done
             begin
                 @(posedge done);
                 searching = 1'b0;
-                disable wait_done;
+                disable wait_for_done;
             end
             begin
-                #(CASE_TIMEOUT + ready_ns);
+                #(timeout);
                 timed_out = 1'b1;
-                disable wait_done;
+                disable wait_for_done;
             end
         join
         t_done = $realtime;
         searching = 1'b0;
         @(posedge clk_ref);
         #1;
+    endtask
 
-        ok = !timed_out && !hold_error && band === 4'(expect_code) && count === 8'(expect_count)
-             && tried == expect_tried && hold === 1'b0 && done === 1'b1;
+    function automatic void clear_log(input integer stop);
+        stop_trial = stop;
+        tried = "";
+        trial_index = -1;
+        hold_error = 1'b0;
+    endfunction
 
-        // no window may open before ready is seen
-        if (ok && t_done - t_ready < windows * 20 * REF_PERIOD)
-            ok = 1'b0;
-
-        cases = cases + 1;
-        if (!ok)
-            failures = failures + 1;
+    function automatic string notes(input logic ok, input logic timed_out);
+        string note;
         note = ok ? "pass" : "FAIL";
         if (timed_out)
             note = {note, ", timed out"};
         if (hold_error)
             note = {note, ", hold or done wrong during the search"};
+        return note;
+    endfunction
+
+    // directed case: a table of exact multiples of 25 MHz, so every count is known
+    task automatic run_case(input string name, input integer ready_ns, input integer stop,
+                            input integer expect_code, input integer expect_count,
+                            input string expect_tried);
+        realtime t_ready;
+        realtime t_done;
+        logic    timed_out;
+        logic    ok;
+
+        clear_log(stop);
+        search(ready_ns, t_ready, t_done, timed_out);
+
+        ok = !timed_out && !hold_error && band === 4'(expect_code) && count === 8'(expect_count)
+             && tried == expect_tried && hold === 1'b0 && done === 1'b1;
+
+        // no window may open before ready is seen
+        if (ok && t_done - t_ready < expect_tried.len() * TRIAL_CYCLES * REF_PERIOD)
+            ok = 1'b0;
+
+        tally(name, ok);
         $display("case %-20s band %0d count %0d tried %-6s done %0.0f ns after ready  %s",
-                 name, band, count, tried, t_done - t_ready, note);
+                 name, band, count, tried, t_done - t_ready, notes(ok, timed_out));
 
         ready = 1'b1;
     endtask
 
-    // case file
-    initial begin
-        string  path;
+    // event case: start raised again, or rst_n asserted, at a given reference
+    // cycle after the first start, with the window of that trial open
+    task automatic run_event_case(input string name, input string kind, input integer cycle,
+                                  input integer expect_code, input integer expect_count,
+                                  input string expect_tried);
+        realtime t_ready;
+        realtime t_event;
+        realtime t_done;
+        logic    timed_out;
+        logic    ok;
+        logic    reset_seen;
+        logic    in_window;
+        string   note;
+
+        clear_log(-1);
+        reset_seen = 1'b1;
+        timed_out = 1'b0;
+
+        @(posedge clk_ref);
+        #(START_OFFSET) start = 1'b1;
+        @(posedge clk_ref);
+        #(START_OFFSET) searching = 1'b1;
+        @(posedge clk_ref);
+        #(START_OFFSET) start = 1'b0;
+        repeat (cycle - 2) @(posedge clk_ref);
+        #(START_OFFSET) in_window = dut.window === 1'b1;
+
+        if (kind == "restart") begin
+            // A new start abandons the search and begins a fresh one from code 8,
+            // with hold kept high and done kept low throughout.
+            start = 1'b1;
+            t_event = $realtime;
+            repeat (2) @(posedge clk_ref);
+            #(START_OFFSET) start = 1'b0;
+            wait_done(CASE_TIMEOUT, t_done, timed_out);
+        end else begin
+            // Reset clears every output at once and the block then waits for a start.
+            #(EVENT_OFFSET - START_OFFSET);
+            searching = 1'b0;
+            rst_n = 1'b0;
+            #1 reset_seen = outputs_at_reset();
+            #(2 * REF_PERIOD) rst_n = 1'b1;
+            repeat (4) @(posedge clk_ref);
+            #1 reset_seen = reset_seen && outputs_at_reset();
+            search(0, t_event, t_done, timed_out);
+        end
+
+        ok = !timed_out && !hold_error && in_window && reset_seen && band === 4'(expect_code)
+             && count === 8'(expect_count) && tried == expect_tried && hold === 1'b0 && done === 1'b1
+             && t_done - t_event >= SEARCH_WINDOWS * TRIAL_CYCLES * REF_PERIOD;
+
+        note = notes(ok, timed_out);
+        if (!in_window)
+            note = {note, ", window closed at the event"};
+        if (!reset_seen)
+            note = {note, ", outputs not at their reset values"};
+        tally(name, ok);
+        $display("case %-20s band %0d count %0d tried %-8s done %0.0f ns after the last start  %s",
+                 name, band, count, tried, t_done - t_event, note);
+    endtask
+
+    // model case: the model's table at 0.6 V drives DIV8, and the chosen code
+    // must be one that the search rule can end on with 2.4 GHz inside its band
+    // low_mhz and high_mhz hold the table at 0.3 and 0.9 V
+    task automatic run_model_case(input string name, input string expect_codes);
+        realtime t_ready;
+        realtime t_done;
+        logic    timed_out;
+        logic    ok;
+        logic    code_right;
+        string   digit;
+        integer  code;
+        integer  reading;
+        real     margin_mhz;
+
+        clear_log(-1);
+        search(0, t_ready, t_done, timed_out);
+
+        code_right = 1'b0;
+        for (int i = 0; i < expect_codes.len(); i++) begin
+            digit = expect_codes.substr(i, i);
+            code = digit.atohex();
+            if (band === code[3:0])
+                code_right = 1'b1;
+        end
+
+        // a window reads floor(f / 25 MHz) or one more
+        reading = $rtoi($floor(frequency_mhz[band] / COUNT_STEP_MHZ + 1e-9));
+        margin_mhz = TARGET_MHZ - low_mhz[band];
+        if (high_mhz[band] - TARGET_MHZ < margin_mhz)
+            margin_mhz = high_mhz[band] - TARGET_MHZ;
+
+        ok = !timed_out && !hold_error && code_right && hold === 1'b0 && done === 1'b1
+             && (count === 8'(reading) || count === 8'(reading + 1))
+             && (tried.len() == SEARCH_WINDOWS || tried.len() == SEARCH_WINDOWS + 1)
+             && t_done - t_ready >= tried.len() * TRIAL_CYCLES * REF_PERIOD
+             && margin_mhz >= 0.0;
+
+        if (model_cases == 0 || margin_mhz < least_margin_mhz)
+            least_margin_mhz = margin_mhz;
+        model_cases = model_cases + 1;
+        tally(name, ok);
+        $display("case %-20s band %0d count %0d tried %-6s done %0.0f ns after ready  codes %-4s margin %0.1f MHz  %s",
+                 name, band, count, tried, t_done - t_ready, expect_codes, margin_mhz, notes(ok, timed_out));
+    endtask
+
+    // case files
+    function automatic integer open_cases(input string path);
+        integer file;
+        file = $fopen(path, "r");
+        if (file == 0) begin
+            $display("error: cannot open case file %s", path);
+            $fatal(1);
+        end
+        return file;
+    endfunction
+
+    function automatic logic skipped(input string line);
+        return line.len() == 0 || line[0] == "#" || line[0] == "\n";
+    endfunction
+
+    integer table_mhz[0:15];
+
+    function automatic void check_table(input string path, input integer line_number);
+        for (int code = 0; code < 16; code++) begin
+            if (table_mhz[code] <= 0 || table_mhz[code] % 25 != 0) begin
+                $display("error: %s line %0d, code %0d at %0d MHz is not a positive multiple of 25 MHz",
+                         path, line_number, code, table_mhz[code]);
+                $fatal(1);
+            end
+            frequency_mhz[code] = table_mhz[code];
+        end
+    endfunction
+
+    // words of a line, split at white space
+    string words[$];
+
+    function automatic void split(input string line);
+        string word;
+        words.delete();
+        word = "";
+        for (int i = 0; i < line.len(); i++) begin
+            // Icarus reads "\r" as a plain r, so the blanks are given by their codes.
+            if (line[i] == 8'h20 || line[i] == 8'h09 || line[i] == 8'h0a || line[i] == 8'h0d) begin
+                if (word.len() > 0)
+                    words.push_back(word);
+                word = "";
+            end else begin
+                word = {word, line.substr(i, i)};
+            end
+        end
+        if (word.len() > 0)
+            words.push_back(word);
+    endfunction
+
+    task automatic run_directed(input string path);
         string  line;
         string  name;
         string  expect_tried;
@@ -164,15 +359,151 @@ module nartune_cal_tb;
         integer stop;
         integer expect_code;
         integer expect_count;
-        integer f[0:15];
+
+        file = open_cases(path);
+        line_number = 0;
+        while (!$feof(file)) begin
+            line = "";
+            if ($fgets(line, file) == 0)
+                break;
+            line_number = line_number + 1;
+            if (skipped(line))
+                continue;
+
+            fields = $sscanf(line, "%s %d %d %d %d %s %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d",
+                             name, ready_ns, stop, expect_code, expect_count, expect_tried,
+                             table_mhz[0], table_mhz[1], table_mhz[2], table_mhz[3],
+                             table_mhz[4], table_mhz[5], table_mhz[6], table_mhz[7],
+                             table_mhz[8], table_mhz[9], table_mhz[10], table_mhz[11],
+                             table_mhz[12], table_mhz[13], table_mhz[14], table_mhz[15]);
+            if (fields != 22) begin
+                $display("error: %s line %0d has %0d fields, expected 22", path, line_number, fields);
+                $fatal(1);
+            end
+            check_table(path, line_number);
+            run_case(name, ready_ns, stop, expect_code, expect_count, expect_tried);
+        end
+        $fclose(file);
+    endtask
+
+    task automatic run_events(input string path);
+        string  line;
+        string  name;
+        string  kind;
+        string  expect_tried;
+        integer file;
+        integer fields;
+        integer line_number;
+        integer cycle;
+        integer expect_code;
+        integer expect_count;
+        integer found;
+
+        file = open_cases(path);
+        line_number = 0;
+        found = 0;
+        while (!$feof(file)) begin
+            line = "";
+            if ($fgets(line, file) == 0)
+                break;
+            line_number = line_number + 1;
+            if (skipped(line))
+                continue;
+
+            fields = $sscanf(line, "%s %s %d %d %d %s %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d",
+                             name, kind, cycle, expect_code, expect_count, expect_tried,
+                             table_mhz[0], table_mhz[1], table_mhz[2], table_mhz[3],
+                             table_mhz[4], table_mhz[5], table_mhz[6], table_mhz[7],
+                             table_mhz[8], table_mhz[9], table_mhz[10], table_mhz[11],
+                             table_mhz[12], table_mhz[13], table_mhz[14], table_mhz[15]);
+            if (fields != 22) begin
+                $display("error: %s line %0d has %0d fields, expected 22", path, line_number, fields);
+                $fatal(1);
+            end
+            if (kind != "restart" && kind != "reset") begin
+                $display("error: %s line %0d, event %s is neither restart nor reset", path, line_number, kind);
+                $fatal(1);
+            end
+            if (cycle < 3 || cycle > 100) begin
+                $display("error: %s line %0d, event cycle %0d is outside 3 to 100", path, line_number, cycle);
+                $fatal(1);
+            end
+            check_table(path, line_number);
+            run_event_case(name, kind, cycle, expect_code, expect_count, expect_tried);
+            found = found + 1;
+        end
+        $fclose(file);
+        if (found == 0) begin
+            $display("error: %s holds no event case", path);
+            $fatal(1);
+        end
+    endtask
+
+    task automatic run_models(input string path);
+        string  line;
+        string  rest;
+        string  codes;
+        integer file;
+        integer line_number;
+        integer found;
+        real    value;
+
+        file = open_cases(path);
+        line_number = 0;
+        found = 0;
+        while (!$feof(file)) begin
+            line = "";
+            if ($fgets(line, file) == 0)
+                break;
+            line_number = line_number + 1;
+            if (skipped(line))
+                continue;
+
+            // name, codes the rule can end on (hex), then 16 codes at each of 0.3, 0.6 and 0.9 V
+            split(line);
+            if (words.size() != 50) begin
+                $display("error: %s line %0d has %0d fields, expected 50", path, line_number, words.size());
+                $fatal(1);
+            end
+            codes = words[1];
+            if (codes.len() == 0 || codes.len() > 16) begin
+                $display("error: %s line %0d, expected codes '%s' are not 1 to 16 hex digits",
+                         path, line_number, codes);
+                $fatal(1);
+            end
+            for (int i = 0; i < codes.len(); i++)
+                if (!((codes[i] >= "0" && codes[i] <= "9") || (codes[i] >= "a" && codes[i] <= "f"))) begin
+                    $display("error: %s line %0d, expected codes '%s' are not hex digits",
+                             path, line_number, codes);
+                    $fatal(1);
+                end
+            for (int i = 0; i < 48; i++) begin
+                if ($sscanf(words[i + 2], "%f%s", value, rest) != 1 || !(value > 0.0)) begin
+                    $display("error: %s line %0d, field %0d '%s' is not a positive frequency in MHz",
+                             path, line_number, i + 3, words[i + 2]);
+                    $fatal(1);
+                end
+                case (i / 16)
+                    0: low_mhz[i % 16] = value;
+                    1: frequency_mhz[i % 16] = value;
+                    default: high_mhz[i % 16] = value;
+                endcase
+            end
+            run_model_case(words[0], codes);
+            found = found + 1;
+        end
+        $fclose(file);
+        if (found == 0) begin
+            $display("error: %s holds no model case", path);
+            $fatal(1);
+        end
+    endtask
+
+    initial begin
+        string path;
 
         if (!$value$plusargs("cases=%s", path)) begin
             $display("error: no case file, give +cases=FILE");
-            $fatal(1);
-        end
-        file = $fopen(path, "r");
-        if (file == 0) begin
-            $display("error: cannot open case file %s", path);
             $fatal(1);
         end
 
@@ -184,39 +515,20 @@ module nartune_cal_tb;
         #(2.2 * REF_PERIOD) rst_n = 1'b1;
         repeat (4) @(posedge clk_ref);
 
-        line_number = 0;
-        while (!$feof(file)) begin
-            line = "";
-            if ($fgets(line, file) == 0)
-                break;
-            line_number = line_number + 1;
-            if (line.len() == 0 || line[0] == "#" || line[0] == "\n")
-                continue;
-
-            fields = $sscanf(line, "%s %d %d %d %d %s %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d",
-                             name, ready_ns, stop, expect_code, expect_count, expect_tried,
-                             f[0], f[1], f[2], f[3], f[4], f[5], f[6], f[7],
-                             f[8], f[9], f[10], f[11], f[12], f[13], f[14], f[15]);
-            if (fields != 22) begin
-                $display("error: %s line %0d has %0d fields, expected 22", path, line_number, fields);
-                $fatal(1);
-            end
-            for (int code = 0; code < 16; code++) begin
-                if (f[code] <= 0 || f[code] % 25 != 0) begin
-                    $display("error: %s line %0d, code %0d at %0d MHz is not a positive multiple of 25 MHz",
-                             path, line_number, code, f[code]);
-                    $fatal(1);
-                end
-                frequency_mhz[code] = f[code];
-            end
-
-            run_case(name, ready_ns, stop, expect_code, expect_count, expect_tried,
-                     expect_tried.len());
-        end
-        $fclose(file);
+        run_directed(path);
+        if ($value$plusargs("events=%s", path))
+            run_events(path);
+        if ($value$plusargs("model=%s", path))
+            run_models(path);
 
         $display("cases = %0d", cases);
+        if (model_cases > 0) begin
+            $display("model_cases = %0d", model_cases);
+            $display("model_margin_mhz = %0.3f", least_margin_mhz);
+        end
         $display("failures = %0d", failures);
+        if (failures > 0)
+            $display("misses:%s", misses);
         $finish;
     end
 
