@@ -6,9 +6,17 @@ COSIM_DIR := build/cosim
 COSIM_LIBRARY := $(COSIM_DIR)/nartune_cal_cosim.so
 LOGIC_DIR := build/logic
 SEARCH_CASES := tests/cases/search_cases.txt
+SEARCH_EVENTS := tests/cases/search_events.txt
 PYTHON ?= python3
 
-.PHONY: cosim logic-bench logic-test
+# The model's table at each sign-off corner drives the bench's DIV8 as well.
+MODEL ?= $(PYTHON) -m nartune.model
+MODEL_NETLIST ?= $(SIGNOFF_NETLIST)
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+MODEL_DIR := $(LOGIC_DIR)/model
+MODEL_CASES := $(LOGIC_DIR)/model_cases.txt
+
+.PHONY: cosim logic-bench logic-model logic-test
 
 cosim: $(COSIM_LIBRARY)
 
@@ -28,9 +36,24 @@ $(LOGIC_DIR)/reset_tb.vvp: tb/nartune_cal_reset_tb.sv $(RTL_SOURCES)
 	mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -Wall -o $@ $^
 
-logic-bench: $(LOGIC_DIR)/cal_tb.vvp $(LOGIC_DIR)/reset_tb.vvp
-	vvp -n $(LOGIC_DIR)/cal_tb.vvp +cases=$(SEARCH_CASES)
+# The tables are made afresh on every run and the old ones removed first, so a
+# failed model run can never leave a stale table for the bench.
+logic-model:
+	@test -n "$(MODEL_NETLIST)" || { echo "error: no cells netlist for the model, set SIGNOFF_NETLIST or MODEL_NETLIST" >&2; exit 1; }
+	@test -f "$(MODEL_NETLIST)" || { echo "error: cells netlist $(MODEL_NETLIST) not found" >&2; exit 1; }
+	@rm -rf $(MODEL_DIR) $(MODEL_CASES) $(foreach corner,$(MODEL_CORNERS),$(LOGIC_DIR)/model_$(corner).txt)
+	@mkdir -p $(MODEL_DIR)
+	@for corner in $(MODEL_CORNERS); do \
+		$(MODEL) table --corner $$corner --netlist $(MODEL_NETLIST) --folder $(MODEL_DIR)/$$corner \
+			> $(MODEL_DIR)/table_$$corner.log || { echo "error: the model's table failed at $$corner" >&2; exit 1; }; \
+		$(PYTHON) -m nartune.logic_cases $(MODEL_DIR)/table_$$corner.log --corner $$corner \
+			--output $(LOGIC_DIR)/model_$$corner.txt || exit 1; \
+	done
+	@cat $(foreach corner,$(MODEL_CORNERS),$(LOGIC_DIR)/model_$(corner).txt) > $(MODEL_CASES)
+
+logic-bench: $(LOGIC_DIR)/cal_tb.vvp $(LOGIC_DIR)/reset_tb.vvp logic-model
+	vvp -n $(LOGIC_DIR)/cal_tb.vvp +cases=$(SEARCH_CASES) +events=$(SEARCH_EVENTS) +model=$(MODEL_CASES)
 	vvp -n $(LOGIC_DIR)/reset_tb.vvp
 
 logic-test: cosim
-	$(PYTHON) -m pytest -q tests/test_search.py tests/test_rtl.py
+	$(PYTHON) -m pytest -q tests/test_search.py tests/test_logic_cases.py tests/test_rtl.py

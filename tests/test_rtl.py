@@ -7,13 +7,15 @@ from pathlib import Path
 
 import pytest
 
-from test_search import CASES_FILE, read_cases
+from nartune.logic_cases import case_line
+from test_search import CASES_FILE, EVENTS_FILE, read_cases, read_events
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "nartune_cal.sv"
 CASE_BENCH = ROOT / "tb" / "nartune_cal_tb.sv"
 RESET_BENCH = ROOT / "tb" / "nartune_cal_reset_tb.sv"
 SMOKE_DECK = ROOT / "tests" / "cases" / "cal_cosim_smoke.sp"
+LINEAR_LOG = ROOT / "tests" / "cases" / "bands_linear.log"
 TIMEOUT_S = 120
 
 
@@ -37,8 +39,8 @@ def simulate(bench, rtl, folder, *plusargs):
                           capture_output=True, text=True, timeout=TIMEOUT_S)
 
 
-def run_cases(rtl, folder, cases_file=CASES_FILE):
-    run = simulate(CASE_BENCH, rtl, folder, f"+cases={cases_file}")
+def run_cases(rtl, folder, cases_file=CASES_FILE, *plusargs):
+    run = simulate(CASE_BENCH, rtl, folder, f"+cases={cases_file}", *plusargs)
     assert run.returncode == 0, run.stdout + run.stderr
     return run.stdout
 
@@ -72,6 +74,77 @@ def test_case_bench_garbled_file(tmp_path):
     assert run.returncode != 0
     assert "expected 22" in run.stdout
     assert "failures =" not in run.stdout
+
+
+def test_event_cases(tmp_path):
+    output = run_cases(RTL, tmp_path, CASES_FILE, f"+events={EVENTS_FILE}")
+    print(output)
+    assert figure(output, "cases") == len(read_cases(CASES_FILE)) + len(read_events(EVENTS_FILE))
+    assert figure(output, "failures") == 0
+    for case in read_events(EVENTS_FILE):
+        assert re.search(rf"^case {case['name']}\s.*pass$", output, re.MULTILINE), output
+
+
+def model_file(folder, *lines):
+    path = folder / "model_cases.txt"
+    path.write_text("".join(line + "\n" for line in lines))
+    return path
+
+
+def test_model_case_on_linear_bands(tmp_path):
+    cases = model_file(tmp_path, case_line("model_linear", LINEAR_LOG.read_text()))
+    output = run_cases(RTL, tmp_path, CASES_FILE, f"+model={cases}")
+    print(output)
+    assert re.search(r"^case model_linear\s+band 5 count 96 tried 8465 .*margin 120\.0 MHz  pass$",
+                     output, re.MULTILINE), output
+    assert figure(output, "model_cases") == 1
+    assert figure(output, "model_margin_mhz") == 120
+    assert figure(output, "failures") == 0
+
+
+def test_model_case_misses_are_counted(tmp_path):
+    # wrong expected code, then a band too narrow for 2.4 GHz at 0.3 V
+    good = case_line("model_linear", LINEAR_LOG.read_text()).split()
+    wrong_code = " ".join(["wrong_code", "6", *good[2:]])
+    narrow = list(good)
+    narrow[0], narrow[2 + 5] = "narrow_band", "2410.0"
+    cases = model_file(tmp_path, wrong_code, " ".join(narrow))
+    output = run_cases(RTL, tmp_path, CASES_FILE, f"+model={cases}")
+    assert figure(output, "failures") == 2
+    assert figure(output, "model_margin_mhz") == -10
+    assert re.search(r"^misses: wrong_code narrow_band$", output, re.MULTILINE), output
+
+
+@pytest.mark.parametrize("line, message", [
+    ("model_tt 5 " + "2400.0 " * 47, "expected 50"),
+    ("model_tt 5 " + "2400.0 " * 47 + "24x0", "not a positive frequency"),
+    ("model_tt 5 " + "2400.0 " * 47 + "-2400", "not a positive frequency"),
+    ("model_tt 5g " + "2400.0 " * 48, "not hex digits"),
+])
+def test_model_file_garbled(tmp_path, line, message):
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+model={model_file(tmp_path, line)}")
+    assert run.returncode != 0
+    assert message in run.stdout
+    assert "failures =" not in run.stdout
+
+
+@pytest.mark.parametrize("plusarg", ["events", "model"])
+def test_missing_or_empty_extra_file(tmp_path, plusarg):
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+{plusarg}={tmp_path / 'missing.txt'}")
+    assert run.returncode != 0 and "cannot open" in run.stdout
+    empty = tmp_path / "empty.txt"
+    empty.write_text("# nothing\n")
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+{plusarg}={empty}")
+    assert run.returncode != 0 and "holds no" in run.stdout
+    assert "failures =" not in run.stdout
+
+
+def test_event_file_with_unknown_event(tmp_path):
+    garbled = tmp_path / "events.txt"
+    garbled.write_text(EVENTS_FILE.read_text().replace(" restart ", " pause "))
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+events={garbled}")
+    assert run.returncode != 0
+    assert "neither restart nor reset" in run.stdout
 
 
 # Each entry plants one deliberate test bug in a copy of the RTL and names a

@@ -8,6 +8,7 @@ import pytest
 from nartune.search import SearchResult, band_search, reachable_codes, readings, window_count
 
 CASES_FILE = Path(__file__).parent / "cases" / "search_cases.txt"
+EVENTS_FILE = Path(__file__).parent / "cases" / "search_events.txt"
 COUNT_STEP_MHZ = 25
 
 
@@ -37,6 +38,30 @@ def read_cases(path):
     return cases
 
 
+def read_events(path):
+    """Cases of the event file (start again or reset during a search), as a list of dicts."""
+    cases = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 22 or fields[1] not in ("restart", "reset"):
+            raise ValueError(f"{path} line {number}: expected 22 fields with event restart or reset")
+        try:
+            cycle, code, count = (int(field) for field in fields[2:5])
+            tried = tuple(int(digit, 16) for digit in fields[5])
+            frequencies = [int(field) for field in fields[6:]]
+        except ValueError as error:
+            raise ValueError(f"{path} line {number}: {error}") from None
+        if any(frequency <= 0 or frequency % COUNT_STEP_MHZ for frequency in frequencies):
+            raise ValueError(f"{path} line {number}: a frequency is not a positive multiple of 25 MHz")
+        cases.append({"name": fields[0], "event": fields[1], "cycle": cycle, "code": code, "count": count,
+                      "tried": tried, "counts": [frequency // COUNT_STEP_MHZ for frequency in frequencies]})
+    if not cases:
+        raise ValueError(f"{path} holds no cases")
+    return cases
+
+
 def stopping_counter(counts, stop_trial):
     """Count of a code, reading 0 from window stop_trial on (DIV8 stopped)."""
     windows = []
@@ -57,6 +82,23 @@ SHARED_CASES = read_cases(CASES_FILE)
 def test_shared_case(case):
     result = band_search(stopping_counter(case["counts"], case["stop_trial"]))
     assert result == SearchResult(case["code"], case["count"], case["tried"])
+
+
+EVENT_CASES = read_events(EVENTS_FILE)
+
+
+@pytest.mark.parametrize("case", EVENT_CASES, ids=[case["name"] for case in EVENT_CASES])
+def test_event_case_ends_as_a_fresh_search(case):
+    # the search after the event is whole, and the codes before it are the start of the same search
+    fresh = band_search(case["counts"])
+    assert (case["code"], case["count"]) == (fresh.code, fresh.count)
+    before = case["tried"][:len(case["tried"]) - len(fresh.tried)]
+    assert case["tried"][len(before):] == fresh.tried
+    assert 0 < len(before) < len(fresh.tried) and before == fresh.tried[:len(before)]
+
+
+def test_event_file_has_both_events():
+    assert {case["event"] for case in EVENT_CASES} == {"restart", "reset"}
 
 
 def test_shared_file_has_directed_cases():

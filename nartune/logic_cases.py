@@ -1,0 +1,64 @@
+"""Model cases of the logic bench, from the model's frequency table at one corner."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from nartune import bands, search
+
+TUNES = (30, 60, 90)
+
+
+def read_table(text):
+    """Frequencies in MHz by (code, VTUNE in 10 mV) from the model's output; each exactly once."""
+    names = [match.group(1, 2) for match in map(bands.LINE.match, text.splitlines()) if match]
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        code, tune = repeated[0]
+        raise ValueError(f"code {int(code)} at {int(tune) / 100:.1f} V is given more than once")
+    return bands.read_frequencies(text)
+
+
+def right_codes(frequency):
+    """Codes that the search rule can end on with this table at 0.6 V.
+
+    We take every code that reachable_codes gives, because a window reads floor(f / 25 MHz)
+    or one more depending on DIV8's phase, and either reading is a correct search.
+    """
+    return tuple(search.reachable_codes([frequency[(code, 60)] * 1e6 for code in bands.CODES]))
+
+
+def case_line(name, text):
+    """One line of the bench's model file: name, right codes in hex, then the 16 codes at
+    0.3, 0.6 and 0.9 V in MHz."""
+    if not name or any(character.isspace() for character in name):
+        raise ValueError(f"case name {name!r} must be one word")
+
+    # The bench gets the frequencies as written here, so the codes are worked out from the same figures.
+    frequency = {key: float(f"{value:.6f}") for key, value in read_table(text).items()}
+    codes = "".join(f"{code:x}" for code in right_codes(frequency))
+    values = [f"{frequency[(code, tune)]:.6f}" for tune in TUNES for code in bands.CODES]
+    return " ".join([name, codes, *values])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write the logic bench's model case of one corner.")
+    parser.add_argument("table", type=Path, help="output of 'python3 -m nartune.model table'")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--output", type=Path, required=True)
+    options = parser.parse_args(argv)
+
+    try:
+        line = case_line(f"model_{options.corner}", options.table.read_text())
+    except (OSError, ValueError) as error:
+        print(f"error: {options.table}: {error}", file=sys.stderr)
+        return 1
+
+    options.output.parent.mkdir(parents=True, exist_ok=True)
+    options.output.write_text(f"# model table at corner {options.corner}, written by nartune.logic_cases\n{line}\n")
+    print(f"{options.output}: corner {options.corner}, right codes {line.split()[1]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
