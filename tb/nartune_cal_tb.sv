@@ -198,7 +198,6 @@ module nartune_cal_tb;
     task automatic run_event_case(input string name, input string kind, input integer cycle,
                                   input integer expect_code, input integer expect_count,
                                   input string expect_tried);
-        realtime t_ready;
         realtime t_event;
         realtime t_done;
         logic    timed_out;
@@ -254,9 +253,9 @@ module nartune_cal_tb;
                  name, band, count, tried, t_done - t_event, note);
     endtask
 
-    // model case: the model's table at 0.6 V drives DIV8, and the chosen code
-    // must be one that the search rule can end on with 2.4 GHz inside its band
-    // low_mhz and high_mhz hold the table at 0.3 and 0.9 V
+    // model case: the model's table at 0.6 V drives DIV8 (low_mhz and high_mhz hold
+    // 0.3 and 0.9 V), and the chosen code must be one that the search rule can end
+    // on, with 2.4 GHz inside its band
     task automatic run_model_case(input string name, input string expect_codes);
         realtime t_ready;
         realtime t_done;
