@@ -600,3 +600,63 @@ because its guard stops it at code 0, 0.3 V. Everything else holds. The range re
 1.32 V, -40 C, slow passives), only 2 MHz above its limit there, with at least 50.9 MHz of
 search margin. Start-up takes 3.8 to 7.7 ns, the off plates settle to 2.83 mV or better,
 the precharge error is at most 5.1 mV and the first-window offset at most 4.0 mV.
+
+Logic bench around the model
+----------------------------
+
+The self-checking bench (``tb/nartune_cal_tb.sv``, run by ``make -s logic-bench``) now runs
+three kinds of case in one Icarus run and prints one ``failures`` figure over all of them. A
+case that fails is printed with FAIL, counted, and named again on a ``misses:`` line.
+
+=========== =================================== ============================================
+Kind        Input                               Checked
+=========== =================================== ============================================
+directed    ``tests/cases/search_cases.txt``    code, count and codes tried, exactly
+event       ``tests/cases/search_events.txt``   the same, after a second start or a reset
+model       ``build/logic/model_CORNER.txt``    code among the right ones, count, margin
+=========== =================================== ============================================
+
+For the model cases, ``make logic-model`` runs ``python3 -m nartune.model table`` at tt,
+ss_hot, ss_cold and ff_cold on the cells netlist in ``SIGNOFF_NETLIST`` (``MODEL_NETLIST``
+overrides it, and the target stops with an error when neither is set or the file is
+missing). Its tables are written under ``build/logic/model/`` and made afresh on every run.
+``nartune.logic_cases`` turns each table into one case line with its right codes, which are
+the codes that the search rule can end on for that table at 0.6 V (``reachable_codes``),
+because a window reads floor(f / 25 MHz) or one more depending on DIV8's phase. The table at
+0.6 V drives the bench's DIV8. The bench then checks that the chosen code is one of the right
+ones, that its count is one of the two readings of its frequency, and that 2.4 GHz lies
+inside the model's band from 0.3 to 0.9 V at that code. It prints that margin on each case
+line and the least one as ``model_margin_mhz``. A missing, short or repeated line in a table
+stops the run with an error before the bench starts.
+
+The model itself was not yet on this branch, so the model cases were run only against a
+stand-in that printed linear bands. No margin from those runs is a figure of the design.
+With the stand-in, ``make -s logic-bench`` took 1.4 s of wall time and 1.0 s of user CPU,
+most of it the Python start-up of the stand-in and the four ``nartune.logic_cases`` runs.
+Icarus took about 0.1 s for both compiles and both runs.
+
+A second start during a search abandons it. The band goes back to code 8 at once, ``hold``
+stays high and ``done`` low, the counter is cleared, and a whole new search follows, so the
+result is that of an undisturbed search. We kept this behaviour because a PLL that raises
+start again wants a fresh search, and hold stays high throughout, so VTUNE stays at 0.6 V
+and ``ready`` is still valid. The case ``restart_in_window`` raises start again in the second
+window (codes tried 848465, code 5, count 97). Once, outside CI, a scratch event file raised
+start and asserted reset at every reference cycle from 3 to 90 after the first start. Every
+one of the 176 runs ended on code 5 with count 97, 1657 ns after the last start, the same as
+an undisturbed search.
+
+The case ``reset_in_window`` asserts ``rst_n`` for two reference cycles in the third window.
+Every output must be at its reset value (band 8, hold and done low, count 0) 1 ns after
+reset is asserted and again four cycles after release, and a following start must give the
+undisturbed result. Both event cases also check that the window was open at the event.
+
+The planted logic fault (``tests/faults/cal_next_trial_from_result.patch``) builds the next
+trial code from ``result`` instead of ``result_next``, so a bit kept in one trial is missing
+from the next trial's code. On a scratch copy with the patch applied and the stand-in model,
+``signoff sim signoff/nartune.toml logic --corner tt`` read 12 failures in 17 cases, and 0 on
+the same copy without the patch. In both copies the bench's ``no_corners`` line had been
+replaced by the ``cell`` list of ``drift``, so that signoff gave it a cells netlist.
+
+Icarus 13 reads ``"\r"`` in a string literal as a plain r, so the bench's word splitter
+compares characters with their codes. It also takes no unpacked arrays or ``ref`` arguments
+in tasks and functions, so the model tables sit in module-level arrays.
