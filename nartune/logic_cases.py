@@ -1,6 +1,7 @@
 """Model cases of the logic bench, from the model's frequency table at one corner."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -16,7 +17,11 @@ def read_table(text):
     if repeated:
         code, tune = repeated[0]
         raise ValueError(f"code {int(code)} at {int(tune) / 100:.1f} V is given more than once")
-    return bands.read_frequencies(text)
+    frequency = bands.read_frequencies(text)
+    for (code, tune), value in sorted(frequency.items()):
+        if not math.isfinite(value):
+            raise ValueError(f"code {code} at {tune / 100:.1f} V is not a finite frequency")
+    return frequency
 
 
 def right_codes(frequency):

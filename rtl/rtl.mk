@@ -10,7 +10,7 @@ SEARCH_EVENTS := tests/cases/search_events.txt
 PYTHON ?= python3
 
 # The model's table at each sign-off corner drives the bench's DIV8 as well.
-MODEL ?= $(PYTHON) -m nartune.model
+MODEL_COMMAND ?= $(PYTHON) -m nartune.model
 MODEL_NETLIST ?= $(SIGNOFF_NETLIST)
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 MODEL_DIR := $(LOGIC_DIR)/model
@@ -44,7 +44,7 @@ logic-model:
 	@rm -rf $(MODEL_DIR) $(MODEL_CASES) $(foreach corner,$(MODEL_CORNERS),$(LOGIC_DIR)/model_$(corner).txt)
 	@mkdir -p $(MODEL_DIR)
 	@for corner in $(MODEL_CORNERS); do \
-		$(MODEL) table --corner $$corner --netlist $(MODEL_NETLIST) --folder $(MODEL_DIR)/$$corner \
+		$(MODEL_COMMAND) table --corner $$corner --netlist $(MODEL_NETLIST) --folder $(MODEL_DIR)/$$corner \
 			> $(MODEL_DIR)/table_$$corner.log || { echo "error: the model's table failed at $$corner" >&2; exit 1; }; \
 		$(PYTHON) -m nartune.logic_cases $(MODEL_DIR)/table_$$corner.log --corner $$corner \
 			--output $(LOGIC_DIR)/model_$$corner.txt || exit 1; \

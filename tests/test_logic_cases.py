@@ -52,6 +52,7 @@ def drop(text, name):
     (drop(LINEAR_LOG.read_text(), "f_c15_v90_mhz"), "code 15 at 0.9 V"),
     (LINEAR_LOG.read_text().replace("f_c3_v60_mhz = 2480.0", "f_c3_v60_mhz = 24x0.0"), "unparsed"),
     (LINEAR_LOG.read_text().replace("f_c3_v60_mhz = 2480.0", "f_c3_v60_mhz = -2480.0"), "not positive"),
+    (LINEAR_LOG.read_text().replace("f_c3_v90_mhz = 2600.0", "f_c3_v90_mhz = inf"), "not a finite"),
     (LINEAR_LOG.read_text() + "f_c3_v60_mhz = 2480.0\n", "more than once"),
 ])
 def test_bad_table(text, message):
