@@ -641,9 +641,10 @@ result is that of an undisturbed search. We kept this behaviour because a PLL th
 start again wants a fresh search, and hold stays high throughout, so VTUNE stays at 0.6 V
 and ``ready`` is still valid. The case ``restart_in_window`` raises start again in the second
 window (codes tried 848465, code 5, count 97). Once, outside CI, a scratch event file raised
-start and asserted reset at every reference cycle from 3 to 90 after the first start. Every
-one of the 176 runs ended on code 5 with count 97, 1657 ns after the last start, the same as
-an undisturbed search.
+start and asserted reset at every reference cycle from 3 to 90 after the first start (commit
+662acac, table of ``typical``). Every one of the 176 runs ended on code 5 with count 97,
+1657 ns after the last start, the same as an undisturbed search, including the 48 whose event
+fell between two windows.
 
 The case ``reset_in_window`` asserts ``rst_n`` for two reference cycles in the third window.
 Every output must be at its reset value (band 8, hold and done low, count 0) 1 ns after
