@@ -262,6 +262,8 @@ module nartune_cal_tb;
         logic    timed_out;
         logic    ok;
         logic    code_right;
+        logic    count_right;
+        string   note;
         string   digit;
         integer  code;
         integer  reading;
@@ -284,18 +286,25 @@ module nartune_cal_tb;
         if (high_mhz[band] - TARGET_MHZ < margin_mhz)
             margin_mhz = high_mhz[band] - TARGET_MHZ;
 
-        ok = !timed_out && !hold_error && code_right && hold === 1'b0 && done === 1'b1
-             && (count === 8'(reading) || count === 8'(reading + 1))
+        count_right = count === 8'(reading) || count === 8'(reading + 1);
+        ok = !timed_out && !hold_error && code_right && count_right && hold === 1'b0 && done === 1'b1
              && (tried.len() == SEARCH_WINDOWS || tried.len() == SEARCH_WINDOWS + 1)
              && t_done - t_ready >= tried.len() * TRIAL_CYCLES * REF_PERIOD
              && margin_mhz >= 0.0;
 
+        note = notes(ok, timed_out);
+        if (!code_right)
+            note = {note, ", code not among the right ones"};
+        if (!count_right)
+            note = {note, ", count not a reading of the code"};
+        if (margin_mhz < 0.0)
+            note = {note, ", 2.4 GHz outside the band"};
         if (model_cases == 0 || margin_mhz < least_margin_mhz)
             least_margin_mhz = margin_mhz;
         model_cases = model_cases + 1;
         tally(name, ok);
         $display("case %-20s band %0d count %0d tried %-6s done %0.0f ns after ready  codes %-4s margin %0.1f MHz  %s",
-                 name, band, count, tried, t_done - t_ready, expect_codes, margin_mhz, notes(ok, timed_out));
+                 name, band, count, tried, t_done - t_ready, expect_codes, margin_mhz, note);
     endtask
 
     // case files

@@ -113,6 +113,8 @@ def test_model_case_misses_are_counted(tmp_path):
     assert figure(output, "failures") == 2
     assert figure(output, "model_margin_mhz") == -10
     assert re.search(r"^misses: wrong_code narrow_band$", output, re.MULTILINE), output
+    assert re.search(r"^case wrong_code\s.*FAIL, code not among the right ones$", output, re.MULTILINE), output
+    assert re.search(r"^case narrow_band\s.*FAIL, 2\.4 GHz outside the band$", output, re.MULTILINE), output
 
 
 @pytest.mark.parametrize("line, message", [
