@@ -352,6 +352,8 @@ def bench(header, netlist, folder, corner):
         "tank_loss_ms": tank_conductance(p, code, vtune) * 1e3,
         "core_gm_ms": -p.core_conductance_s * 1e3,
         "unit_step_ff": sum(p.unit_capacitance_f) / 4 * 1e15,
+        "bank_q_off": 2 * math.pi * TARGET_HZ * bank_capacitance(p, 0) / bank_conductance(p, 0),
+        "bank_q_on": 2 * math.pi * TARGET_HZ * bank_capacitance(p, 15) / bank_conductance(p, 15),
         "swing_v": swing(p, code, vtune),
         "signal_mw": signal_power(p, code, vtune) * 1e3,
         "supply_mw": p.supply_v * sum(p.supply_a) / 2 * 1e3,
