@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 
 DRAWN := core bank varactor
 
-.PHONY: all run test pytest docs signoff size plots clean layout extracted layout-plot
+.PHONY: all run test pytest docs signoff size plots clean layout extracted layout-plot flow
 
 all: cosim extracted
 
@@ -26,6 +26,10 @@ extracted: layout
 		$(PYTHON) -m nartune.fingers build/extracted/$$cell.spice --least 0.1f \
 			--output build/merged/$$cell.spice || exit 1; \
 	done
+
+# nartune_cal through the stock OpenROAD flow, slow and fast corners, into build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 # whole IP at typical: search, then frequency at 0.3 and 0.9 V
 run: cosim
