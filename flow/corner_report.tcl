@@ -9,7 +9,7 @@ foreach corner $::env(CORNERS) {
 
 # derate read back
 proc path_delays {corner args} {
-    set ends [find_timing_paths -path_delay max -corner $corner {*}$args]
+    set ends [find_timing_paths -path_delay max -sort_by_slack -corner $corner {*}$args]
     if {![llength $ends]} { error "no setup path at corner $corner" }
     set end [lindex $ends 0]
     set path [$end path]

@@ -122,3 +122,21 @@ def test_missing_metric_raises(tmp_path):
     (folder / "logs" / run.STAGE / "5_2_route.json").write_text("{}")
     with pytest.raises(run.FlowError, match="no number for detailedroute__route__drc_errors"):
         run.figures(folder)
+
+
+# the run itself
+
+def test_failing_flow_raises(tmp_path, monkeypatch):
+    flow_home = tmp_path / "orfs"
+    flow_home.mkdir()
+    (flow_home / "Makefile").write_text("all:\n\t@echo stopped on purpose\n\t@false\n")
+    monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    with pytest.raises(run.FlowError, match="(?s)stopped with status 2.*stopped on purpose"):
+        run.run_flow(tmp_path / "work")
+
+
+def test_missing_flow_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "nothing"))
+    with pytest.raises(run.FlowError, match="FLOW_HOME"):
+        run.run_flow(tmp_path / "work")
+    assert not (tmp_path / "work").exists()
