@@ -600,3 +600,64 @@ because its guard stops it at code 0, 0.3 V. Everything else holds. The range re
 1.32 V, -40 C, slow passives), only 2 MHz above its limit there, with at least 50.9 MHz of
 search margin. Start-up takes 3.8 to 7.7 ns, the off plates settle to 2.83 mV or better,
 the precharge error is at most 5.1 mV and the first-window offset at most 4.0 mV.
+
+The band search through the OpenROAD flow
+-----------------------------------------
+
+``nartune_cal`` goes through the stock OpenROAD-flow-scripts on ihp-sg13g2 with the
+configuration in ``flow/`` (``make flow``, or the ``flow`` bench). The flow reads the RTL
+through Yosys' own ``read_slang``, times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners in every session, and applies a 5% derate, early and late. The reference
+clock is 20 ns and DIV8's output 2.5 ns, the divided 3.2 GHz worst case. The only exception
+is a false path from the ``edge_count`` registers to ``clk_ref``, because the count has
+stopped two DIV8 edges after the window closes and is read two reference cycles later. The
+window synchroniser and the counter's clear go the other way with no exception, so they are
+timed as if the two clocks were related, with 2.5 ns from a reference edge to the next DIV8
+edge. The input and output budgets are 4 ns of the reference period (0 ns at least), counted
+from the mean clock arrival at the registers once the tree is built. No clock uncertainty is
+set.
+
+The run of the ``flow`` bench (``signoff sim signoff/nartune.toml flow``) on 8164d37 gave
+these figures after routing, from OpenRCX parasitics of the routed layout:
+
+======  ================  ==========================  ===============  ==========================
+Corner  Setup slack (ns)  Worst setup path            Hold slack (ns)  Worst hold path
+======  ================  ==========================  ===============  ==========================
+slow    0.758             ``edge_count`` bit 0 to 7   0.126            ``start`` to ``start_seen``
+fast    1.814             ``edge_count`` bit 0 to 7   0.053            ``start`` to ``start_seen``
+======  ================  ==========================  ===============  ==========================
+
+The worst setup path is the carry of the 8-bit counter in the DIV8 domain. The worst hold
+path is the ``start`` input with its 0 ns minimum budget. Detailed routing ends with no
+violation. The block has 457 cells (63 flip-flops, fillers not counted) on 6731 um2 of cell
+area, in a core of 15807 um2 and a die of 26268 um2 (162 um square, with the 17.5 um margin
+that the kit's ring needs). The run took 2.1 minutes and 2.6 user CPU minutes on two
+threads. The figures are the flow's own OpenSTA sessions. No sign-off timing or DRC is run
+on the layout, and the flow's ``make lvs``, which fails as installed, was not tried.
+
+The derate is read back rather than typed. After the final report the flow measures the
+worst setup path of the slow corner with its constraints and again with the derate removed.
+The data delay grew by 5.000% and the capture clock shrank by 5.000%.
+
+These failures were met on the way:
+
+- At 30% utilisation the first run took 476 s of user CPU time, 424 s of them in detailed
+  routing, before it stopped in the final report (below). One Metal3 spacing error between ``clk_div`` and VDD beside the
+  ``clk_div`` pin stayed through the stubborn-tile iterations until the 19th. At 55% and a
+  placement density of 0.75 the first iteration had 172 errors in the crowded cells and two
+  self-spacing errors on ``edge_count[1]`` outlasted the fifth iteration (259 s in all, 187 s
+  routing). At 40% and 0.55 the router is clean after its fourth iteration and the whole
+  flow takes about 150 s. A second run of the same settings gave the same slacks.
+- The first per-corner report called ``sta::worst_slack_corner``, which this OpenSTA does
+  not have, and the final report stopped. It now uses ``sta::worst_slack -corner``.
+- The final report draws its pictures through Qt, which created ``/tmp/runtime-root``. The
+  script now points ``XDG_RUNTIME_DIR``, and ``TMPDIR`` for Yosys' ABC, into the run folder.
+
+Some settings differ from the flow's defaults for reasons that were read, not met. The
+platform gives ABC the first period of the SDC, which is the 20 ns reference, so
+``ABC_CLOCK_PERIOD_IN_PS`` is 2500. The fill cells exclude the decaps and are placed ahead
+of detailed routing. Timing repair after the clock tree is skipped and run again from
+``POST_CTS_TCL`` after the SDC is sourced on the built tree, since the port budgets follow
+the tree. The clock tree uses clusters of 8 (the Liberty's fanout limit) and a buffer
+distance of 100 um, and the tracks sit on the cells' own grid (0.48 um by 0.42 um) with a
+global-routing layer adjustment of 0.3.
