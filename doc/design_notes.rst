@@ -650,8 +650,9 @@ These failures were met on the way:
   flow takes about 150 s. A second run of the same settings gave the same slacks.
 - The first per-corner report called ``sta::worst_slack_corner``, which this OpenSTA does
   not have, and the final report stopped. It now uses ``sta::worst_slack -corner``.
-- The final report draws its pictures through Qt, which created ``/tmp/runtime-root``. The
-  script now points ``XDG_RUNTIME_DIR``, and ``TMPDIR`` for Yosys' ABC, into the run folder.
+- The final report draws its pictures through Qt, which created ``/tmp/runtime-root``, and
+  Yosys rewrote its history under ``~/.local/state``. The script now points
+  ``XDG_RUNTIME_DIR``, ``XDG_STATE_HOME`` and ``TMPDIR`` (for Yosys' ABC) into the run folder.
 
 Some settings differ from the flow's defaults for reasons that were read, not met. The
 platform gives ABC the first period of the SDC, which is the 20 ns reference, so

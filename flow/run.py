@@ -173,9 +173,10 @@ def run_flow(work):
     environment = {key: value for key, value in os.environ.items()
                    if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
 
-    # The final report draws its pictures through Qt, and Yosys runs ABC in a
-    # scratch folder, so both are kept inside the run folder.
-    for key, name in (("XDG_RUNTIME_DIR", "runtime"), ("TMPDIR", "scratch")):
+    # Qt draws the final report's pictures, and Yosys keeps a command history
+    # and runs ABC in a scratch folder. All of it stays inside the run folder.
+    for key, name in (("XDG_RUNTIME_DIR", "runtime"), ("XDG_STATE_HOME", "state"),
+                      ("TMPDIR", "scratch")):
         folder = work / name
         folder.mkdir(mode=0o700)
         environment[key] = str(folder)
