@@ -8,6 +8,8 @@ foreach corner $::env(CORNERS) {
 }
 
 # derate read back
+# The derate stays removed for the rest of the session, in which only the
+# report's pictures are drawn.
 proc path_delays {corner args} {
     set ends [find_timing_paths -path_delay max -sort_by_slack -corner $corner {*}$args]
     if {![llength $ends]} { error "no setup path at corner $corner" }
