@@ -49,6 +49,11 @@ RH hold_l hold 100
 * PLL model: VTUNE at 0 V until hold, forced to 0.6 V while hold is high
 BPLL vtune_src 0 V = {force > 0.5 ? forced_vtune : (v(hold_l) > vddd / 2 ? 0.6 : 0)}
 
+* The run stops 2.5 ns after done, once the flag has charged, so the final code is on the pins.
+GFIN 0 finished cur = {v(done_a) > 0.6 ? 0.2m : 0}
+CFIN finished 0 1p
+RFIN finished 0 1e12
+
 * measurement runs start the tank with a 1 pC kick
 IKICK tankp tankn pwl(0 0 2.1n 0 2.2n {4m * force} 2.4n {4m * force} 2.5n 0)
 
@@ -56,13 +61,14 @@ IKICK tankp tankn pwl(0 0 2.1n 0 2.2n {4m * force} 2.4n {4m * force} 2.5n 0)
 .control
 let h = 12e-12
 save v(tankp) v(tankn) v(done_a) v(hold_l) v(band0) v(band1) v(band2) v(band3)
-+ v(xdut.xfront.xtank.xvar.gatep) v(xdut.xfront.xtank.ivb)
-stop when v(done_a) gt 0.6
++ v(xdut.xfront.xtank.xvar.gatep) v(xdut.xfront.xtank.ivb) v(finished)
+stop when v(finished) gt 0.5
 tran $&h 3u 0 $&h
 
-* chosen code, read once the search is done
+* The final code reaches the pins on the same reference edge as done, so it is read 2 ns
+* after done rises. Before that the pins still hold the last trial.
 meas tran t_done when v(done_a)=0.6 rise=1
-let t_code = t_done - 1n
+let t_code = t_done + 2n
 meas tran b0 find v(band0) at=$&t_code
 meas tran b1 find v(band1) at=$&t_code
 meas tran b2 find v(band2) at=$&t_code

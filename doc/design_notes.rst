@@ -759,3 +759,17 @@ of detailed routing. Timing repair after the clock tree is skipped and run again
 the tree. The clock tree uses clusters of 8 (the Liberty's fanout limit) and a buffer
 distance of 100 um, and the tracks sit on the cells' own grid (0.48 um by 0.42 um) with a
 global-routing layer adjustment of 0.3.
+
+Search result read from the last trial
+--------------------------------------
+
+In every CI run so far the ``cal`` bench reported code 7 at tt with 36.6 MHz of margin,
+while the search rule on the ``range`` frequencies and the logic bench around the model
+both gave codes 5 or 6 with more than 80 MHz. A copy of the bench that also wrote the count
+bus, the band pins and DIV8 showed the trials of the search at tt: code 8 at 2323 MHz counted
+93, code 4 at 2463 MHz counted 98, code 6 at 2392 MHz counted 96 and code 7 at 2359 MHz
+counted 94. The search therefore kept 6, and the pins went from 7 to 6 on the edge that
+raised ``done``. The bench read the code 1 ns before ``done`` rose and stopped the run at
+``done``, so it read the last trial, not the result, and measured the margin of the wrong
+code. The logic was right and only the bench was wrong. It now runs 2.5 ns past ``done``
+and reads the code 2 ns after it.
