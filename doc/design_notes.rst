@@ -644,7 +644,7 @@ The self-checking bench (``tb/nartune_cal_tb.sv``, run by ``make -s logic-bench`
 three kinds of case in one Icarus run and prints one ``failures`` figure over all of them. A
 case that fails is printed with FAIL, counted, and named again on a ``misses:`` line.
 
-=========== =================================== =====================================
+=========== =================================== ============================================
 Kind        Input                               Checked
 =========== =================================== ============================================
 directed    ``tests/cases/search_cases.txt``    code, count and codes tried, exactly
