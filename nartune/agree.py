@@ -2,11 +2,9 @@
 
 import math
 import sys
-from pathlib import Path
 
 from nartune import blocks, model, spice
 
-ROOT = Path(__file__).resolve().parent.parent
 VTUNE = 0.6
 STEP_S = 12e-12
 PERIODS = 10
@@ -15,14 +13,7 @@ PERIODS = 10
 def whole_deck(header, netlist):
     """Every code from its own DC state, as the range bench runs them."""
     codes = " ".join(str(code) for code in range(model.CODES))
-    body = f""".include {ROOT}/benches/nartune_front.inc
-.param code = 0
-.param vtune = {VTUNE:g}
-.include {ROOT}/benches/nartune_code.inc
-VEN en_src 0 {{vdd}}
-REN en_src en 100
-IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 4m 0.4n 4m 0.5n 0)
-.option method=trap reltol=1e-3
+    body = f"""{blocks.front_end(0, VTUNE)}.option method=trap reltol=1e-3
 .control
 let step = {STEP_S:g}
 save v(tankp) v(tankn)

@@ -9,6 +9,7 @@ import numpy as np
 
 from nartune import spice
 from nartune.measure import read_columns
+from nartune.tank import read_impedance
 
 ROOT = Path(__file__).resolve().parent.parent
 PROBE_HZ = (2.0e9, 2.2e9, 2.4e9, 2.6e9, 2.8e9)
@@ -185,16 +186,21 @@ ac lin 41 1.8e9 3.0e9
     return deck_text("Model: buffer admittance across the tank, prescaler and PLL loads", header, netlist, body)
 
 
-def swing_deck(header, netlist, code):
-    """Whole front end at one code and VTUNE 0.6 V: tank swing and supply current."""
-    body = f""".include {ROOT}/benches/nartune_front.inc
+def front_end(code, vtune):
+    """Front end with the PLL's loads at one code and VTUNE, kicked to start near its swing."""
+    return f""".include {ROOT}/benches/nartune_front.inc
 .param code = {code}
-.param vtune = 0.6
+.param vtune = {vtune:g}
 .include {ROOT}/benches/nartune_code.inc
 VEN en_src 0 {{vdd}}
 REN en_src en 100
 IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 4m 0.4n 4m 0.5n 0)
-.option method=trap reltol=1e-3
+"""
+
+
+def swing_deck(header, netlist, code):
+    """Whole front end at one code and VTUNE 0.6 V: tank swing and supply current."""
+    body = f"""{front_end(code, 0.6)}.option method=trap reltol=1e-3
 .control
 save v(tankp) v(tankn) i(VDD)
 tran {STEP_S:g} 12n 0 {STEP_S:g}
@@ -244,16 +250,6 @@ wrdata control_noise.dat onoise_spectrum
 .endc
 """
     return deck_text(f"Model: noise at code {code}, VTUNE {vtune:g} V", header, netlist, body)
-
-
-def read_admittance(path):
-    table = read_columns(path)
-    if table.shape[1] != 3:
-        raise ValueError(f"{path}: {table.shape[1]} columns, expected frequency, real and imaginary")
-    frequency = table[:, 0]
-    if np.any(np.diff(frequency) <= 0):
-        raise ValueError(f"{path}: frequency is not strictly increasing")
-    return frequency, table[:, 1] + 1j * table[:, 2]
 
 
 def at(frequency, admittance, hz):
@@ -366,14 +362,14 @@ def parameters(corner, header, results):
     carrier = 2.4e9
     folder = {name: result.folder for name, result in results.items()}
 
-    coil_frequency, coil_admittance = read_admittance(folder["coil"] / "coil.dat")
+    coil_frequency, coil_admittance = read_impedance(folder["coil"] / "coil.dat")
     inductance, coil_capacitance = coil_fit(coil_frequency, coil_admittance)
     coil_conductance, _ = at(coil_frequency, coil_admittance, carrier)
 
-    core_conductance, core_capacitance = at(*read_admittance(folder["core"] / "core.dat"), carrier)
-    buffer_conductance, buffer_capacitance = at(*read_admittance(folder["buffer"] / "buffer.dat"), carrier)
+    core_conductance, core_capacitance = at(*read_impedance(folder["core"] / "core.dat"), carrier)
+    buffer_conductance, buffer_capacitance = at(*read_impedance(folder["buffer"] / "buffer.dat"), carrier)
 
-    bank = {code: at(*read_admittance(folder["bank"] / f"bank_{code}.dat"), carrier) for code in BANK_CODES}
+    bank = {code: at(*read_impedance(folder["bank"] / f"bank_{code}.dat"), carrier) for code in BANK_CODES}
     unit_conductance = tuple((bank[2**k][0] - bank[0][0]) / 2**k for k in range(4))
     unit_capacitance = tuple((bank[2**k][1] - bank[0][1]) / 2**k for k in range(4))
 
