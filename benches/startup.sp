@@ -66,5 +66,27 @@ echo t_start_ns = $&t_start_ns
 echo t_div_ns = $&t_div_ns
 echo t_tail_ns = $&t_tail_ns
 echo t_end_ns = $&t_end_ns
+
+* sampled trace for the datasheet, peaks over each 0.25 ns from 4 ns, time from EN
+* A sample line carries no '=', so it is not a figure. A window whose measure fails is
+* printed as failed, not skipped, so that the plot can refuse a gap.
+let window = 0.25n
+let k = 0
+let t_from = 4n
+while t_from + window <= t_end
+  let t_to = t_from + window
+  let envelope_peak = -1
+  let div8_peak = -1e3
+  meas tran envelope_peak max envelope from=$&t_from to=$&t_to
+  meas tran div8_peak max v(div8) from=$&t_from to=$&t_to
+  let t_sample_ns = (t_from + window / 2 - 5.05e-9) * 1e9
+  if envelope_peak < 0 or div8_peak < -1e2
+    echo startup_sample_failed $&t_sample_ns
+  else
+    echo startup_sample $&t_sample_ns $&envelope_peak $&div8_peak
+  end
+  let k = k + 1
+  let t_from = 4n + k * window
+end
 .endc
 .end
