@@ -94,6 +94,8 @@ def run(header, netlist, folder):
             label = "m40" if temperature < 0 else f"{temperature:g}"
             figures[f"margin_c{code}_{label}c_mhz"] = value
             worst = value if worst is None else min(worst, value)
+            for vtune in (0.3, 0.9):
+                figures[f"f_c{code}_v{round(vtune * 100)}_{label}c_mhz"] = bench.frequency_mhz(code, vtune, temperature)
     figures["codes_reachable"] = len(ends)
     figures["margin_mhz"] = worst
     return figures
