@@ -59,9 +59,13 @@ test: pytest docs signoff
 layout-plot: layout
 	$(PYTHON_EXE) doc/layout_plot.py build/layout --output doc/layout.png
 
-# band map of the datasheet, generated from the range run at tt of the last signoff run
+# the datasheet's curves from one run's folder, e.g. make plots RUN=build/signoff/nartune LABEL="signoff run of COMMIT"
+RUN ?= build/signoff/nartune
+CURVES := bands tuning startup noise drift
 plots:
-	$(PYTHON) doc/band_map.py build/signoff/nartune/spec/range/tt/run.log --output doc/band_map.png
+	@for curve in $(CURVES); do \
+		$(PYTHON) doc/curves.py $$curve $(RUN) $(if $(LABEL),--label "$(LABEL)") || exit 1; \
+	done
 
 # swarm sizing of tank and core; writes build/sizing/result.json
 size:
