@@ -109,15 +109,18 @@ def log_figures(text, names, source):
     return found
 
 
-def agrees(value, printed, what, tolerance=2e-5, least=1e-9):
-    """A log's figure against its row in values.csv, both printed to 6 digits."""
+def agrees(value, printed, what, tolerance=2e-5, least=1e-9, against="values.csv"):
+    """A figure against the same figure elsewhere in the run, both printed to 6 digits."""
     if not math.isclose(value, printed, rel_tol=tolerance, abs_tol=least):
-        raise InputError(f"{what}: the log gives {value:.6g}, values.csv {printed:.6g}; are they from one run?")
+        raise InputError(f"{what}: {value:.6g}, but {printed:.6g} in {against}; are both from one run?")
 
 
 def limit(run, row, bound):
     run.sources.append(LIMITS.relative_to(ROOT))
-    rows = [item for item in tomllib.loads(LIMITS.read_text()).get("spec", []) if item.get("name") == row]
+    try:
+        rows = [item for item in tomllib.loads(LIMITS.read_text()).get("spec", []) if item.get("name") == row]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"{LIMITS}: {error}") from None
     if len(rows) != 1 or bound not in rows[0]:
         raise InputError(f"{LIMITS}: no {bound} for row {row}")
     return float(rows[0][bound])
@@ -143,7 +146,7 @@ def read_tuning(run, corners):
     for corner in corners:
         points = read_bands(run, corner)
         folder = ("agree", corner)
-        run.value("agreement", corner)
+        error_pct = run.value("agreement", corner)[0]
         path = run.path(*folder, "parameters.json")
         tunes = [round(0.3 + 0.01 * step, 2) for step in range(61)]
         try:
@@ -156,8 +159,9 @@ def read_tuning(run, corners):
         log, text = run.read(*folder, "command.log")
         printed = log_figures(text, [f"f_c{code}_model_mhz" for code in bands.CODES], log)
         for code in bands.CODES:
-            agrees(curves[code][tunes.index(0.6)], printed[f"f_c{code}_model_mhz"], f"{path}: code {code} at 0.6 V")
-        points.update(tunes=tunes, model=curves, error_pct=run.value("agreement", corner)[0],
+            agrees(curves[code][tunes.index(0.6)], printed[f"f_c{code}_model_mhz"], f"{path}: code {code} at 0.6 V",
+                   against=f"{log} (does nartune.model still give what the bench printed?)")
+        points.update(tunes=tunes, model=curves, error_pct=error_pct,
                       model_level=run.level(*folder))
         panels.append(points)
     levels = {(panel["level"], panel["model_level"]) for panel in panels}
@@ -213,7 +217,7 @@ def read_noise(run, corner="tt"):
     log, text = run.read("model", corner, "command.log")
     figures = log_figures(text, [f"pn_{label}_dbc" for label, _ in OFFSETS], log)
     agrees(figures["pn_1mhz_dbc"], run.value("phase_noise", corner)[0], f"{log}: pn_1mhz_dbc")
-    return {"corner": corner, "offsets": [offset for _, offset in OFFSETS],
+    return {"corner": corner, "offsets": [offset for _, offset in OFFSETS], "level": run.level("model", corner),
             "dbc": [figures[f"pn_{label}_dbc"] for label, _ in OFFSETS], "limit": limit(run, "phase_noise", "max")}
 
 
@@ -233,7 +237,8 @@ def read_drift(run, corner="tt"):
         for label, _ in TEMPERATURES:
             low, high = frequency[f"f_c{code}_v30_{label}c_mhz"], frequency[f"f_c{code}_v90_{label}c_mhz"]
             agrees(min(target - low, high - target), margins[f"margin_c{code}_{label}c_mhz"],
-                   f"{log}: code {code} at {label} C", least=0.05)
+                   f"{log}: margin of code {code} at {label} C from its frequencies", least=0.05,
+                   against="its margin line")
 
     model_log, model_text = run.read("model", corner, "command.log")
     names = ["code"] + [f"f_{label}c_mhz" for label, _ in TEMPERATURES]
@@ -310,9 +315,9 @@ def draw_tuning(panels, output, run, label):
         axis.axhline(2.4, color="grey", linewidth=0.8)
         axis.set_xlim(0.27, 0.95)
         axis.set_xlabel("VTUNE (V)")
-        axis.set_title(f"{panel['corner']}, model within {panel['error_pct']:.2f}% at 0.6 V", fontsize=8)
+        axis.set_title(f"{panel['corner']}, model within {panel['error_pct']:.2f}% of the whole IP at 0.6 V", fontsize=7)
         axis.grid(alpha=0.3)
-    axes[0][0].set_ylabel("frequency (GHz), codes 0 (top) to 15")
+    axes[0][0].set_ylabel("frequency (GHz), codes 0 (top) to 15", fontsize=8)
     axes[0][0].plot([], [], "ko", markersize=2.5, label="range bench, transistor level")
     axes[0][0].plot([], [], "k-", linewidth=0.9, label="model")
     axes[0][0].legend(fontsize=6, loc="lower right")
@@ -365,15 +370,16 @@ def draw_noise(reading, output, run, label):
     axis.set_ylabel("phase noise (dBc/Hz)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7)
-    words = f"phase noise against offset at {reading['corner']}, model bench, Leeson estimate from .noise; {label}"
-    axis.set_title(f"Phase noise, {reading['corner']}, model; {label}", fontsize=8)
+    words = (f"phase noise against offset at {reading['corner']}, model bench, Leeson estimate from .noise, "
+             f"parameters from block runs ({reading['level']}); {label}")
+    axis.set_title(f"Phase noise, {reading['corner']}, model; {label}\nblock runs: {reading['level']}", fontsize=7)
     figure.tight_layout()
     save(figure, output, "noise", run, words)
 
 
 def draw_drift(reading, output, run, label):
     plt = pyplot()
-    figure, axis = plt.subplots(figsize=(4.2, 3.2))
+    figure, axis = plt.subplots(figsize=(4.2, 3.8))
     temperatures = [temperature for _, temperature in TEMPERATURES]
     for code in reading["codes"]:
         for tune, style in ((30, "v-"), (90, "^-")):
@@ -385,22 +391,24 @@ def draw_drift(reading, output, run, label):
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("frequency (MHz)")
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=6)
+    axis.legend(fontsize=6, ncol=2, loc="upper center", bbox_to_anchor=(0.5, -0.2))
     words = (f"frequency against temperature with the band chosen at 27 C frozen, {reading['corner']}; drift bench "
-             f"({reading['level']}) and model bench; {label}")
-    axis.set_title(f"Band frozen, {reading['corner']}, transistors and model\n{label}", fontsize=8)
+             f"({reading['level']}) and model bench (block runs, {reading['model_level']}); {label}")
+    axis.set_title(f"Band chosen at 27 C frozen, {reading['corner']}; {label}\ndrift bench: {reading['level']}",
+                   fontsize=7)
     figure.tight_layout()
     save(figure, output, "drift", run, words)
 
 
 CURVES = {
-    "bands": ("band_map.png", lambda run, corners: read_bands(run), draw_bands),
+    "bands": ("band_map.png", read_bands, draw_bands),
     "tuning": ("tuning.png", read_tuning, draw_tuning),
     "startup": ("startup.png", read_startup, draw_startup),
-    "noise": ("phase_noise.png", lambda run, corners: read_noise(run), draw_noise),
-    "drift": ("drift.png", lambda run, corners: read_drift(run), draw_drift),
+    "noise": ("phase_noise.png", read_noise, draw_noise),
+    "drift": ("drift.png", read_drift, draw_drift),
 }
 CORNERS = {"tuning": ("tt",) + EXTREMES, "startup": ("tt", "ss_hot")}
+SEVERAL = ("tuning", "startup")
 
 
 def main(argv=None):
@@ -409,15 +417,17 @@ def main(argv=None):
     parser.add_argument("run", type=Path, help="folder of a signoff run or sim, holding spec/values.csv")
     parser.add_argument("--output", type=Path, help="PNG to write, doc/NAME.png by default")
     parser.add_argument("--label", help="name of the run for the titles, the folder by default")
-    parser.add_argument("--corners", help="corners with commas between them (tuning, startup)")
+    parser.add_argument("--corners", help="corners with commas between them; one for bands, noise and drift")
     arguments = parser.parse_args(argv)
     name, read, draw = CURVES[arguments.curve]
     output = arguments.output or ROOT / "doc" / name
     corners = tuple(arguments.corners.split(",")) if arguments.corners else CORNERS.get(arguments.curve, ("tt",))
+    if arguments.curve not in SEVERAL and len(corners) != 1:
+        parser.error(f"{arguments.curve} draws one corner")
     label = arguments.label or f"run {arguments.run}"
     try:
         run = Run(arguments.run)
-        reading = read(run, corners)
+        reading = read(run, corners) if arguments.curve in SEVERAL else read(run, corners[0])
     except InputError as error:
         print(f"error: {arguments.curve}: {error}", file=sys.stderr)
         return 1
