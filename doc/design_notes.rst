@@ -600,3 +600,47 @@ because its guard stops it at code 0, 0.3 V. Everything else holds. The range re
 1.32 V, -40 C, slow passives), only 2 MHz above its limit there, with at least 50.9 MHz of
 search margin. Start-up takes 3.8 to 7.7 ns, the off plates settle to 2.83 mV or better,
 the precharge error is at most 5.1 mV and the first-window offset at most 4.0 mV.
+
+Datasheet curves
+----------------
+
+The datasheet's curves are drawn by ``doc/curves.py`` from one run's folder (``make plots
+RUN=build/signoff/nartune``), one sub-command a curve. Each reads its bench's logs and
+checks them against the rows of ``spec/values.csv`` before it draws (a range log against
+range_low and range_high, a model log against phase_noise, the agreement bench's saved
+parameters against the model frequencies that the same bench printed). Which blocks were
+extracted is read from each run's ``cells.spice`` and goes into the title. A missing file,
+an unparsed line or a figure that disagrees with its row stops the curve with an error
+before anything is written.
+
+The start-up bench now ends with a sampled trace: the largest ``|TANKP - TANKN|`` and the
+highest DIV8 in each 0.25 ns window from 4 ns to the end of the run, with time counted
+from EN's midpoint at 5.05 ns. The lines carry no ``=``, so they are not figures. A window
+whose measure fails prints ``startup_sample_failed``, which the generator refuses. The loop
+added 5.2 s of CPU time to the run at tt, code 15, 0.3 V (42.4 s against 37.2 s, one run of
+each), and about 1.3 CPU minutes over the 16 runs of a whole ``signoff run``, going by their
+1082 windows. The drift bench prints the frequencies behind its margins
+(``f_c6_v30_125c_mhz`` and so on) from the runs it already makes.
+
+The first curve of frequency against VTUNE came to 133 kB from matplotlib, because of its
+16 anti-aliased colours. The generator now reduces every PNG to a 64-colour palette, which
+brings that curve to 30 kB.
+
+The first curves came from one ``signoff sim`` of ``range agree startup drift model`` at the
+rows' own corners on the benches of commit 5fee74a (core, bank and varactor extracted, no
+mismatch samples, 1793 s of CPU time). Three things showed there that no row judges:
+
+* At ss_hot, code 15, the startup_chain figure is a DIV8 edge that does not come from the
+  tank. At 0.3 V DIV8 rises 3.13 ns after EN, with the tank at 1.7 mV peak differential,
+  and stays high until 10.6 ns, from where it follows the tank at about 0.2 V. At 0.9 V
+  the edge is at 3.13 ns as well, with the tank at 4.2 mV. The row still holds with the
+  later edge, but its figure understates the chain's start-up there. In every other case
+  the first edge comes with the tank at 51 mV or more (ff_cold, code 15, 0.3 V, then 76 mV
+  at ss_hot, code 0, 0.3 V).
+* DIV8 is not settled before EN either. In the first window (1 ns before EN) it reads low
+  at tt and ss_hot, 1.36 V at ff_cold and 0.73 V at ss_cold, and it then rises to VDD at tt
+  and falls to 0 at ff_cold while EN is still low. The bench arms its DIV8 edge only after
+  EN, so these moves do not enter its figure.
+* The model is held to the whole IP at 0.6 V only (agreement, 0.93% at worst, at ss_cold).
+  Against the range bench at 0.3 and 0.9 V it is off by up to +1.15% (ss_hot, code 15,
+  0.3 V) and +0.97% (ff_cold, code 0, 0.9 V).
