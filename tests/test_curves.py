@@ -220,3 +220,16 @@ def test_model_not_from_its_own_log(tmp_path, capsys):
     log = tmp_path / "spec" / "agree" / "tt" / "command.log"
     log.write_text(log.read_text().replace("f_c3_model_mhz = ", "f_c3_model_mhz = 1"))
     assert "code 3 at 0.6 V" in refused(tmp_path, capsys, "tuning", "--corners", "tt")
+
+
+def test_garbled_parameters(tmp_path, capsys):
+    make_tuning_run(tmp_path)
+    (tmp_path / "spec" / "agree" / "tt" / "parameters.json").write_text('{"corner": "tt", "inductance_h": ')
+    assert "not a parameter file" in refused(tmp_path, capsys, "tuning", "--corners", "tt")
+
+
+def test_missing_agreement_row(tmp_path, capsys):
+    make_tuning_run(tmp_path)
+    values = tmp_path / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("agreement,tt,0.5,%,extracted\n", ""))
+    assert "no row agreement at tt" in refused(tmp_path, capsys, "tuning", "--corners", "tt")
