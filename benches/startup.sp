@@ -13,8 +13,10 @@ REN en_src en 100
 IKICK tankp tankn dc 0 ac 1 trrandom(2 10p 0 {kick_sigma} 0)
 
 * Run until both events have happened and 10 ns more, or to 110 ns. Each flag is a
-* capacitor charged while its condition holds, so it stays set.
-GARM 0 armed cur = {(time > 5.2n && v(div8) < 0.3) ? 1m : 0}
+* capacitor charged while its condition holds, so it stays set. The DIV8 edge counts only
+* once the tank has reached 300 mV, because at ss_hot the prescaler's latches settle from
+* their DC state and raise DIV8 about 3 ns after EN with the tank still at a few mV.
+GARM 0 armed cur = {(v(swung) > 0.5 && v(div8) < 0.3) ? 1m : 0}
 CARM armed 0 1p
 GDIV 0 divided cur = {(v(armed) > 0.5 && v(div8) > 0.9) ? 1m : 0}
 CDIV divided 0 1p
@@ -48,7 +50,7 @@ tran 10p 110n 0 10p
 let vd = v(tankp) - v(tankn)
 let envelope = abs(vd)
 meas tran t300 when envelope=0.3 cross=1
-meas tran tdiv when v(div8)=0.6 td=5.05n rise=1
+meas tran tdiv when v(div8)=0.6 td=$&t300 rise=1
 
 * tail on: supply current 90% of the way from its EN-low value to its average over the last 3 ns
 let idd = -i(VDD)

@@ -817,3 +817,14 @@ mismatch samples, 1793 s of CPU time). Three things showed there that no row jud
 * The model is held to the whole IP at 0.6 V only (agreement, 0.93% at worst, at ss_cold).
   Against the range bench at 0.3 and 0.9 V it is off by up to +1.15% (ss_hot, code 15,
   0.3 V) and +0.97% (ff_cold, code 0, 0.9 V).
+
+First DIV8 edge before the tank ran
+-----------------------------------
+
+The start-up traces that the curves draw showed that at ss_hot, code 15, DIV8 rose 3.13 ns
+after EN while the tank was still at 1.7 mV (0.3 V) and 4.2 mV (0.9 V), and stayed high
+until the tank took it over near 10.6 ns. The prescaler's latches settle from their DC state
+there, so ``startup_chain`` measured an edge that the tank did not cause and read 3.1 ns.
+The bench now counts the first DIV8 rising edge after the tank has reached 300 mV. At
+ss_hot, code 15, 0.3 V it reads 12.45 ns (``signoff sim`` at that corner, extracted blocks),
+against the limit of 100 ns.
