@@ -8,7 +8,9 @@ start-up search of about 2 us, 2.4 GHz lies inside the PLL's locked window of VT
 
 The core, bank and varactor are drawn, and every whole-IP figure below is simulated on
 their extracted netlists (capacitance only) with the coil, buffer and prescaler as
-schematics. The model is not built yet.
+schematics. A model in Python, whose parameters come from block runs at the same corner,
+gives the phase-noise estimate and the frequency of every code, and the band search logic
+goes through the kit's stock OpenROAD flow.
 
 Operation
 ---------
@@ -46,19 +48,30 @@ Two AC-coupled self-biased inverters and their drivers turn the tank swing into 
 full-swing CLKP and CLKN. CLKP drives three TSPC divide-by-2 stages (DIV8), and CLKN a
 copy of the first stage so that both tank nodes see the same load.
 
-Timing
-------
+Power-up and timing
+-------------------
+
+The supply comes first, then IREF. EN may rise once IREF has run for 20 us, because VB
+charges its 120 pF reservoir and the varactor gates from the 25 uA copy, and the gates must
+be within 10 mV of VB when the tank starts. The tank reaches its swing within about 12 ns of
+EN, and DIV8 runs from then on. The PLL's controller then releases ``rst_n`` and pulses
+``start``, forces VTUNE while ``hold`` is high, and asserts ``ready`` once VTUNE has settled.
+When ``done`` rises, ``band`` holds the chosen code and the PLL may close its loop.
 
 ==============================================  ===========  ====================================
 Requirement                                     Value        Reason
 ==============================================  ===========  ====================================
 IREF at 100 uA before EN rises                  >= 20 us     VB charges 120 pF from 25 uA
+``rst_n`` released                              on clk_ref   the logic has no reset synchroniser
 ``ready`` after ``hold`` rises                  >= 150 ns    gates settle after the VTUNE step
 VTUNE while acquiring                           0 to VDD     the 0.3 to 0.9 V window is for lock
 ==============================================  ===========  ====================================
 
 The first window opens 4 reference cycles after ``ready`` (two for its synchroniser and
-two for the bank), 230 ns after ``hold`` at the earliest.
+two for the bank), 230 ns after ``hold`` at the earliest. ``start`` is taken as synchronous
+to clk_ref. A second ``start`` during a search abandons it and starts again from code 8, and
+``rst_n`` asserted at any time returns every output to its reset value (band 8, ``hold``,
+``done`` and ``count`` low), as the logic bench checks.
 
 Band search
 -----------
@@ -71,6 +84,15 @@ count is 96 or more. At the end it takes whichever of c and c + 1 counted nearer
 four windows are enough, and a fifth is spent only when every trial was rejected. Then
 ``hold`` falls and ``done`` rises. A typical search takes 1.66 us after ``start``, and
 2.06 us with the fifth window.
+
+The logic is synthesised and placed and routed by the kit's stock OpenROAD flow
+(``flow/``, ``make flow``, the ``flow`` bench) with the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners, a 5% early and late derate, clk_ref at 20 ns and clk_div at
+2.5 ns, which is DIV8 at the 3.2 GHz worst case. The count bus from the DIV8 domain is a
+false path, because it has stopped two DIV8 edges after the window closes and is read two
+reference cycles later. The block has 457 cells (63 flip-flops, fillers not counted) on
+6731 um2 of cell area in a die 162 um square. The worst setup path is the carry of the
+8-bit DIV8 counter and the worst hold path is the ``start`` input.
 
 Ports
 -----
