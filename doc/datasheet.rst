@@ -169,6 +169,62 @@ each. The two values join over tens of microseconds, as VB and X follow the supp
 regulated supply for the centre tap and the bias branch is the cure, planned with the
 amplitude loop.
 
+Model
+-----
+
+``nartune/model.py`` gives the frequency of any code at any VTUNE, its drift with
+temperature and an estimate of its phase noise. Its parameters come from block runs at the
+same corner (``nartune/blocks.py``), made with the corner header and the cells netlist that
+``signoff`` hands its command benches, so the drawn blocks enter as their extracted
+netlists. The frequency is f = 1 / (2 pi sqrt(L C)). L is the coil's, fitted to a series
+L and R with a shunt capacitance. C adds that shunt capacitance, the core and the buffer at
+their operating points, the top level's wire loads, the bank and the varactor pair. The
+bank is its capacitance with every unit off plus, for each bit that is on, its units times
+that bit's unit step. The varactor's C-V curve, taken against the gate-to-channel voltage,
+is spread over the gate's swing with the weight of the fundamental,
+C = (1/pi) integral of C(V0 + a cos t) sin^2 t dt over a period. Without that step the model
+would read the bare C-V slope and miss by several per cent. The swing comes from short
+transients at codes 0 and 15 and is taken as linear in the tank's parallel resistance
+between them. Drift is the same frequency with the parameters taken at -40 and 125 C.
+
+Phase noise is Leeson's formula with the frequency noise of the varactors' control voltage
+added,
+
+    L(df) = 10 log10[(2 F k T / Psig) (1 + (f0 / (2 Q df))^2) (1 + fc / df) + Kv^2 Sv / (2 df^2)].
+
+F is the noise current at the tank port of the whole front end at its operating point,
+against the 4kTG of the tank's own loss. fc is the flicker corner of the core's noise
+current across the tank. Sv is the noise of the mean varactor gate against the varactors'
+channel, which holds the gate bias network and VTUNE behind the charge pump's 100 Ohm, and
+Kv is the model's own slope. ngspice has no periodic noise analysis, so the figure is an
+estimate from ``.noise``. The model bench reports it at 2.4 GHz, on the code that the
+search picks from the model's frequencies and at the VTUNE that gives 2.4 GHz there.
+
+The parameters at tt, from the ``model`` bench of the run in the results below:
+
+=======================================  ===========================================  ================
+Parameter                                Block run                                    tt
+=======================================  ===========================================  ================
+Coil L and Q at 2.4 GHz                  ``.ac`` of the coil                          2.001 nH, 10.2
+Core capacitance and -G                  ``.ac`` of the core, tail on                 200 fF, 13.5 mS
+Bank unit step, Q all off and all on     ``.ac`` of the bank at codes 0, 1, 2, 4, 8   66.97 fF, 70, 89
+                                         and 15
+Varactor C-V                             ``.op`` and ``.ac``, VTUNE -0.7 to 1.9 V     53 points
+Swing at codes 0 and 15, supply power    12 ns transients of the front end            1.095, 0.781 V,
+                                                                                      8.9 mW
+Tank Q and signal power at 2.4 GHz       the model                                    8.7, 1.78 mW
+F and fc                                 ``.noise`` of the front end and of the core  4.35, 11.7 MHz
+Sv at 1 MHz and Kv                       ``.noise`` of the bias network, the model    1.87 nV/rtHz,
+                                                                                      399 MHz/V
+=======================================  ===========================================  ================
+
+The pair's minimum-length devices put fc near 12 MHz, and Leeson's formula takes that as
+the corner of the phase noise, which costs about 11 dB at 1 MHz. In a balanced pair the
+phase noise's corner is usually well below the devices' own, so the estimate is
+pessimistic. Below about 300 kHz the control voltage's noise dominates, most of it flicker
+noise on VB from the replica and the bias copy, which the PLL's loop removes within its
+bandwidth.
+
 Results
 -------
 
