@@ -228,45 +228,86 @@ bandwidth.
 Results
 -------
 
-Figures from one whole ``.ci/run`` on a clean clone of commit 97e753f (``signoff run`` on
-every configuration in ``signoff/``), core, bank and varactor extracted unless the line says
-schematic. The worst value over the corners is given with where it fell. The stretch aim for
-supply pushing (100 MHz/V) is judged on the worse of the static and the step figure. The
-stress line comes from ``make stress`` on the bank of this run with the varactor before its
-33 pF coupling, run outside CI.
+Figures from one whole ``.ci/run`` on a clean clone of commit 18dbdd8 (``signoff run`` on
+every configuration in ``signoff/``). The source column says what was simulated: extracted
+means the whole IP on transistors with the core, bank and varactor from their extracted
+netlists and the coil, buffer and prescaler as schematics, and model means
+``nartune/model.py`` with parameters from block runs on those same netlists at that corner.
+The worst value over the corners is given with where it fell. The stress line comes from
+``make stress``, run outside CI on the design before the varactor's 33 pF coupling.
 
-========================================  ==============  =====================================
-Figure                                    Limit           Result
-========================================  ==============  =====================================
-Margin after the search, tt               >= 0 MHz        36.6 MHz (code 7)
-Margin after the search, all corners      >= 0 MHz        36.6 MHz at tt (code 7)
-Lowest frequency, code 15 at 0.3 V        <= 2.2 GHz      2.085 GHz (ff_cold)
-Highest frequency, code 0 at 0.9 V        >= 2.6 GHz      2.677 GHz (ss_cold)
-Band overlap                              >= 2 steps      4.29 steps (ss_cold)
-Fine range of a band                      >= 3 steps      5.38 steps (ss_cold)
-Half window, 0.6 to 0.9 V                 >= 2.5 steps    1.67 steps (ss_hot), short
-Search-rule margin on the range run       >= 0 MHz        68.3 MHz (ss_hot)
-EN to 300 mV peak differential            <= 50 ns        11.7 ns (ss_hot, code 15, 0.3 V)
-EN to first DIV8 edge                     <= 100 ns       8.0 ns (ss_cold, code 15, 0.9 V)
-Drift margin, band frozen at 27 C         >= 0 MHz        52.9 MHz (ff_cold)
-Supply current at 1.2 V, tt               <= 9 mA         7.74 mA (code 0)
-Buffer loop phase margin (schematic)      >= 45 deg       101.8 deg (ff_cold)
-Off plates after code 8 to 4 (bank only)  <= 10 mV        3.2 mV (ss_cold)
-Gate against VB 20 us after IREF          <= 10 mV        8.9 mV (ss_hot)
-Gate offset in the first window           <= 10 mV        5.6 mV (tt, VTUNE from 0 V)
-Gate shift in steady oscillation          <= 10 mV        5.7 mV (ff_cold, 0.3 V)
-Bias-network phase noise, 1 MHz           <= -125 dBc/Hz  -126.6 dBc/Hz (ss_hot), estimate
-Bias margin of the replica's feed         >= 100 mV       30 mV (ss_cold), short
-Least amplitude                                           429 mV (ss_hot, code 15, 0.3 V)
-Supply pushing, static                                    47 to 138 MHz/V
-Supply pushing, VDD step, tank running    <= 100 MHz/V    431 MHz/V (ss_hot), missed
-Largest device voltage, ff_cold           <= 1.6 V        1.625 V (pair, ``make stress``), over
-========================================  ==============  =====================================
+========================================  ==============  =================================  ==================
+Figure                                    Limit           Result                             Source
+========================================  ==============  =================================  ==================
+Margin after the search, tt               >= 0 MHz        74.2 MHz (code 6)                  extracted, logic
+Margin after the search, all corners      >= 0 MHz        62.6 MHz at ss_hot (code 5)        extracted, logic
+Lowest frequency, code 15 at 0.3 V        <= 2.2 GHz      2.085 GHz (ff_cold)                extracted
+Highest frequency, code 0 at 0.9 V        >= 2.6 GHz      2.677 GHz (ss_cold)                extracted
+Band overlap                              >= 2 steps      4.29 steps (ss_cold)               extracted
+Fine range of a band                      >= 3 steps      5.38 steps (ss_cold)               extracted
+Half window, 0.6 to 0.9 V                 >= 2.5 steps    1.67 steps (ss_hot), short         extracted
+Search-rule margin on the range run       >= 0 MHz        68.3 MHz (ss_hot)                  extracted
+EN to 300 mV peak differential            <= 50 ns        11.7 ns (ss_hot, code 15, 0.3 V)   extracted
+EN to first DIV8 edge after the tank      <= 100 ns       12.5 ns (ss_hot, code 15, 0.3 V)   extracted
+Drift margin, band frozen at 27 C         >= 0 MHz        52.9 MHz (ff_cold)                 extracted
+Supply current at 1.2 V, tt               <= 9 mA         7.74 mA (code 0)                   extracted
+Phase noise at 1 MHz, tt, 2.4 GHz         <= -108 dBc/Hz  -112.9 dBc/Hz, estimate            model
+Phase noise, stretch                      <= -115 dBc/Hz  -112.9 dBc/Hz, missed              model
+Model against the whole IP, 0.6 V         <= 1.5%         0.93% (ss_cold)                    model, extracted
+Drift of the model, -40 to 125 C, tt                      +29.7 MHz (code 6, 0.6 V)          model
+Buffer loop phase margin                  >= 45 deg       101.8 deg (ff_cold)                schematic
+Off plates after code 8 to 4              <= 10 mV        3.2 mV (ss_cold)                   bank extracted
+Gate against VB 20 us after IREF          <= 10 mV        8.9 mV (ss_hot)                    extracted
+Gate offset in the first window           <= 10 mV        5.6 mV (tt, VTUNE from 0 V)        extracted, logic
+Gate shift in steady oscillation          <= 10 mV        5.7 mV (ff_cold, 0.3 V)            extracted
+Bias-network phase noise, 1 MHz           <= -125 dBc/Hz  -126.6 dBc/Hz (ss_hot), estimate   extracted
+Bias margin of the replica's feed         >= 100 mV       30 mV (ss_cold), short             extracted
+Least amplitude                                           429 mV (ss_hot, code 15, 0.3 V)    extracted
+Supply pushing, static                                    47 to 138 MHz/V                    extracted
+Supply pushing, VDD step, tank running    <= 100 MHz/V    431 MHz/V (ss_hot), missed         extracted
+Logic bench, reset test                   0               0 failures in 17 cases, 0 unknown  RTL, model tables
+Setup and hold slack, 5% derate           >= 0 ns         0.758 ns (slow), 0.053 ns (fast)   OpenROAD, routed
+Routing violations                        0               0                                  OpenROAD, routed
+Largest device voltage, ff_cold           <= 1.6 V        1.625 V (pair), over               extracted, stress
+========================================  ==============  =================================  ==================
 
-The band map at tt, from the ``range`` log at tt of the same run (made by ``doc/band_map.py``,
-extracted blocks):
+The search chose code 6 at tt, 5 at ss_hot, 4 at ss_cold and 7 at ff_cold, in 1.87 us from
+``start`` with the first window 150 ns after ``hold``. The logic bench's model cases, driven by
+the model's frequencies, ended on codes 5, 4, 4 and 7, each one that the model calls right
+(a window reads its count or one more), with at least 85.9 MHz of margin on the model's own
+frequencies. At ss_hot the transistors' search ended one code higher than the model's,
+because there the model runs about 0.45% below the whole IP near code 4 and 2.4 GHz falls
+close to the boundary between codes 4 and 5. Both codes hold 2.4 GHz inside the window.
+
+Curves
+------
+
+Every curve below is drawn by ``doc/curves.py`` (``make plots``) from the run folder of the
+CI run above. Frequency against VTUNE for the 16 codes at tt and the two extreme corners,
+with the ``range`` bench's points (extracted) and the model's lines from the parameters
+that the ``agree`` bench measured at the same corner:
+
+.. image:: tuning.png
+
+Frequency against code at tt from the ``range`` bench (extracted):
 
 .. image:: band_map.png
+
+Start-up from EN at tt and ss_hot, codes 0 and 15 at 0.3 and 0.9 V, peak differential
+swing and DIV8 from the ``startup`` bench (extracted):
+
+.. image:: startup.png
+
+The phase-noise estimate against offset at tt, from the ``model`` bench (model, parameters
+from the extracted blocks). The model is evaluated on code 6 at the VTUNE that gives
+2.4 GHz (0.642 V):
+
+.. image:: phase_noise.png
+
+Frequency against temperature at tt with the band chosen at 27 C frozen, from the ``drift``
+bench (extracted) and the ``model`` bench (model):
+
+.. image:: drift.png
 
 Layout
 ------
@@ -311,5 +352,12 @@ Known limits
   because VB now charges the larger coupling capacitors as well.
 * The pair's small-signal negative conductance is 1.5 times the tank loss at ss_hot, not
   twice. Start-up still takes about 12 ns against the 50 ns allowed.
-* ``make test`` takes about 171 CPU minutes, over the 160 aimed at, mostly because the
-  bank's 60 plate-divider resistors make every whole-IP time step about 20% dearer.
+* The phase-noise estimate is -112.9 dBc/Hz at 1 MHz, short of the stretch aim of
+  -115 dBc/Hz, because Leeson's formula takes the pair's own flicker corner (about 12 MHz)
+  as the corner of the phase noise. ngspice cannot say how far below that the real corner
+  lies.
+* The agreement row holds the model to the whole IP at VTUNE 0.6 V. Against the ``range``
+  points at 0.3 and 0.9 V it is off by up to 1.15% (ss_hot, code 15, 0.3 V), still inside
+  the 1.5% allowed, as ``tuning.png`` shows.
+* ``nartune_cal`` has no reset synchroniser, so ``rst_n`` must be released synchronously to
+  clk_ref. The flow times its release with a 4 ns input budget.

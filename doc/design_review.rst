@@ -294,3 +294,47 @@ otherwise, with the core, bank and varactor extracted.
      - Mended.
      - ``make test`` renders every document under ``doc/`` with docutils and fails on any
        warning.
+
+Review of the model, the flow and the curves
+--------------------------------------------
+
+Building the model, the logic bench around it, the flow and the datasheet's curves read the
+benches' outputs in new ways, and four more faults showed. None of them is in the circuit.
+Figures come from the whole ``.ci/run`` named in ``README.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1. ``cal`` read the band code 1 ns before ``done`` rose, but the final code reaches
+       the pins on the same edge as ``done``, so it read the last trial. At tt the search
+       kept code 6 and the bench measured code 7 (36.6 MHz of margin where 86 MHz were
+       there).
+     - a row that measured the wrong thing
+     - The bench runs 2.5 ns past ``done`` and reads the code 2 ns after it.
+     - Rows ``function_typ`` and ``calibration``: code 6 at tt with 74.2 MHz, at least
+       62.6 MHz at every corner. The logic bench's model cases and the ``range`` bench's
+       search-rule margin agree on the codes within one step.
+   * - H2. At ss_hot, code 15, DIV8 rose 3.1 ns after EN from the prescaler's own settling,
+       with the tank at a few mV, and ``startup_chain`` took that edge.
+     - a row that measured the wrong thing
+     - The first DIV8 edge counts only after the tank has reached 300 mV.
+     - Row ``startup_chain``: 12.5 ns at ss_hot, code 15, 0.3 V.
+   * - H3. ``nartune_cal`` has no synchroniser on the release of ``rst_n``. An asynchronous
+       release near a clk_ref edge can leave the sequencer's flip-flops in different states.
+     - risks the search after reset
+     - None in the logic. The release must be synchronous to clk_ref, which the PLL's
+       controller provides, and the datasheet says so.
+     - The flow times the release (recovery and removal) with a 4 ns input budget. The logic
+       bench asserts ``rst_n`` during a window and checks every output.
+   * - H4. The agreement row holds the model to the whole IP at VTUNE 0.6 V only, while the
+       logic bench uses the model's 0.3 and 0.9 V frequencies for its margin.
+     - weakens a check
+     - None in CI, to keep its CPU time. The ``range`` points at 0.3 and 0.9 V of the same run
+       were compared with the model of each corner.
+     - Up to 1.15% (ss_hot, code 15, 0.3 V) against the 1.5% allowed. ``tuning.png`` shows
+       the model's lines through the ``range`` points.

@@ -22,32 +22,37 @@ PLL locks at any corner from -40 to 125 C and 1.08 to 1.32 V without a per-part 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 97e753f on
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 18dbdd8 on
 this machine (`make test`: pytest, the documents, then `signoff run` on `signoff/bank.toml`,
 `signoff/core.toml`, `signoff/nartune.toml` and `signoff/varactor.toml`). `make test` took
-28.4 minutes and 170.9 user CPU minutes on 8 cores, over the 160 CPU minutes aimed at
-(`ci_time` in `signoff/pending`). Its verdicts were SIGNOFF PASS for the bank and the
-varactor and SIGNOFF OPEN for the core and nartune. The core, bank and varactor are drawn
-(`layout/vco_core.py`), DRC-clean and matched by LVS, and every whole-IP bench simulates
-their extracted netlists (capacitance only, fingers joined by `nartune/fingers.py`). The
-coil, buffer and prescaler are schematics. The model and the flow are not built yet. Rows
-not met or not built are in `signoff/pending`, which CI prints.
+26.5 minutes and 169.0 user CPU minutes on 8 cores, inside the 30 minutes and 190 CPU
+minutes aimed at, and would take about 85 minutes on 2 cores.
+Its verdicts were SIGNOFF PASS for the bank and the varactor and SIGNOFF OPEN for the core
+and nartune. The core, bank and varactor are drawn (`layout/vco_core.py`), DRC-clean and
+matched by LVS, and every whole-IP bench simulates their extracted netlists (capacitance
+only, fingers joined by `nartune/fingers.py`). The coil, buffer and prescaler are
+schematics. The model's parameters come from block runs on the same netlists at the same
+corner. Rows not met are in `signoff/pending`, which CI prints.
 
 | Row | Limit | Worst, where | Source | Bench |
 |---|---|---|---|---|
-| function_typ, after the search at tt | >= 0 MHz | 36.6 MHz (code 7) | extracted, logic in d_cosim | `cal` |
-| calibration, every corner | >= 0 MHz | 36.6 MHz at tt (code 7) | extracted, logic in d_cosim | `cal` |
+| function_typ, after the search at tt | >= 0 MHz | 74.2 MHz (code 6) | extracted, logic in d_cosim | `cal` |
+| calibration, every corner | >= 0 MHz | 62.6 MHz at ss_hot (code 5) | extracted, logic in d_cosim | `cal` |
 | range_low, code 15 at 0.3 V | <= 2.2 GHz | 2.085 GHz at ff_cold | extracted | `range` |
 | range_high, code 0 at 0.9 V | >= 2.6 GHz | 2.677 GHz at ss_cold | extracted | `range` |
 | band_overlap | >= 2 steps | 4.29 steps at ss_cold | extracted | `range` |
 | band_overlap_mismatch, 8 samples | >= 2 steps | 5.11 steps | extracted | `range` |
 | fine_range | >= 3 steps | 5.38 steps at ss_cold | extracted | `range` |
 | startup, EN to 300 mV | <= 50 ns | 11.7 ns at ss_hot, code 15, 0.3 V | extracted | `startup` |
-| startup_chain, EN to first DIV8 edge | <= 100 ns | 8.0 ns at ss_cold, code 15, 0.9 V | extracted | `startup` |
+| startup_chain, EN to the first DIV8 edge after the tank runs | <= 100 ns | 12.5 ns at ss_hot, code 15, 0.3 V | extracted | `startup` |
 | buffer_stability | >= 45 deg | 101.8 deg at ff_cold | schematic | `bufloop` |
 | drift, band frozen at 27 C, both count readings | >= 0 MHz | 52.9 MHz at ff_cold | extracted | `drift` |
 | current at 1.2 V, tt | <= 9 mA | 7.74 mA (code 0) | extracted | `current` |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | `logic` |
+| phase_noise, 1 MHz at tt, estimate from `.noise` | <= -108 dBc/Hz | -112.9 dBc/Hz (code 6, 2.4 GHz) | model, extracted blocks | `model` |
+| agreement, model against the whole IP, 16 codes at 0.6 V | <= 1.5% | 0.93% at ss_cold | model, extracted | `agree` |
+| logic_bench, logic_reset | 0 | 0 failures (17 cases), 0 unknown outputs | RTL in Icarus, model tables | `logic` |
+| flow_setup, flow_hold, 5% derate | >= 0 ns | 0.758 ns setup (slow), 0.053 ns hold (fast) | OpenROAD, routed | `flow` |
+| flow_derate, flow_routing | >= 5%, 0 | 5%, 0 violations | OpenROAD, routed | `flow` |
 | search_margin, search rule on the run's frequencies (own row) | >= 0 MHz | 68.3 MHz at ss_hot, 53.9 MHz over 8 samples | extracted | `range` |
 | buffer_division, 0.35 V at 2.0 and 3.0 GHz (own row) | <= 0.1 | 2e-5 | schematic | `buffer` |
 | bank_settle, off plates after code 8 to 4 (own row) | <= 10 mV | 3.2 mV at ss_cold | bank extracted | `bank_settle` |
@@ -57,8 +62,8 @@ not met or not built are in `signoff/pending`, which CI prints.
 | gate_shift, code 0 at 0.3, 0.6 and 0.9 V (own row) | <= 10 mV | 5.7 mV at ff_cold, 0.3 V | extracted | `gate_shift` |
 | bias_noise, bias network at 1 MHz, estimate from `.noise` (own row) | <= -125 dBc/Hz | -126.6 dBc/Hz at ss_hot | extracted | `bias_noise` |
 | bias_margin (own row) | >= 100 mV | 30 mV at ss_cold, missed | extracted | `bias` |
+| phase_noise_stretch (stretch) | <= -115 dBc/Hz | -112.9 dBc/Hz, missed | model, extracted blocks | `model` |
 | pushing_stretch, worse of static and dynamic (stretch) | <= 100 MHz/V | 431.4 MHz/V at ss_hot, missed | extracted | `pushing` |
-| phase_noise, agreement, flow rows | | not built | | |
 
 The drawn blocks' own rows, on their extracted netlists: the varactor's capacitance ratio
 is 2.71 to 2.85 (at least 2.5), the bank's step is 56.8 to 71.9 fF (53 to 88), and the
@@ -67,28 +72,27 @@ is 47 to 138 MHz/V for slow supply changes and 278 to 431 MHz/V for a step with 
 running. The `range` bench also prints the span of each half of the VTUNE window. The
 least is 1.67 band steps (0.6 to 0.9 V at ss_hot), against the 2.5 that the calibration
 budget assumes. The least amplitude is 429 mV peak differential (ss_hot, code 15). The
-stress run (`make stress`, outside CI, core, bank and varactor extracted, on the bank of
-this run and the varactor before its 33 pF coupling) finds the pair at 1.625 V at ff_cold,
-code 0, against the kit's 1.6 V. The band map at tt is in `doc/band_map.png`, made by
-`doc/band_map.py` from the `range` log at tt of the same CI run, and the drawn blocks (core, bank,
-varactor) are in `doc/layout.png`, made by `make layout-plot` on this design.
+stress run (`make stress`, outside CI, core, bank and varactor extracted) finds the pair at
+1.625 V at ff_cold, code 0, against the kit's 1.6 V. The datasheet's curves (`doc/*.png`)
+are made by `make plots` (`doc/curves.py`) from the run folder of the same CI run, and the
+drawn blocks are in `doc/layout.png`, made by `make layout-plot` on this design.
 
 ![Core, bank and varactor](doc/layout.png)
 
 ## Commands
 
 `make run` runs the whole IP at typical: the search on transistors with the logic in
-ngspice's d_cosim, then the frequency at VTUNE 0.3 and 0.9 V, and prints them. In the
-CI run above the tt search took 17 minutes of one core with every other core busy; alone
-it runs at about 0.39 s of CPU a simulated ns (first 300 ns at tt), about 13 minutes.
+ngspice's d_cosim, then the frequency at VTUNE 0.3 and 0.9 V, and prints them. Alone it runs at about 0.39 s of CPU a simulated ns (first 300 ns at tt), about 15 minutes
+in all.
 
 `make test` runs what CI runs: pytest, a docutils rendering of every document under `doc/`
 that fails on any warning, then `signoff run` on every configuration in `signoff/`, and
 prints `signoff/pending`. Each run also plants its configuration's faults
 (`tests/faults/`) in a copy of the project and expects a check to fail: two slips in the
 layout script (the core's pair drains, the bank's driver risers on the wrong tracks),
-caught by LVS, and a
-decimal slip in the buffer's load resistors, caught by the `current` row.
+caught by LVS, a decimal slip in the buffer's load resistors, caught by the `current` row,
+the coil's halves each given the whole coil's loss, caught by the model's `phase_noise`,
+and a slip in the search's next trial code, caught by the logic bench.
 
 `make layout` writes the drawn blocks' GDS under `build/layout/`, and `make extracted`
 extracts them with `signoff extract` and joins their fingers into `build/merged/`, which
@@ -97,13 +101,17 @@ pin model and the tuning-gain doublet at tt) and `make settle` (the varactor gat
 for 8 us at ff_cold) are longer runs outside CI, recorded in `doc/design_notes.rst` and the
 datasheet.
 
+`make flow` takes the band search through the kit's stock OpenROAD flow (`flow/`), as the
+`flow` bench does in CI. `make plots RUN=build/signoff/nartune LABEL="..."` redraws the
+datasheet's curves from a whole run's folder.
+
 `make size` runs the particle swarm that sized the tank and core (`doc/sizing.rst`).
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this workplace, together with
 ngspice 45 with OSDI and d_cosim, Verilator, Icarus Verilog, the IHP SG13G2 kit under
-`$PDK_ROOT`, Magic, Netgen and KLayout for the drawn blocks, and Python 3.11 with numpy, pytest, docutils, gdstk and the klayout module (matplotlib for `make plots`, and `$PYTHON_EXE` with the klayout module for `make layout-plot`). `.ci/run` installs the Python and
+`$PDK_ROOT`, Magic, Netgen and KLayout for the drawn blocks, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys for the logic, and Python 3.11 with numpy, pytest, docutils, gdstk and the klayout module (matplotlib for `make plots`, and `$PYTHON_EXE` with the klayout module for `make layout-plot`). `.ci/run` installs the Python and
 Debian packages and stops with an error where a tool of the machine image is missing.
 
 The last line that `signoff run` prints is its verdict. Only SIGNOFF PASS is signed off.
@@ -117,8 +125,9 @@ present state of the IP.
 | `cells/` | one subcircuit a file, the coil model and the top level `nartune_vco` |
 | `rtl/`, `tb/` | band search, its d_cosim wrapper and its Icarus testbenches |
 | `benches/` | ngspice decks |
-| `nartune/` | Python package: measurements, band figures, drift bench, sizing swarm, finger joining |
+| `nartune/` | Python package: the model and its block runs, the agreement, drift and logic-case benches, measurements, band figures, sizing swarm, finger joining |
 | `layout/` | gdstk script that draws the core, bank and varactor from the kit's PCells |
 | `signoff/` | configuration, the locked limits, `pending` |
-| `doc/` | datasheet, design review, design notes, sizing, the band map, the layout plot and their generators |
+| `flow/` | the stock OpenROAD flow's configuration for `nartune_cal` and the script that runs it |
+| `doc/` | datasheet, design review, design notes, sizing, the curves, the layout plot and their generators |
 | `tests/` | pytest cases, `tests/cases/` for inputs written here |
