@@ -1,6 +1,5 @@
 """The model against the whole IP's simulated frequency at every code, VTUNE 0.6 V, one corner."""
 
-import math
 import sys
 
 from nartune import blocks, model, spice
@@ -67,18 +66,7 @@ def run(header, netlist, folder, corner):
 
 
 def main():
-    try:
-        header, netlist, folder, corner = model._environment()
-        figures = run(header, netlist, folder, corner)
-    except (spice.SpiceError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: figure {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice.command_bench(run)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from nartune import spice
+from nartune.spice import with_temperature  # noqa: F401, the model takes it from here
 from nartune.measure import read_columns
 from nartune.tank import read_impedance
 
@@ -33,14 +34,6 @@ REN en_src en 100
 def stdcells():
     return (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
             / "sg13g2_stdcell.spice")
-
-
-def with_temperature(header, temperature):
-    """The corner header with its .temp line set to another temperature."""
-    pattern = re.compile(r"^\.temp\s+\S+\s*$", re.M)
-    if len(pattern.findall(header)) != 1:
-        raise ValueError("the corner header must hold exactly one .temp line")
-    return pattern.sub(f".temp {temperature:g}", header)
 
 
 def supply_volts(header):

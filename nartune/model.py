@@ -9,7 +9,6 @@ value at the operating point.
 import argparse
 import json
 import math
-import os
 import sys
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
@@ -312,14 +311,6 @@ def table_lines(p):
     return [f"f_c{code}_v{round(tune * 100)}_mhz = {value / 1e6:.6g}" for (code, tune), value in table(p).items()]
 
 
-def _environment():
-    try:
-        return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"],
-                Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", "corner"))
-    except KeyError as missing:
-        raise ValueError(f"{missing} is not set; run this under the sign-off command") from None
-
-
 def bench(header, netlist, folder, corner):
     """The model bench: parameters, phase noise at 2.4 GHz after the search, and drift."""
     from nartune import blocks, spice
@@ -390,14 +381,10 @@ def main(argv=None):
                                Path(arguments.folder))
             print("\n".join(table_lines(p)))
             return 0
-        header, netlist, folder, corner = _environment()
-        figures = bench(header, netlist, folder, corner)
     except (spice.SpiceError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return spice.command_bench(bench)
 
 
 if __name__ == "__main__":

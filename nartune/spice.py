@@ -6,6 +6,7 @@ import re
 import shutil
 import signal
 import subprocess
+import sys
 import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -250,3 +251,38 @@ def run_decks(decks, workers=2, folder=None, errors="raise"):
         if failures:
             raise SpiceError(f"{len(failures)} of {len(decks)} runs failed, first: {failures[0]}")
     return outcomes
+
+
+def with_temperature(header, temperature):
+    """The sign-off header with its .temp line set to another temperature."""
+    pattern = re.compile(r"^\.temp\s+\S+\s*$", re.M)
+    if len(pattern.findall(header)) != 1:
+        raise ValueError("the corner header must hold exactly one .temp line")
+    return pattern.sub(f".temp {temperature:g}", header)
+
+
+def command_bench(measure):
+    """Run a command bench under the sign-off command and print its figures.
+
+    `measure(header, netlist, folder, corner)` returns the figures by name. Exit status 2
+    outside the sign-off command, 1 on a failed run or a figure that is not finite.
+    """
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"error: {missing} is not set; run this under the sign-off command", file=sys.stderr)
+        return 2
+    try:
+        figures = measure(header, netlist, folder, os.environ.get("SIGNOFF_CORNER", "corner"))
+    except (SpiceError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    broken = [name for name, value in figures.items() if not math.isfinite(value)]
+    if broken:
+        print(f"error: figure {', '.join(broken)} is not finite", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
