@@ -228,7 +228,7 @@ bandwidth.
 Results
 -------
 
-Figures from one whole ``.ci/run`` on a clean clone of commit 18dbdd8 (``signoff run`` on
+Figures from one whole ``.ci/run`` on a clean clone of commit 1a5d505 (``signoff run`` on
 every configuration in ``signoff/``). The source column says what was simulated: extracted
 means the whole IP on transistors with the core, bank and varactor from their extracted
 netlists and the coil, buffer and prescaler as schematics, and model means

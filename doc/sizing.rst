@@ -237,32 +237,33 @@ about a minute in all. The overrun stands in ``signoff/pending`` (``ci_time``).
 
 The model, its agreement bench, the logic bench's model tables, the flow and their two
 planted faults add about 11 CPU minutes. The budget for ``make test`` is now 190 CPU
-minutes and 30 minutes on 8 cores. A whole ``.ci/run`` on a clean clone of 18dbdd8 with an
-empty HOME, alone on the machine, passed with ``make test`` at 26.5 minutes and
-169.0 user CPU minutes on 8 cores, about 85 minutes on 2 cores. A run of 07ceba9 the same
-hour, with the same benches and the same figures, stopped on a stale pending row before the
+minutes and 30 minutes on 8 cores. A whole ``.ci/run`` on a clean clone of 1a5d505 with an
+empty HOME, alone on the machine, passed with ``make test`` at 26.6 minutes and
+172.0 user CPU minutes on 8 cores, about 86 minutes on 2 cores. Two earlier runs of the same
+benches gave the same figures. One, of 18dbdd8, took 26.5 minutes and
+169.0 CPU minutes. The other, of 07ceba9, stopped on a stale pending row before the
 varactor's configuration (about 20 s of it) and took 23.2 minutes and 148.8 CPU minutes,
-so the same work spreads by about 20 CPU minutes between runs. The wall time of each bench's
-runs in the run of 18dbdd8, summed from the run folders' time stamps with every core busy:
+so the same work spreads by over 20 CPU minutes between runs. The wall time of each bench's
+runs in the run of 1a5d505, summed from the run folders' time stamps with every core busy:
 
 ===========  =====  ==================
 Bench        Runs   Minutes, loaded
 ===========  =====  ==================
-cal          4      71.7
-range        4 + 8  37.4
-gate_shift   4      13.2
-startup      16     10.3
-bias         4      5.8
-pushing      4      5.4
-bias_noise   4      4.8
-agree        4      4.7
-drift        3      3.6
-bank_settle  4      2.6
+cal          4      71.8
+range        4 + 8  39.7
+gate_shift   4      15.2
+startup      16     9.0
+pushing      4      5.7
+bias         4      5.7
+bias_noise   4      5.7
+agree        4      4.2
+drift        3      3.2
+bank_settle  4      2.8
 flow         1      2.0
-others       18     4.2
+others       18     3.7
 ===========  =====  ==================
 
-The ``model`` bench takes 0.4 minutes and the ``logic`` bench, with its four model tables,
-0.5 minutes. ``make test`` thus stays inside 190 CPU minutes with about 20 to spare, but
-still over the 160 that was asked before the model and the flow were added.
-
+The ``model`` bench takes 0.3 minutes and the ``logic`` bench, with its four model tables,
+0.5 minutes. ``make test`` thus stays inside 190 CPU minutes with 18 to spare in the
+slowest of the three runs, but over the 160 that was asked before the model and the flow
+were added.

@@ -22,11 +22,11 @@ PLL locks at any corner from -40 to 125 C and 1.08 to 1.32 V without a per-part 
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 18dbdd8 on
+Every figure below comes from one whole `.ci/run` on a clean clone of commit 1a5d505 on
 this machine (`make test`: pytest, the documents, then `signoff run` on `signoff/bank.toml`,
 `signoff/core.toml`, `signoff/nartune.toml` and `signoff/varactor.toml`). `make test` took
-26.5 minutes and 169.0 user CPU minutes on 8 cores, inside the 30 minutes and 190 CPU
-minutes aimed at, and would take about 85 minutes on 2 cores.
+26.6 minutes and 172.0 user CPU minutes on 8 cores, inside the 30 minutes and 190 CPU
+minutes aimed at, and would take about 86 minutes on 2 cores.
 Its verdicts were SIGNOFF PASS for the bank and the varactor and SIGNOFF OPEN for the core
 and nartune. The core, bank and varactor are drawn (`layout/vco_core.py`), DRC-clean and
 matched by LVS, and every whole-IP bench simulates their extracted netlists (capacitance
