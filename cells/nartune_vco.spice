@@ -1,12 +1,16 @@
-* Nartune top level: tank, core, bank, varactor, clock path, band-code drivers and wire loads
+* Nartune top level: tank, core, bank, varactor, detector, clock path, code drivers and wire loads
 
-.subckt vco_tank TANKP TANKN VDD VSS IREF EN RESETB VTUNE B0 B1 B2 B3 CLKP CLKN
+.subckt vco_tank TANKP TANKN VDD VSS IREF ENP ENN T0P T0N T1P T1N T2P T2N T3P T3N T4P T4N
++ RESETB VTUNE B0 B1 B2 B3 CLKREF AMP_HIGH CLKP CLKN
 
 * resonator
 XL TANKP TANKN VDD VSS coil
-XCORE TANKP TANKN EN IREF IVB VDD VSS core
+XCORE TANKP TANKN IREF IVB ENP ENN T0P T0N T1P T1N T2P T2N T3P T3N T4P T4N VDD VSS core
 XBANK TANKP TANKN B0 B1 B2 B3 VDD VSS bank
 XVAR TANKP TANKN VTUNE IVB RESETB VDD VSS varactor
+
+* swing detector and comparator
+XDET TANKP TANKN IREF CLKREF AMP_HIGH VDD VSS amp_detect
 
 * clock buffer
 XBUF TANKP TANKN CLKP CLKN VDD VSS buffer
@@ -24,8 +28,23 @@ CBP3 TANKP VSS 10f
 CBN3 TANKN VSS 10f
 CVP TANKP VSS 10f
 CVN TANKN VSS 10f
+CDP TANKP VSS 10f
+CDN TANKN VSS 10f
 CW1 IVB VSS 5f
-CW2 EN VSS 5f
+CW2 ENP VSS 5f
+CW12 ENN VSS 5f
+CW13 T0P VSS 5f
+CW14 T0N VSS 5f
+CW15 T1P VSS 5f
+CW16 T1N VSS 5f
+CW17 T2P VSS 5f
+CW18 T2N VSS 5f
+CW19 T3P VSS 5f
+CW20 T3N VSS 5f
+CW21 T4P VSS 5f
+CW22 T4N VSS 5f
+CW23 CLKREF VSS 5f
+CW24 AMP_HIGH VSS 5f
 CW3 IREF VSS 5f
 CW4 VTUNE VSS 5f
 CW5 B0 VSS 5f
@@ -38,7 +57,8 @@ CW11 RESETB VSS 5f
 .ends
 
 * everything ahead of the prescaler
-.subckt vco_front VDD VSS IREF EN HOLD VTUNE BAND0 BAND1 BAND2 BAND3 CLKP CLKN TANKP TANKN
+.subckt vco_front VDD VSS IREF EN HOLD VTUNE BAND0 BAND1 BAND2 BAND3 TAIL0 TAIL1 TAIL2 TAIL3 TAIL4
++ CLKREF AMP_HIGH CLKP CLKN TANKP TANKN
 
 * band-code drivers
 XD0 B0 BAND0 VDD VSS sg13g2_buf_1
@@ -46,15 +66,39 @@ XD1 B1 BAND1 VDD VSS sg13g2_buf_1
 XD2 B2 BAND2 VDD VSS sg13g2_buf_2
 XD3 B3 BAND3 VDD VSS sg13g2_buf_4
 
+* Tail steering drivers. Each segment is on only while EN is high; its dump switch gets the
+* complement, so the segment's current always has a path.
+XEP ENP EN VDD VSS sg13g2_buf_1
+XEN ENN EN VDD VSS sg13g2_inv_1
+XA0 T0P TAIL0 EN VDD VSS sg13g2_and2_1
+XN0 T0N TAIL0 EN VDD VSS sg13g2_nand2_1
+XA1 T1P TAIL1 EN VDD VSS sg13g2_and2_1
+XN1 T1N TAIL1 EN VDD VSS sg13g2_nand2_1
+XA2 T2P TAIL2 EN VDD VSS sg13g2_and2_1
+XN2 T2N TAIL2 EN VDD VSS sg13g2_nand2_1
+XA3 T3P TAIL3 EN VDD VSS sg13g2_and2_1
+XN3 T3N TAIL3 EN VDD VSS sg13g2_nand2_1
+XA4 T4P TAIL4 EN VDD VSS sg13g2_and2_1
+XN4 T4N TAIL4 EN VDD VSS sg13g2_nand2_1
+
 * varactor gate reset while disabled or searching
 XRST RESETB HOLD EN VDD VSS sg13g2_nor2b_1
 
-XTANK TANKP TANKN VDD VSS IREF EN RESETB VTUNE B0 B1 B2 B3 CLKP CLKN vco_tank
+XTANK TANKP TANKN VDD VSS IREF ENP ENN T0P T0N T1P T1N T2P T2N T3P T3N T4P T4N
++ RESETB VTUNE B0 B1 B2 B3 CLKREF AMP_HIGH CLKP CLKN vco_tank
 CW1 HOLD VSS 5f
+CW2 EN VSS 5f
+CW3 TAIL0 VSS 5f
+CW4 TAIL1 VSS 5f
+CW5 TAIL2 VSS 5f
+CW6 TAIL3 VSS 5f
+CW7 TAIL4 VSS 5f
 .ends
 
-.subckt nartune_vco VDD VSS IREF EN HOLD VTUNE BAND0 BAND1 BAND2 BAND3 CLKP CLKN DIV8 TANKP TANKN
-XFRONT VDD VSS IREF EN HOLD VTUNE BAND0 BAND1 BAND2 BAND3 CLKP CLKN TANKP TANKN vco_front
+.subckt nartune_vco VDD VSS IREF EN HOLD VTUNE BAND0 BAND1 BAND2 BAND3 TAIL0 TAIL1 TAIL2 TAIL3 TAIL4
++ CLKREF AMP_HIGH CLKP CLKN DIV8 TANKP TANKN
+XFRONT VDD VSS IREF EN HOLD VTUNE BAND0 BAND1 BAND2 BAND3 TAIL0 TAIL1 TAIL2 TAIL3 TAIL4
++ CLKREF AMP_HIGH CLKP CLKN TANKP TANKN vco_front
 
 * prescaler, CLKN loaded by a copy of its first stage
 XDIV CLKP DIV8 VDD VSS prescaler
