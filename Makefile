@@ -44,10 +44,12 @@ signoff: cosim extracted
 		signoff run $$config || exit 1; \
 	done
 
-# every document rendered, any docutils warning fails (a broken table or a stray merge marker)
+# every document rendered, any docutils warning fails (a broken table), and no tracked file
+# may keep a merge-conflict marker
 DOCS := $(wildcard doc/*.rst)
 docs:
 	@test -n "$(DOCS)" || { echo "error: no documents under doc/" >&2; exit 1; }
+	@$(PYTHON) -m nartune.conflicts
 	@mkdir -p build/doc
 	@for document in $(DOCS); do \
 		$(PYTHON) -m docutils --halt=warning --exit-status=warning $$document \

@@ -697,7 +697,7 @@ replaced by the ``cell`` list of ``drift``, so that signoff gave it a cells netl
 Icarus 13 reads ``"\r"`` in a string literal as a plain r, so the bench's word splitter
 compares characters with their codes. It also takes no unpacked arrays or ``ref`` arguments
 in tasks and functions, so the model tables sit in module-level arrays.
-=======
+
 The band search through the OpenROAD flow
 -----------------------------------------
 
@@ -773,7 +773,7 @@ raised ``done``. The bench read the code 1 ns before ``done`` rose and stopped t
 ``done``, so it read the last trial, not the result, and measured the margin of the wrong
 code. The logic was right and only the bench was wrong. It now runs 2.5 ns past ``done``
 and reads the code 2 ns after it.
-=======
+
 Datasheet curves
 ----------------
 
