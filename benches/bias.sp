@@ -2,22 +2,51 @@ Varactor bias: replica supply margin and gate offset at the first window
 
 .include benches/nartune_front.inc
 
-* code 0, the largest swing
+.include benches/nartune_tail.inc
+
+* code 0, the largest swing, or code 8 for the tail search's short runs
+.param searching = 1
 VBAND0 band0 0 0
 VBAND1 band1 0 0
 VBAND2 band2 0 0
-VBAND3 band3 0 0
+VBAND3 band3 0 {searching * vddd}
 VEN en_src 0 {vdd}
 REN en_src en 100
 
 * PLL: VTUNE at VDD while acquiring, then hold at 20 ns forces it to 0.6 V
 VHOLD hold_src 0 pwl(0 0 20n 0 20.1n {vddd})
 RHOLD hold_src hold 100
-VTUNE vtune_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0.6)
+VTUNE vtune_src 0 pwl(0 {searching ? 0.6 : vdd} 20n {searching ? 0.6 : vdd} 20.1n 0.6)
 IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 4m 0.4n 4m 0.5n 0)
 
 .option method=trap reltol=1e-3
 .control
+* tail code by the search's rule: code 8 at 0.6 V, each trial from its own DC state, the bit
+* kept while the comparator reads the swing under its threshold
+save v(amp_high)
+set kept = 0
+foreach bit 16 8 4 2 1
+  let trial = $kept + $bit
+  alterparam tail = $&trial
+  reset
+  tran 12p 18n 0 12p
+  let decision = -1
+  meas tran decision find v(amp_high) at=17.5n
+  if decision < 0
+    echo error: no comparator decision at tail code $&trial
+    quit 1
+  end
+  if decision < 0.6
+    set kept = "$&trial"
+  end
+  destroy all
+end
+let tail_code = $kept
+echo tail_code = $&tail_code
+alterparam tail = $kept
+alterparam searching = 0
+reset
+
 * supply margin with the core off: how far VDD can fall before the replica's source drops 2%
 * below the line through its value and slope 0.2 V above the corner's supply
 op

@@ -1,7 +1,7 @@
 Varactor bias noise: phase noise at 1 MHz that the gate bias network's noise gives through the varactor
 
 .include cells/nartune_vco.spice
-.param code = 0 vtune = 0.6 push = 0
+.param code = 8 vtune = 0.6 push = 0
 .include benches/nartune_code.inc
 
 * Own supply and a quiet VTUNE, because the loop filter's noise belongs to the PLL. The
@@ -13,7 +13,8 @@ RIREF vdd iref 1meg
 VEN en_src 0 {vdd}
 REN en_src en 100
 RTUNE vtune_src vtune 100
-XDUT vdd 0 iref en hold vtune band0 band1 band2 band3 clkp clkn tankp tankn vco_front
+XDUT vdd 0 iref en hold vtune band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail4 clkref amp_high
++ clkp clkn tankp tankn vco_front
 
 * mean of the two gates, the voltage that moves the frequency
 EMEAN mean 0 value = {(v(xdut.xtank.xvar.gatep) + v(xdut.xtank.xvar.gaten)) / 2}
@@ -29,6 +30,31 @@ IKICK tankp tankn dc 0 ac 1 pwl(0 0 0.1n 0 0.2n 4m 0.4n 4m 0.5n 0)
 * KLU breaks .noise
 .option sparse
 .control
+* tail code by the search's rule: code 8 at 0.6 V, each trial from its own DC state, the bit
+* kept while the comparator reads the swing under its threshold
+save v(amp_high)
+set kept = 0
+foreach bit 16 8 4 2 1
+  let trial = $kept + $bit
+  alterparam tail = $&trial
+  reset
+  tran 12p 18n 0 12p
+  let decision = -1
+  meas tran decision find v(amp_high) at=17.5n
+  if decision < 0
+    echo error: no comparator decision at tail code $&trial
+    quit 1
+  end
+  if decision < 0.6
+    set kept = "$&trial"
+  end
+  destroy all
+end
+let tail_code = $kept
+echo tail_code = $&tail_code
+alterparam tail = $kept
+alterparam code = 0
+
 * The gate gain is large-signal: the frequency and the mean gate, both averaged over ten
 * periods from 8 ns, with and without the push. A small-signal resonance at the DC point reads
 * the bare C-V slope, up to five times the slope that the swing averages.

@@ -1,49 +1,56 @@
-Supply current from VDD while oscillating, codes 0 and 15
+Supply current from VDD while oscillating, codes 0 and 15, at the searched tail code
 
 .include benches/nartune_dut.inc
 
-VDDD vddd_ref 0 {vddd}
-VBAND0 band0_src 0 0
-VBAND1 band1_src 0 0
-VBAND2 band2_src 0 0
-VBAND3 band3_src 0 0
-RBAND0 band0_src band0 100
-RBAND1 band1_src band1 100
-RBAND2 band2_src band2 100
-RBAND3 band3_src band3 100
+.param code = 8
+.param vtune = 0.6
+.include benches/nartune_code.inc
 VEN en_src 0 {vdd}
 REN en_src en 100
-VTUNE vtune_src 0 0.6
-VHOLD hold_src 0 0
-RHOLD hold_src hold 100
 IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 4m 0.4n 4m 0.5n 0)
 
 .option method=trap reltol=1e-3
 .control
-op
-let logic_high = v(vddd_ref)
-set logic_level = "$&logic_high"
-destroy all
+* tail code by the search's rule: code 8 at 0.6 V, each trial from its own DC state, the bit
+* kept while the comparator reads the swing under its threshold
+save v(amp_high)
+set kept = 0
+foreach bit 16 8 4 2 1
+  let trial = $kept + $bit
+  alterparam tail = $&trial
+  reset
+  tran 12p 18n 0 12p
+  let decision = -1
+  meas tran decision find v(amp_high) at=17.5n
+  if decision < 0
+    echo error: no comparator decision at tail code $&trial
+    quit 1
+  end
+  if decision < 0.6
+    set kept = "$&trial"
+  end
+  destroy all
+end
+let tail_code = $kept
+echo tail_code = $&tail_code
+alterparam tail = $kept
+
+* codes 0 and 15, each after a reset because a second transient starts from stale device charge
 save i(VDD) v(tankp) v(tankn)
-
-* code 0
-tran 10p 40n 0 10p
-meas tran idd avg i(VDD) from=25n to=40n
-let idd_ma = -idd * 1000
-echo idd_ma = $&idd_ma
-echo idd_code0_ma = $&idd_ma
-destroy all
-
-* code 15, after a reset because a second transient starts from stale device charge
-reset
-alter VBAND0 dc = $logic_level
-alter VBAND1 dc = $logic_level
-alter VBAND2 dc = $logic_level
-alter VBAND3 dc = $logic_level
-tran 10p 40n 0 10p
-meas tran idd avg i(VDD) from=25n to=40n
-let idd_ma = -idd * 1000
-echo idd_ma = $&idd_ma
-echo idd_code15_ma = $&idd_ma
+foreach code 0 15
+  alterparam code = $code
+  reset
+  tran 10p 40n 0 10p
+  let idd = 1
+  meas tran idd avg i(VDD) from=25n to=40n
+  if idd > 0
+    echo error: no supply current at code $code
+    quit 1
+  end
+  let idd_ma = -idd * 1000
+  echo idd_ma = $&idd_ma
+  echo idd_code{$code}_ma = $&idd_ma
+  destroy all
+end
 .endc
 .end

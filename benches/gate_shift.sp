@@ -1,12 +1,16 @@
 Varactor gate shift: steady-state offset of the gate's average against VB under oscillation
 
 .include benches/nartune_front.inc
-.param code = 0 vtune = 0.9
+.param code = 8 vtune = 0.6
 .include benches/nartune_code.inc
 
 * enable after the DC state, in which the reset switch holds X at VB
 VEN en_src 0 pwl(0 0 1n 0 1.1n {vdd})
 REN en_src en 100
+
+* 1 pC kick for the tail search's short runs only
+.param kick = 4m
+IKICK tankp tankn pwl(0 0 1.2n 0 1.3n {kick} 1.5n {kick} 1.6n 0)
 
 * The gates settle through Rb with a time constant of 6 to 12 us, far beyond a transient we
 * can afford. Each gate's drift is close to linear in its offset from VB, so we read offset and
@@ -39,6 +43,34 @@ CFN2 fn2 0 1p
 * is set high so that the truncation error never cuts the 12 ps step.
 .option method=trap reltol=1e-6 trtol=70000
 .control
+* Tail code by the search's rule, at a looser reltol because only a comparator decision is read.
+* The search's rule: code 8 at 0.6 V, each trial from its own DC state, the bit
+* kept while the comparator reads the swing under its threshold.
+option reltol=1e-3
+save v(amp_high)
+set kept = 0
+foreach bit 16 8 4 2 1
+  let trial = $kept + $bit
+  alterparam tail = $&trial
+  reset
+  tran 12p 18n 0 12p
+  let decision = -1
+  meas tran decision find v(amp_high) at=17.5n
+  if decision < 0
+    echo error: no comparator decision at tail code $&trial
+    quit 1
+  end
+  if decision < 0.6
+    set kept = "$&trial"
+  end
+  destroy all
+end
+let tail_code = $kept
+echo tail_code = $&tail_code
+alterparam tail = $kept
+alterparam kick = 0
+option reltol=1e-6
+
 * Cases: code 0 at 0.9 V, the largest swing, code 0 at 0.6 V, where the search decides, and
 * code 0 at 0.3 V, where the gate sits furthest above the channel and tunnels most. Any other
 * code adds bank capacitance and loss to code 0, so its swing, and with it the gate current,

@@ -1,6 +1,7 @@
 Varactor gate precharge: gate against its bias 20 us after IREF turns on, EN low
 
 .include benches/nartune_front.inc
+.include benches/nartune_tail.inc
 
 * IREF from zero with every node discharged, EN and hold low. The supply's own 100 uA
 * source is turned off in the control block.

@@ -1,25 +1,42 @@
-Supply pushing at code 5 and VTUNE 0.6 V, settled and across a VDD step with the tank running
+Supply pushing at code 5 and VTUNE 0.6 V, settled and across a VDD step with the tank running, at the searched tail code
 
 .include benches/nartune_dut.inc
 
-VBAND0 band0_src 0 {vddd}
-VBAND1 band1_src 0 0
-VBAND2 band2_src 0 {vddd}
-VBAND3 band3_src 0 0
-RBAND0 band0_src band0 100
-RBAND1 band1_src band1 100
-RBAND2 band2_src band2 100
-RBAND3 band3_src band3 100
+.param code = 8
+.param vtune = 0.6
+.include benches/nartune_code.inc
 VEN en_src 0 {vdd}
 REN en_src en 100
-VTUNE vtune_src 0 0.6
-VHOLD hold_src 0 0
-RHOLD hold_src hold 100
 IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 4m 0.4n 4m 0.5n 0)
 
 * Trapezoidal integration at a fixed 10 ps step, undone exactly by f = tan(pi f' h) / (pi h)
 .option method=trap reltol=1e-3
 .control
+* tail code by the search's rule: code 8 at 0.6 V, each trial from its own DC state, the bit
+* kept while the comparator reads the swing under its threshold
+save v(amp_high)
+set kept = 0
+foreach bit 16 8 4 2 1
+  let trial = $kept + $bit
+  alterparam tail = $&trial
+  reset
+  tran 12p 18n 0 12p
+  let decision = -1
+  meas tran decision find v(amp_high) at=17.5n
+  if decision < 0
+    echo error: no comparator decision at tail code $&trial
+    quit 1
+  end
+  if decision < 0.6
+    set kept = "$&trial"
+  end
+  destroy all
+end
+let tail_code = $kept
+echo tail_code = $&tail_code
+alterparam tail = $kept
+alterparam code = 5
+
 let step = 10e-12
 set step = "$&step"
 let nominal = @vdd[dc]

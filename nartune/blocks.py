@@ -23,12 +23,39 @@ PROBE = """VP tankp vdd dc 0 ac 0.5
 VN tankn vdd dc 0 ac 0.5 180
 """
 
+RESET_TAIL = 12
+TAIL_CODES = 32
+SWING_CODES = (0, 15)
+SWING_TUNES = (0.3, 0.6, 0.9)
+TRIP_HZ = 2.4e9
+
 SUPPLY = """VDD vdd 0 {vdd}
 IREF vdd iref 100u
 RIREF vdd iref 1meg
-VEN en_src 0 {vdd}
-REN en_src en 100
 """
+
+# The core's steering inputs as the kit drivers give them with EN high, tail code from .param tail.
+CORE = """.param tail = %d
+.param tbit0 = {tail - 2*floor(tail/2)}
+.param tbit1 = {floor(tail/2) - 2*floor(tail/4)}
+.param tbit2 = {floor(tail/4) - 2*floor(tail/8)}
+.param tbit3 = {floor(tail/8) - 2*floor(tail/16)}
+.param tbit4 = {floor(tail/16)}
+VENP enp 0 {vdd}
+VENN enn 0 0
+VT0P t0p 0 {tbit0 * vdd}
+VT0N t0n 0 {(1 - tbit0) * vdd}
+VT1P t1p 0 {tbit1 * vdd}
+VT1N t1n 0 {(1 - tbit1) * vdd}
+VT2P t2p 0 {tbit2 * vdd}
+VT2N t2n 0 {(1 - tbit2) * vdd}
+VT3P t3p 0 {tbit3 * vdd}
+VT3N t3n 0 {(1 - tbit3) * vdd}
+VT4P t4p 0 {tbit4 * vdd}
+VT4N t4n 0 {(1 - tbit4) * vdd}
+""" % RESET_TAIL
+
+CORE_PINS = "iref ivb enp enn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n vdd 0 core"
 
 
 def stdcells():
@@ -71,22 +98,34 @@ ac lin 41 1.8e9 3.0e9
 
 
 def core_deck(header, netlist):
-    body = f"""{SUPPLY}XCORE tankp tankn en iref ivb vdd 0 core
+    """Tail current at every code, then the admittance at the reset code."""
+    codes = " ".join(str(code) for code in range(TAIL_CODES))
+    body = f"""{SUPPLY}{CORE}XCORE tankp tankn {CORE_PINS}
 * IVB into a load near the varactor replica's VB
 RIVB ivb 0 8k
 {PROBE}.control
+foreach code {codes}
+  alterparam tail = $code
+  reset
+  op
+  let tail = -i(VP) - i(VN)
+  echo tail_current $code $&tail
+  destroy all
+end
+alterparam tail = {RESET_TAIL}
+reset
 op
 let tail = -i(VP) - i(VN)
 echo tail_a = $&tail
 ac lin 41 1.8e9 3.0e9
 {_admittance_control('core.dat')}.endc
 """
-    return deck_text("Model: core admittance across the tank, tail on", header, netlist, body)
+    return deck_text("Model: tail current at every code, core admittance across the tank", header, netlist, body)
 
 
 def core_noise_deck(header, netlist):
     """Noise current of the core alone across the tank, for its flicker corner."""
-    body = f"""{SUPPLY}XCORE tankp tankn en iref ivb vdd 0 core
+    body = f"""{SUPPLY}{CORE}XCORE tankp tankn {CORE_PINS}
 RIVB ivb 0 8k
 * Noiseless 10 ohm loads hold the drains at VDD and keep the pair's loop gain below one.
 RLP tankp vdd 10 noisy=0
@@ -135,8 +174,8 @@ end
 
 def varactor_deck(header, netlist):
     tunes = " ".join(f"{value:g}" for value in SWEEP_VTUNE)
-    body = f"""{SUPPLY}* the core feeds IVB, its pair held off the probe at VDD
-XCORE vdd vdd en iref ivb vdd 0 core
+    body = f"""{SUPPLY}{CORE}* the core feeds IVB, its pair held off the probe at VDD
+XCORE vdd vdd {CORE_PINS}
 XVAR tankp tankn vtune ivb resetb vdd 0 varactor
 VRESETB resetb 0 {{vdd}}
 VTUNE vtune_src 0 0.6
@@ -179,21 +218,113 @@ ac lin 41 1.8e9 3.0e9
     return deck_text("Model: buffer admittance across the tank, prescaler and PLL loads", header, netlist, body)
 
 
-def front_end(code, vtune):
-    """Front end with the PLL's loads at one code and VTUNE, kicked to start near its swing."""
+def front_end(code, vtune, tail=RESET_TAIL):
+    """Front end with the PLL's loads at one code, VTUNE and tail code, kicked to start near its swing."""
     return f""".include {ROOT}/benches/nartune_front.inc
 .param code = {code}
 .param vtune = {vtune:g}
 .include {ROOT}/benches/nartune_code.inc
+.param tail = {tail}
 VEN en_src 0 {{vdd}}
 REN en_src en 100
 IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 4m 0.4n 4m 0.5n 0)
 """
 
 
-def swing_deck(header, netlist, code):
-    """Whole front end at one code and VTUNE 0.6 V: tank swing and supply current."""
-    body = f"""{front_end(code, 0.6)}.option method=trap reltol=1e-3
+def decision_deck(header, netlist, tail):
+    """Front end at code 8 and 0.6 V, a short run from the DC state to the comparator's first decision."""
+    body = f"""{front_end(8, 0.6, tail)}.option method=trap reltol=1e-3
+.control
+save v(amp_high)
+tran {STEP_S:g} 18n 0 {STEP_S:g}
+let decision = -1
+meas tran decision find v(amp_high) at=17.5n
+echo decision_v = $&decision
+.endc
+"""
+    return deck_text(f"Tail search: comparator decision at tail code {tail}, code 8, VTUNE 0.6 V", header, netlist, body)
+
+
+def tail_code(header, netlist, folder, timeout=600):
+    """The tail code that the logic's rule finds on the whole front end's comparator decisions."""
+    from nartune import search
+
+    folder = Path(folder)
+
+    def amp_high(tail):
+        deck = spice.Deck(decision_deck(header, netlist, tail), corner=None, kit="ihp-sg13g2",
+                          figures=("decision_v",), timeout=timeout, name=f"tail{tail}")
+        decision = spice.run_deck(deck, folder / f"tail{tail:02d}").figures["decision_v"]
+        if decision < 0:
+            raise spice.SpiceError(f"no comparator decision at tail code {tail}")
+        return decision > 0.6
+
+    return search.amplitude_search(amp_high).code
+
+
+def detector_deck(header, netlist):
+    """The detector's admittance across the tank, its bias from the core's reference diode."""
+    body = f"""{SUPPLY}{CORE}XCORE vdd vdd {CORE_PINS}
+RIVB ivb 0 8k
+VCLK clk_src 0 pulse(0 {{vddd}} 15n 100p 100p 9.9n 20n)
+RCLK clk_src clk 100
+XDET tankp tankn iref clk amp_high vdd 0 amp_detect
+{PROBE}.control
+ac lin 41 1.8e9 3.0e9
+{_admittance_control('detector.dat')}.endc
+"""
+    return deck_text("Model: detector admittance across the tank", header, netlist, body)
+
+
+def trip_deck(header, netlist):
+    """Swing at which the comparator trips, by bisection on a sine drive at 2.4 GHz."""
+    body = f"""{SUPPLY}{CORE}XCORE vdd vdd {CORE_PINS}
+RIVB ivb 0 8k
+VCLK clk_src 0 pulse(0 {{vddd}} 15n 100p 100p 9.9n 20n)
+RCLK clk_src clk 100
+XDET tankp tankn iref clk amp_high vdd 0 amp_detect
+.param swing = 0.85
+VP tankp_src vdd sin(0 {{swing / 2}} {TRIP_HZ:g})
+VN tankn_src vdd sin(0 {{-swing / 2}} {TRIP_HZ:g})
+RP tankp_src tankp 5
+RN tankn_src tankn 5
+.option method=trap reltol=1e-3
+.control
+save v(amp_high)
+let low = 0.2
+let high = 2.0
+set low = "$&low"
+set high = "$&high"
+let k = 0
+while k < 12
+  let middle = ($low + $high) / 2
+  alterparam swing = $&middle
+  reset
+  tran {STEP_S:g} 18n 0 {STEP_S:g}
+  let decision = -1
+  meas tran decision find v(amp_high) at=17.5n
+  if decision < 0
+    echo error: no comparator decision at $&middle V
+    quit 1
+  end
+  if decision > 0.6
+    set high = "$&middle"
+  else
+    set low = "$&middle"
+  end
+  destroy all
+  let k = k + 1
+end
+let trip_v = ($low + $high) / 2
+echo trip_v = $&trip_v
+.endc
+"""
+    return deck_text("Model: detector trip against a sine swing at 2.4 GHz", header, netlist, body)
+
+
+def swing_deck(header, netlist, code, vtune=0.6):
+    """Whole front end at one code and VTUNE at the reset tail code: tank swing and supply current."""
+    body = f"""{front_end(code, vtune)}.option method=trap reltol=1e-3
 .control
 save v(tankp) v(tankn) i(VDD)
 tran {STEP_S:g} 12n 0 {STEP_S:g}
@@ -209,15 +340,16 @@ echo amplitude_v = $&amplitude
 echo supply_a = $&supply
 .endc
 """
-    return deck_text(f"Model: tank swing and supply current at code {code}, VTUNE 0.6 V", header, netlist, body)
+    return deck_text(f"Model: tank swing and supply current at code {code}, VTUNE {vtune:g} V", header, netlist, body)
 
 
-def noise_deck(header, netlist, code, vtune):
+def noise_deck(header, netlist, code, vtune, tail=RESET_TAIL):
     """Front end at its operating point: tank noise current and the varactor's bias noise."""
     body = f""".include {ROOT}/cells/nartune_vco.spice
 .param code = {code}
 .param vtune = {vtune:g}
 .include {ROOT}/benches/nartune_code.inc
+.param tail = {tail}
 * Own supply and the charge pump's 100 ohm on VTUNE. The prescaler's first stages are left
 * off the clocks: their latches stop the operating point.
 VDD vdd 0 {{vdd}}
@@ -226,7 +358,8 @@ RIREF vdd iref 1meg
 VEN en_src 0 {{vdd}}
 REN en_src en 100
 RTUNE vtune_src vtune 100
-XDUT vdd 0 iref en hold vtune band0 band1 band2 band3 clkp clkn tankp tankn vco_front
+XDUT vdd 0 iref en hold vtune band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail4 clkref amp_high
++ clkp clkn tankp tankn vco_front
 
 * the varactor's own control voltage, mean gate against its channel
 ECONTROL control 0 value = {{(v(xdut.xtank.xvar.gatep) + v(xdut.xtank.xvar.gaten)) / 2 - v(xdut.xtank.xvar.vt)}}
@@ -330,6 +463,10 @@ def spice_number(word):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
+def swing_name(code, vtune):
+    return f"swing_{code}_{round(vtune * 100)}"
+
+
 def block_decks(header, netlist):
     """The runs that do not depend on the code chosen, by name."""
     decks = {
@@ -339,11 +476,14 @@ def block_decks(header, netlist):
         "bank": bank_deck(header, netlist),
         "varactor": varactor_deck(header, netlist),
         "buffer": buffer_deck(header, netlist),
-        "swing_0": swing_deck(header, netlist, 0),
-        "swing_15": swing_deck(header, netlist, 15),
+        "detector": detector_deck(header, netlist),
+        "trip": trip_deck(header, netlist),
     }
-    figures = {"core": ("tail_a",), "swing_0": ("amplitude_v", "supply_a"),
-               "swing_15": ("amplitude_v", "supply_a")}
+    figures = {"core": ("tail_a",), "trip": ("trip_v",)}
+    for vtune in SWING_TUNES:
+        for code in SWING_CODES:
+            decks[swing_name(code, vtune)] = swing_deck(header, netlist, code, vtune)
+            figures[swing_name(code, vtune)] = ("amplitude_v", "supply_a")
     return [spice.Deck(text, corner=None, kit="ihp-sg13g2", figures=figures.get(name, ()), timeout=600, name=name)
             for name, text in decks.items()]
 
@@ -361,6 +501,12 @@ def parameters(corner, header, results):
 
     core_conductance, core_capacitance = at(*read_impedance(folder["core"] / "core.dat"), carrier)
     buffer_conductance, buffer_capacitance = at(*read_impedance(folder["buffer"] / "buffer.dat"), carrier)
+    detector_conductance, detector_capacitance = at(*read_impedance(folder["detector"] / "detector.dat"), carrier)
+
+    currents = lines(results["core"].log, "tail_current", 2)
+    if sorted(int(code) for code in currents[:, 0]) != list(range(TAIL_CODES)):
+        raise ValueError(f"the core run gave tail currents for codes {currents[:, 0].tolist()}, not 0 to 31 once each")
+    tail_currents = tuple(float(current) for _, current in sorted(currents.tolist()))
 
     bank = {code: at(*read_impedance(folder["bank"] / f"bank_{code}.dat"), carrier) for code in BANK_CODES}
     unit_conductance = tuple((bank[2**k][0] - bank[0][0]) / 2**k for k in range(4))
@@ -388,12 +534,15 @@ def parameters(corner, header, results):
         core_capacitance_f=core_capacitance,
         core_conductance_s=core_conductance,
         tail_a=results["core"].figures["tail_a"],
+        tail_currents_a=tail_currents,
+        swing_tail=RESET_TAIL,
+        trip_v=results["trip"].figures["trip_v"],
         bank_capacitance_f=bank[0][1],
         bank_conductance_s=bank[0][0],
         unit_capacitance_f=unit_capacitance,
         unit_conductance_s=unit_conductance,
-        buffer_capacitance_f=buffer_capacitance,
-        buffer_conductance_s=buffer_conductance,
+        buffer_capacitance_f=buffer_capacitance + detector_capacitance,
+        buffer_conductance_s=buffer_conductance + detector_conductance,
         wire_capacitance_f=wire_capacitance(),
         cv_volts=tuple(gate_to_channel[order]),
         cv_capacitance_f=tuple(side[order]),
@@ -402,9 +551,11 @@ def parameters(corner, header, results):
         varactor_channel_v=tuple(dc[:, 2]),
         varactor_conductance_s=tuple(ac[:, 1]),
         gate_ratio=tuple(ac[:, 3]),
-        swing_codes=(0, 15),
-        swing_v=(results["swing_0"].figures["amplitude_v"], results["swing_15"].figures["amplitude_v"]),
-        supply_a=(results["swing_0"].figures["supply_a"], results["swing_15"].figures["supply_a"]),
+        swing_codes=SWING_CODES,
+        swing_tunes=SWING_TUNES,
+        swing_v=tuple(results[swing_name(code, vtune)].figures["amplitude_v"]
+                      for vtune in SWING_TUNES for code in SWING_CODES),
+        supply_a=tuple(results[swing_name(code, 0.6)].figures["supply_a"] for code in SWING_CODES),
     )
 
 

@@ -19,6 +19,7 @@ from nartune import search
 
 BOLTZMANN = 1.380649e-23
 CODES = 16
+TAIL_CODES = 32
 TARGET_HZ = 2.4e9
 OFFSETS = ((1e4, "10khz"), (3e4, "30khz"), (1e5, "100khz"), (3e5, "300khz"), (3e6, "3mhz"), (1e7, "10mhz"),
            (3e7, "30mhz"), (1e8, "100mhz"))
@@ -38,12 +39,17 @@ class Parameters:
     core_capacitance_f: float
     core_conductance_s: float
     tail_a: float
+    # tail current at every tail code, the code of the swing runs, and the detector's trip
+    # as a differential peak swing
+    tail_currents_a: tuple
+    swing_tail: int
+    trip_v: float
     # bank: all units off, then the step of one unit turned on, for each bit
     bank_capacitance_f: float
     bank_conductance_s: float
     unit_capacitance_f: tuple
     unit_conductance_s: tuple
-    # buffer with its loads, and the wire loads of the top level
+    # buffer with its loads and the detector, and the wire loads of the top level
     buffer_capacitance_f: float
     buffer_conductance_s: float
     wire_capacitance_f: float
@@ -56,8 +62,10 @@ class Parameters:
     varactor_channel_v: tuple
     varactor_conductance_s: tuple
     gate_ratio: tuple
-    # tank swing (differential peak) and supply current at codes 0 and 15, VTUNE 0.6 V
+    # tank swing (differential peak) at codes 0 and 15 for each of the swing VTUNEs, code
+    # fastest, at the tail code swing_tail; supply current at the two codes at 0.6 V
     swing_codes: tuple
+    swing_tunes: tuple
     swing_v: tuple
     supply_a: tuple
 
@@ -84,9 +92,17 @@ class Parameters:
                  self.varactor_conductance_s, self.gate_ratio)
         if len({len(values) for values in sweep}) != 1 or np.any(np.diff(self.varactor_vtune) <= 0):
             raise ValueError("the varactor's VTUNE sweep is ragged or does not rise")
-        if len(self.swing_codes) != 2 or len(self.swing_v) != 2 or len(self.supply_a) != 2:
+        if len(self.swing_codes) != 2 or len(self.supply_a) != 2:
             raise ValueError("the swing is taken at exactly two codes")
-        positive = ("inductance_h", "tail_a", "bank_capacitance_f", "buffer_capacitance_f")
+        if len(self.swing_tunes) < 2 or np.any(np.diff(self.swing_tunes) <= 0):
+            raise ValueError("the swing needs at least two rising VTUNEs")
+        if len(self.swing_v) != 2 * len(self.swing_tunes):
+            raise ValueError("the swing needs one value for each code at each of its VTUNEs")
+        if len(self.tail_currents_a) != TAIL_CODES or np.any(np.diff(self.tail_currents_a) <= 0):
+            raise ValueError(f"the tail current needs {TAIL_CODES} values rising with the code")
+        if int(self.swing_tail) != self.swing_tail or not 0 <= self.swing_tail < TAIL_CODES:
+            raise ValueError(f"the swing runs' tail code {self.swing_tail!r} is not a code from 0 to {TAIL_CODES - 1}")
+        positive = ("inductance_h", "tail_a", "bank_capacitance_f", "buffer_capacitance_f", "trip_v")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ValueError(f"parameter {name} must be positive")
@@ -153,16 +169,38 @@ def tank_conductance(p, code, vtune):
             + p.buffer_conductance_s + max(p.core_conductance_s, 0.0))
 
 
-def swing(p, code, vtune):
-    """Differential peak swing, linear in the tank's parallel resistance between the two runs.
+def swing_at_runs(p, code, vtune):
+    """Differential peak swing at the swing runs' tail code, linear in the tank's parallel resistance.
 
-    A current-limited pair gives (4/pi) I R; the runs at codes 0 and 15 set the line, so
-    the onset of voltage limiting at the fast corner is taken in as well.
+    At each VTUNE of the runs the codes 0 and 15 set a line in R, so the onset of voltage
+    limiting at the fast corner is taken in, and between those VTUNEs the lines' swings are
+    interpolated. Beyond the runs' VTUNEs the end values hold.
     """
-    resistance = [1 / tank_conductance(p, code_run, 0.6) for code_run in p.swing_codes]
     here = 1 / tank_conductance(p, code, vtune)
-    slope = (p.swing_v[1] - p.swing_v[0]) / (resistance[1] - resistance[0])
-    return p.swing_v[0] + slope * (here - resistance[0])
+    values = []
+    for index, tune in enumerate(p.swing_tunes):
+        low, high = p.swing_v[2 * index], p.swing_v[2 * index + 1]
+        resistance = [1 / tank_conductance(p, code_run, tune) for code_run in p.swing_codes]
+        slope = (high - low) / (resistance[1] - resistance[0])
+        values.append(low + slope * (here - resistance[0]))
+    return float(np.interp(vtune, p.swing_tunes, values))
+
+
+def swing_at_tail(p, code, vtune, tail):
+    """Swing at a tail code, linear in the tail current: A = A_run I(tail) / I(run)."""
+    if int(tail) != tail or not 0 <= tail < TAIL_CODES:
+        raise ValueError(f"tail code {tail!r} is not a code from 0 to {TAIL_CODES - 1}")
+    return swing_at_runs(p, code, vtune) * p.tail_currents_a[tail] / p.tail_currents_a[p.swing_tail]
+
+
+def tail_code(p):
+    """The tail code that the amplitude search finds: code 8 at 0.6 V against the detector's trip."""
+    return search.amplitude_search(lambda tail: swing_at_tail(p, 8, 0.6, tail) > p.trip_v).code
+
+
+def swing(p, code, vtune):
+    """Differential peak swing at the tail code that the search finds."""
+    return swing_at_tail(p, code, vtune, tail_code(p))
 
 
 def varactor_capacitance(p, vtune, amplitude):
@@ -308,7 +346,12 @@ def drift(cold, hot, code, vtune):
 
 
 def table_lines(p):
-    return [f"f_c{code}_v{round(tune * 100)}_mhz = {value / 1e6:.6g}" for (code, tune), value in table(p).items()]
+    """Frequencies of the 16 codes at 0.3, 0.6 and 0.9 V, the swing at code 8 and 0.6 V against
+    the tail code, and the detector's trip."""
+    lines = [f"f_c{code}_v{round(tune * 100)}_mhz = {value / 1e6:.6g}" for (code, tune), value in table(p).items()]
+    lines += [f"swing_t{tail}_mv = {1e3 * swing_at_tail(p, 8, 0.6, tail):.6g}" for tail in range(TAIL_CODES)]
+    lines.append(f"trip_mv = {1e3 * p.trip_v:.6g}")
+    return lines
 
 
 def bench(header, netlist, folder, corner):
@@ -320,7 +363,7 @@ def bench(header, netlist, folder, corner):
     code = calibrated_code(p)
     vtune = vtune_at(p, code)
 
-    noise_run = spice.run_deck(spice.Deck(blocks.noise_deck(header, netlist, code, vtune), corner=None,
+    noise_run = spice.run_deck(spice.Deck(blocks.noise_deck(header, netlist, code, vtune, tail_code(p)), corner=None,
                                           timeout=600, name="noise"), folder / "noise")
     core_noise = runs["core_noise"].folder / "core_noise.dat"
     noise = noise_figures(p, code, vtune, blocks.read_spectrum(noise_run.folder / "port_noise.dat"),
@@ -346,6 +389,9 @@ def bench(header, netlist, folder, corner):
         "bank_q_off": 2 * math.pi * TARGET_HZ * bank_capacitance(p, 0) / bank_conductance(p, 0),
         "bank_q_on": 2 * math.pi * TARGET_HZ * bank_capacitance(p, 15) / bank_conductance(p, 15),
         "swing_v": swing(p, code, vtune),
+        "tail_code": tail_code(p),
+        "tail_ma": p.tail_currents_a[tail_code(p)] * 1e3,
+        "trip_v": p.trip_v,
         "signal_mw": signal_power(p, code, vtune) * 1e3,
         "supply_mw": p.supply_v * sum(p.supply_a) / 2 * 1e3,
         "noise_factor": noise.noise_factor,
