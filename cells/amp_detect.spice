@@ -1,0 +1,44 @@
+* Tank swing detector with a latched comparator, AMP_HIGH when the swing is above the threshold
+
+.subckt amp_detect TANKP TANKN IREF CLK AMP_HIGH VDD VSS
+
+* peak followers onto the hold capacitor
+XF1 VDD TANKP HOLD VSS sg13_lv_nmos w=20u l=0.36u ng=4
+XF2 VDD TANKN HOLD VSS sg13_lv_nmos w=20u l=0.36u ng=4
+XCH HOLD VSS cap_cmim w=50u l=50u
+
+* threshold, the bleed current through rppd
+XRT HOLD SHIFT VSS rppd w=2u l=44u
+XMB SHIFT IREF VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+
+* replica at the tank's common mode
+XFR VDD VDD REP VSS sg13_lv_nmos w=20u l=0.36u ng=4
+XMR REP IREF VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+
+* clocked comparator, SHIFT against REP
+XMT X CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XI1 D1 SHIFT X VSS sg13_lv_nmos w=8u l=0.5u ng=4
+XI2 D2 REP X VSS sg13_lv_nmos w=8u l=0.5u ng=4
+XN1 OUTN OUTP D1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XN2 OUTP OUTN D2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XP1 OUTN OUTP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XP2 OUTP OUTN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XR1 OUTN CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XR2 OUTP CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XR3 D1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XR4 D2 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+
+* set-reset latch holds the decision while the comparator resets
+XS1 Q OUTN QB VDD VSS sg13g2_nand2_1
+XS2 QB OUTP Q VDD VSS sg13g2_nand2_1
+XO AMP_HIGH Q VDD VSS sg13g2_buf_1
+
+* wiring estimate, removed once drawn
+C1 HOLD VSS 10f
+C2 SHIFT VSS 3f
+C3 REP VSS 3f
+C4 OUTN VSS 2f
+C5 OUTP VSS 2f
+C6 Q VSS 2f
+C7 QB VSS 2f
+.ends
