@@ -1,4 +1,8 @@
-"""The model against the whole IP's simulated frequency at every code, VTUNE 0.6 V, one corner."""
+"""The model against the whole IP's simulated frequency at every code, VTUNE 0.6 V, one corner.
+
+The whole IP runs at the tail code that the search's rule finds on its own comparator, and
+the model at the tail code that the same rule finds on its swing and trip.
+"""
 
 import sys
 
@@ -9,10 +13,10 @@ STEP_S = 12e-12
 PERIODS = 10
 
 
-def whole_deck(header, netlist):
+def whole_deck(header, netlist, tail):
     """Every code from its own DC state, as the range bench runs them."""
     codes = " ".join(str(code) for code in range(model.CODES))
-    body = f"""{blocks.front_end(0, VTUNE)}.option method=trap reltol=1e-3
+    body = f"""{blocks.front_end(0, VTUNE, tail)}.option method=trap reltol=1e-3
 .control
 let step = {STEP_S:g}
 save v(tankp) v(tankn)
@@ -47,7 +51,8 @@ def errors(p, frequencies):
 
 
 def run(header, netlist, folder, corner):
-    deck = spice.Deck(whole_deck(header, netlist), corner=None, timeout=1800, name="whole")
+    tail = blocks.tail_code(header, netlist, folder / "tail")
+    deck = spice.Deck(whole_deck(header, netlist, tail), corner=None, timeout=1800, name="whole")
     decks = [deck] + blocks.block_decks(header, netlist)
     outcomes = spice.run_decks(decks, workers=2, folder=folder)
     runs = {deck.name: outcome for deck, outcome in zip(decks, outcomes)}
@@ -56,7 +61,7 @@ def run(header, netlist, folder, corner):
 
     frequencies = simulated(runs["whole"].log)
     differences = errors(p, frequencies)
-    figures = {}
+    figures = {"tail_code": tail, "model_tail_code": model.tail_code(p)}
     for code in range(model.CODES):
         figures[f"f_c{code}_sim_mhz"] = frequencies[code] / 1e6
         figures[f"f_c{code}_model_mhz"] = model.frequency(p, code, VTUNE) / 1e6

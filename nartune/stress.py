@@ -1,24 +1,24 @@
-"""Terminal voltages of every MOS device of the IP in steady oscillation, against the kit's limits.
+"""Terminal voltages of every MOS device of the IP, against the kit's limits.
 
-The whole IP (benches/nartune_dut.inc) runs at a corner with the band code and VTUNE
-of each case, the drawn blocks from the extracted netlists that signoff/nartune.toml
-names. ngspice prints the flattened netlist, from which the drain, gate and source node
-of every MOS device under XDUT are read, and the recorded window of the transient gives
-the largest |VGS|, |VGD| and |VDS| of each device over all cases. Magic numbers the
-devices of a drawn block, so those are reported by block and local nets.
+A command bench under the sign-off command. The whole IP (benches/nartune_dut.inc) runs
+from EN at the logic's reset tail code through the amplitude search, with the logic in
+d_cosim, and in steady oscillation at the band code and VTUNE of each case with the tail
+code that the search's rule finds at the corner. ngspice prints the flattened netlist,
+from which the drain, gate and source node of every MOS device under XDUT are read, and
+the recorded window of each transient gives the largest |VGS|, |VGD| and |VDS| of each
+device over all runs. Magic numbers the devices of a drawn block, so those are reported
+by block and local nets.
 """
 
-import argparse
 import re
 import sys
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 
-from nartune import spice
+from nartune import blocks, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "nartune.toml"
@@ -31,6 +31,7 @@ TOP_DEVICES = 5
 
 STOP_NS = 200.0
 RECORD_NS = 120.0
+SEARCH_NS = 400.0
 STEP_PS = 5.0
 SETTLE_TOLERANCE = 0.01
 
@@ -411,21 +412,11 @@ def place(devices, found, drawn, prefix=DUT):
 
 # runs
 
-def case_deck(code, vtune, cells, stdcells):
-    includes = "\n".join(f".include {path}" for path in [stdcells, *(cell.path for cell in cells)])
+def case_deck(header, netlist, code, vtune, tail):
+    """Steady oscillation at one band code, VTUNE and tail code."""
     step = STEP_PS * 1e-12
-    return f"""Nartune stress, code {code}, VTUNE {vtune:g} V
-{includes}
-.param code={code} vtune={vtune:g}
-.include {ROOT}/benches/nartune_dut.inc
-.include {ROOT}/benches/nartune_code.inc
-VEN en_src 0 {{vdd}}
-REN en_src en 100
-
-* A short current pulse starts the oscillation, whose steady swing is what counts here.
-IKICK tankp tankn pwl(0 0 0.1n 0 0.2n 100u 0.3n 0)
-
-.option method=trap reltol=1e-3
+    body = f"""{blocks.front_end(code, vtune, tail).replace("nartune_front.inc", "nartune_dut.inc")}
+.option method=trap reltol=1e-3 interp
 .control
 set filetype=binary
 listing e
@@ -434,32 +425,128 @@ tran {step:.4g} {STOP_NS * 1e-9:.4g} {RECORD_NS * 1e-9:.4g} {step:.4g}
 write stress.raw
 echo stress_done = 1
 .endc
-.end
 """
+    return blocks.deck_text(f"Nartune stress, code {code}, VTUNE {vtune:g} V, tail code {tail}", header, netlist, body)
 
 
-def run_case(code, vtune, folder, corner=CORNER, cells=None, keep_raw=False):
-    cells = cells if cells is not None else cells_of()
-    stdcells = spice.kit_folder("ihp-sg13g2").parent.parent / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    deck = spice.Deck(case_deck(code, vtune, cells, stdcells), corner=corner, figures=("stress_done",),
-                      timeout=3600, name=f"code{code}_vtune{vtune:g}")
-    try:
-        result = spice.run_deck(deck, folder)
-    except spice.SpiceError as error:
-        raise StressError(str(error)) from None
+def search_deck(header, netlist):
+    """From EN at the reset code through the amplitude search, the logic in d_cosim.
 
-    found = netlist_instances([DUT_DECK, *(cell.path for cell in cells)])
-    devices = place(parse_listing(result.log), found, {cell.name for cell in cells if cell.drawn})
-    waves = read_raw(result.folder / "stress.raw")
+    The PLL holds VTUNE at 0 V until hold and at 0.6 V after it, and ready never comes, so
+    the run ends with both codes held after the amplitude search.
+    """
+    step = STEP_PS * 1e-12
+    body = f""".include {ROOT}/benches/nartune_dut.inc
+VEN en_src 0 pwl(0 0 2n 0 2.1n {{vdd}})
+REN en_src en 100
+VREF ref_src 0 pulse(0 {{vddd}} 5n 100p 100p 9.9n 20n)
+RREF ref_src ref_a 100
+RCLKREF ref_a clkref 100
+VRST rst_src 0 pwl(0 0 10n 0 10.1n {{vddd}})
+RRST rst_src rst_a 100
+VSTART start_src 0 pwl(0 0 36n 0 36.1n {{vddd}} 76n {{vddd}} 76.1n 0)
+RSTART start_src start_a 100
+VREADY ready_a 0 0
+AIN [ref_a div8 rst_a start_a ready_a amp_high] [clk_ref clk_div rst_n start ready amp_d] to_logic
+.model to_logic adc_bridge(in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=1p fall_delay=1p)
+ACAL [clk_ref clk_div rst_n start ready amp_d]
++ [band3_d band2_d band1_d band0_d tail4_d tail3_d tail2_d tail1_d tail0_d hold_d done_d
++ count7 count6 count5 count4 count3 count2 count1 count0] cal_logic
+.model cal_logic d_cosim(simulation="{ROOT}/build/cosim/nartune_cal_cosim.so" delay=10p)
+AOUT [band3_d band2_d band1_d band0_d tail4_d tail3_d tail2_d tail1_d tail0_d hold_d]
++ [band3_l band2_l band1_l band0_l tail4_l tail3_l tail2_l tail1_l tail0_l hold_l] to_pins
+.model to_pins dac_bridge(out_low=0 out_high={{vddd}} t_rise=50p t_fall=50p)
+RB0 band0_l band0 100
+RB1 band1_l band1 100
+RB2 band2_l band2 100
+RB3 band3_l band3 100
+RT0 tail0_l tail0 100
+RT1 tail1_l tail1 100
+RT2 tail2_l tail2 100
+RT3 tail3_l tail3 100
+RT4 tail4_l tail4 100
+RH hold_l hold 100
+BPLL vtune_src 0 V = {{v(hold_l) > vddd / 2 ? 0.6 : 0}}
+.option method=trap reltol=1e-3 interp
+.control
+set filetype=binary
+listing e
+save all
+tran {step:.4g} {SEARCH_NS * 1e-9:.4g} 0 {step:.4g}
+write stress.raw
+echo stress_done = 1
+.endc
+"""
+    return blocks.deck_text("Nartune stress, from EN at the reset code through the amplitude search", header, netlist, body)
+
+
+def judge(log, raw, found, drawn):
+    """Devices of a run's listing and their stress over the recorded waves."""
+    devices = place(parse_listing(log), found, drawn)
+    waves = read_raw(raw)
     for node in ("time", "tankp", "tankn"):
         if node not in waves:
-            raise StressError(f"{result.folder}/stress.raw: no vector {node}")
-    first, second, steady = settled(waves["time"], waves["tankp"] - waves["tankn"])
+            raise StressError(f"{raw}: no vector {node}")
+    return devices, device_stress(devices, waves), waves
 
-    # every node of the IP is saved, about 100 MB a case, so the file goes once read
-    if not keep_raw:
-        (result.folder / "stress.raw").unlink()
-    return devices, device_stress(devices, waves), (first, second, steady)
+
+def codes_held(waves, names, threshold):
+    """The code that digital pins carry at the end of a run, least significant pin first."""
+    for name in names:
+        if name not in waves:
+            raise StressError(f"no vector {name} in the search run")
+    return sum(int(waves[name][-1] > threshold) << bit for bit, name in enumerate(names))
+
+
+def run_bench(header, netlist, folder, corner):
+    """The stress bench: the search run and the four cases, every MOS device judged."""
+    folder = Path(folder)
+    limits = kit_limits(spice.kit_folder("ihp-sg13g2") / "models")
+    found = netlist_instances([DUT_DECK, Path(netlist)])
+    drawn = {cell.name for cell in cells_of() if cell.drawn} if (ROOT / "build" / "merged").is_dir() else set()
+
+    tail = blocks.tail_code(header, netlist, folder / "tail")
+    decks = [spice.Deck(search_deck(header, netlist), corner=None, figures=("stress_done",), timeout=3600,
+                        name="search")]
+    decks += [spice.Deck(case_deck(header, netlist, code, vtune, tail), corner=None, figures=("stress_done",),
+                         timeout=3600, name=f"code{code}_vtune{vtune:g}") for code, vtune in CASES]
+    outcomes = spice.run_decks(decks, workers=1, folder=folder / "runs")
+
+    runs = {}
+    lines = [f"corner {corner}, tail code {tail} from the search's rule, cases {STOP_NS:g} ns recorded from "
+             f"{RECORD_NS:g} ns, the search run {SEARCH_NS:g} ns from 0, output every {STEP_PS:g} ps"]
+    figures = {"tail_code": tail}
+    for deck, result in zip(decks, outcomes):
+        raw = result.folder / "stress.raw"
+        devices, stresses, waves = judge(result.log, raw, found, drawn)
+        if deck.name == "search":
+            supply = float(np.max(waves["vdd"])) if "vdd" in waves else 1.2
+            figures["search_tail_code"] = codes_held(waves, [f"tail{bit}" for bit in range(5)], supply / 2)
+            label = "from EN through the amplitude search"
+        else:
+            first, second, steady = settled(waves["time"], waves["tankp"] - waves["tankn"])
+            if not steady:
+                raise StressError(f"{deck.name}: swing not settled ({1e3 * first:.1f} then {1e3 * second:.1f} mV)")
+            label = deck.name.replace("_", ", ")
+            lines.append(f"{label}: peak swing {1e3 * second:.1f} mV differential, settled")
+        raw.unlink()
+        runs[label] = stresses
+        worst = worst_of(stresses)
+        figures[f"worst_{deck.name}_v"] = worst.worst
+        lines.append(f"{label}:")
+        lines.append(table(sorted(stresses, key=lambda stress: -stress.worst)[:TOP_DEVICES], limits, cases=False))
+
+    merged = merge(runs)
+    worst = worst_of(merged)
+    over = [stress for stress in merged if stress.worst > limit_of(stress.device, limits)]
+    lines.append(f"worst device {worst.device.label} ({worst.case}), {worst.worst:.3f} V against "
+                 f"{limit_of(worst.device, limits):g} V")
+    (folder / "report.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    figures["devices"] = len(merged)
+    figures["over_limit"] = len(over)
+    figures["worst_v"] = worst.worst
+    return figures
 
 
 def table(stresses, limits, cases=True):
@@ -483,75 +570,14 @@ def limit_of(device, limits):
     return min(card["VGS_MAX"], card["VGD_MAX"], card["VDS_MAX"])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Largest terminal voltages of every MOS device of the IP")
-    parser.add_argument("--output", default="build/stress", help="folder for the runs")
-    parser.add_argument("--corner", default=CORNER)
-    parser.add_argument("--workers", type=int, default=2, help="ngspice runs at once")
-    parser.add_argument("--keep-raw", action="store_true", help="keep each case's raw file")
-    parser.add_argument("--schematic", action="store_true", help="every block from its schematic")
-    parser.add_argument("--top", type=int, default=TOP_DEVICES, help="devices listed for each case")
-    arguments = parser.parse_args(argv)
+def main():
+    def measure(header, netlist, folder, corner):
+        try:
+            return run_bench(header, netlist, folder / "stress", corner)
+        except StressError as error:
+            raise spice.SpiceError(str(error)) from None
 
-    output = Path(arguments.output)
-    try:
-        limits = kit_limits(spice.kit_folder("ihp-sg13g2") / "models")
-        cells = cells_of(schematic=arguments.schematic)
-        if output.exists() and any(output.iterdir()):
-            raise StressError(f"{output} is not empty; remove it first")
-
-        def one(case):
-            code, vtune = case
-            return run_case(code, vtune, output / f"code{code}_vtune{vtune:g}", arguments.corner, cells,
-                            arguments.keep_raw)
-
-        with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
-            outcomes = list(pool.map(one, CASES))
-    except (StressError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-
-    drawn = [cell.name for cell in cells if cell.drawn]
-    lines = [f"corner {arguments.corner}, each case {STOP_NS:g} ns, recorded from {RECORD_NS:g} ns, step {STEP_PS:g} ps, "
-             f"settled when the two halves of the recorded swing agree within {100 * SETTLE_TOLERANCE:g}%",
-             f"extracted: {', '.join(drawn)}" if drawn else "extracted: none, every block from its schematic"]
-
-    runs = {}
-    unsettled = []
-    try:
-        for (code, vtune), (_, stresses, (first, second, steady)) in zip(CASES, outcomes):
-            label = f"code {code}, {vtune:g} V"
-            runs[label] = stresses
-            lines.append("")
-            lines.append(f"{label}: peak swing {1000 * first:.1f} mV then {1000 * second:.1f} mV differential "
-                         f"({1e6 * (second - first):+.0f} uV), {'settled' if steady else 'not settled'}")
-            ranked = sorted(stresses, key=lambda stress: -stress.worst)[:arguments.top]
-            lines.append(table(ranked, limits, cases=False))
-            if not steady:
-                unsettled.append(label)
-
-        merged = merge(runs)
-        lines.append("")
-        lines.append("every device, worst over the cases")
-        lines.append(table(merged, limits))
-        worst = worst_of(merged)
-        limit = limit_of(worst.device, limits)
-        over = [stress.device.name for stress in merged if stress.worst > limit_of(stress.device, limits)]
-    except StressError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    lines.append(f"devices = {len(merged)}")
-    lines.append(f"over_limit = {len(over)}")
-    lines.append(f"worst_v = {worst.worst:.4f}")
-    lines.append(f"worst device {worst.device.label} ({worst.case}), {worst.worst:.3f} V against {limit:g} V")
-    report = "\n".join(lines) + "\n"
-    print(report, end="")
-    (output / "report.txt").write_text(report)
-
-    if unsettled:
-        print(f"error: swing not settled in {', '.join(unsettled)}", file=sys.stderr)
-        return 2
-    return 1 if over else 0
+    return spice.command_bench(measure)
 
 
 if __name__ == "__main__":
