@@ -85,16 +85,16 @@ clean:
 .PHONY: stress crossings vtune settle
 CROSSINGS := ff_hot_low ss_cold_bcs ff_cold_wcs
 
-# terminal voltages of every MOS device at ff_cold, codes 0 and 15, VTUNE 0.3 and 0.9 V, drawn blocks extracted
-stress: extracted
-	rm -rf build/stress
-	$(PYTHON) -m nartune.stress --output build/stress
+# the stress bench of CI alone: every MOS device from EN through the amplitude search, and at
+# codes 0 and 15, VTUNE 0.3 and 0.9 V, at ff_cold and ss_cold, drawn blocks extracted
+stress: cosim extracted
+	signoff sim signoff/nartune.toml stress --corner ff_cold,ss_cold -j 2 --out build/stress
 
 # each block's shortest bench at the corner crossings; start-up at its slowest case only
 crossings: extracted
 	@mkdir -p build/crossings; status=0; \
 	for corner in $(CROSSINGS); do \
-		for bench in startup bufloop buffer range bias precharge gate_shift bias_noise bank_settle; do \
+		for bench in startup bufloop buffer range ampsearch bias precharge gate_shift bias_noise bank_settle; do \
 			at=""; \
 			if [ $$bench = startup ]; then at="--at code=15 --at vtune=0.3"; fi; \
 			echo "== signoff sim sweeps/crossings.toml $$bench --corner $$corner $$at"; \

@@ -23,10 +23,16 @@ def flat_parameters(**changes):
         varactor_vtune=tunes, varactor_gate_dc_v=tuple(0.9 for _ in tunes),
         varactor_channel_v=tunes, varactor_conductance_s=tuple(0.1e-3 for _ in tunes),
         gate_ratio=tuple(0.95 for _ in tunes),
-        swing_codes=(0, 15), swing_v=(1.0, 0.8), supply_a=(7e-3, 7e-3),
+        tail_currents_a=tuple(2.4e-3 + 0.18e-3 * code for code in range(32)), swing_tail=12, trip_v=0.9,
+        swing_codes=(0, 15), swing_tunes=(0.3, 0.6, 0.9), swing_v=(1.0, 0.8, 1.0, 0.8, 1.0, 0.8),
+        supply_a=(7e-3, 7e-3),
     )
     values.update(changes)
-    return model.Parameters(**values)
+    p = model.Parameters(**values)
+    if "trip_v" in changes:
+        return p
+    # the trip at code 8's swing at the runs' tail code, so that the search keeps that code
+    return replace(p, trip_v=model.swing_at_runs(p, 8, 0.6))
 
 
 # Leeson and the control's frequency noise, worked by hand
@@ -100,9 +106,59 @@ def test_varactor_swing_beyond_the_curve_fails():
 
 def test_swing_follows_the_tank_resistance_between_the_runs():
     p = flat_parameters()
+    assert model.tail_code(p) == 12
     assert model.swing(p, 0, 0.6) == pytest.approx(1.0)
     assert model.swing(p, 15, 0.6) == pytest.approx(0.8)
     assert 0.8 < model.swing(p, 7, 0.6) < 1.0
+
+
+def test_swing_scales_with_the_tail_current():
+    # 2.4 + 0.18 * 24 = 6.72 mA against 2.4 + 0.18 * 12 = 4.56 mA at the runs
+    p = flat_parameters()
+    assert model.swing_at_tail(p, 0, 0.6, 24) == pytest.approx(1.0 * 6.72 / 4.56)
+    assert model.swing_at_tail(p, 15, 0.6, 0) == pytest.approx(0.8 * 2.4 / 4.56)
+
+
+def test_swing_interpolates_between_the_runs_vtunes():
+    p = flat_parameters(swing_v=(1.2, 0.9, 1.0, 0.8, 0.6, 0.5))
+    assert model.swing_at_runs(p, 0, 0.3) == pytest.approx(1.2)
+    assert model.swing_at_runs(p, 0, 0.45) == pytest.approx(1.1)
+    assert model.swing_at_runs(p, 15, 0.75) == pytest.approx(0.65)
+    assert model.swing_at_runs(p, 15, 0.2) == pytest.approx(0.9)
+
+
+def test_tail_code_follows_the_trip():
+    # code 8's swing at tail 20 is s8 * (2.4 + 3.6) / 4.56, so a trip there keeps code 20
+    p = flat_parameters()
+    at_twenty = model.swing_at_tail(p, 8, 0.6, 20)
+    assert model.tail_code(replace(p, trip_v=at_twenty)) == 20
+    assert model.tail_code(replace(p, trip_v=at_twenty * 0.999)) == 19
+    assert model.tail_code(replace(p, trip_v=0.01)) == 0
+    assert model.tail_code(replace(p, trip_v=10.0)) == 31
+
+
+@pytest.mark.parametrize("tail", [-1, 32, 2.5])
+def test_swing_rejects_a_tail_code_outside_the_range(tail):
+    with pytest.raises(ValueError, match="tail code"):
+        model.swing_at_tail(flat_parameters(), 0, 0.6, tail)
+
+
+def test_falling_tail_currents_fail():
+    with pytest.raises(ValueError, match="tail current"):
+        flat_parameters(tail_currents_a=tuple(8e-3 - 0.18e-3 * code for code in range(32)))
+
+
+def test_ragged_swing_table_fails():
+    with pytest.raises(ValueError, match="one value for each code"):
+        flat_parameters(swing_v=(1.0, 0.8, 1.0, 0.8))
+
+
+def test_table_lines_carry_the_swing_and_trip():
+    p = flat_parameters()
+    lines = model.table_lines(p)
+    assert sum(line.startswith("swing_t") for line in lines) == 32
+    assert f"trip_mv = {1e3 * p.trip_v:.6g}" in lines
+    assert f"swing_t12_mv = {1e3 * p.trip_v:.6g}" in lines
 
 
 def test_vtune_at_finds_the_target():
@@ -159,7 +215,7 @@ def test_ragged_varactor_sweep_fails():
 
 def test_silent_tank_fails():
     with pytest.raises(ValueError, match="does not swing"):
-        flat_parameters(swing_v=(1.0, 0.0))
+        flat_parameters(swing_v=(1.0, 0.8, 1.0, 0.0, 1.0, 0.8))
 
 
 # block-run readers
