@@ -8,17 +8,23 @@ XF2 VDD TANKN HOLD VSS sg13_lv_nmos w=20u l=0.36u ng=4
 XCH HOLD VSS cap_cmim w=50u l=50u
 
 * threshold, the bleed current through rppd
-XRT HOLD SHIFT VSS rppd w=2u l=44u
+XRT HOLD SHIFT VSS rppd w=2u l=42u
 XMB SHIFT IREF VSS VSS sg13_lv_nmos w=16u l=2u ng=8
 
 * replica at the tank's common mode
 XFR VDD VDD REP VSS sg13_lv_nmos w=20u l=0.36u ng=4
 XMR REP IREF VSS VSS sg13_lv_nmos w=16u l=2u ng=8
 
-* clocked comparator, SHIFT against REP
+* The comparator's inputs kick back about 20 fC at each decision. Both get the same
+* resistor and capacitor, so the kick is common mode and the ripple is filtered.
+XCS SHIFT VSS cap_cmim w=12u l=12u
+XRR REP REPF VSS rppd w=2u l=42u
+XCR REPF VSS cap_cmim w=12u l=12u
+
+* clocked comparator, SHIFT against REPF
 XMT X CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XI1 D1 SHIFT X VSS sg13_lv_nmos w=8u l=0.5u ng=4
-XI2 D2 REP X VSS sg13_lv_nmos w=8u l=0.5u ng=4
+XI2 D2 REPF X VSS sg13_lv_nmos w=8u l=0.5u ng=4
 XN1 OUTN OUTP D1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XN2 OUTP OUTN D2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XP1 OUTN OUTP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
@@ -37,6 +43,7 @@ XO AMP_HIGH Q VDD VSS sg13g2_buf_1
 C1 HOLD VSS 10f
 C2 SHIFT VSS 3f
 C3 REP VSS 3f
+C8 REPF VSS 3f
 C4 OUTN VSS 2f
 C5 OUTP VSS 2f
 C6 Q VSS 2f
