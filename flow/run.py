@@ -8,6 +8,7 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -22,6 +23,10 @@ CHECKS = ("setup", "hold")
 
 # a slack this large is OpenSTA's way of saying that no path was timed
 NO_PATH_NS = 1e6
+
+# Synthesis takes 6 to 11 s here, so a stuck Yosys is stopped well before the
+# bench's own 20 minutes.
+SYNTH_LIMIT_S = 60
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SLACK_LINE = re.compile(rf"slack (\w+) (setup|hold) ({NUMBER})")
@@ -162,13 +167,28 @@ def figures(work):
 
 # flow
 
-def run_flow(work):
-    flow_home = os.environ.get("FLOW_HOME")
-    if not flow_home or not (Path(flow_home) / "Makefile").is_file():
-        raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
-    shutil.rmtree(work, ignore_errors=True)
-    work.mkdir(parents=True)
+def run_stage(command, work, environment, log, limit_s=None):
+    """Run one make of the flow in its own process group, appending to log.
+    Returns the exit status, or None when the time limit ran out, in which
+    case the whole group has been stopped."""
+    with log.open("a") as output:
+        process = subprocess.Popen(command, cwd=work, env=environment, stdin=subprocess.DEVNULL,
+                                   stdout=output, stderr=subprocess.STDOUT, start_new_session=True)
+        try:
+            return process.wait(timeout=limit_s)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGTERM)
+            try:
+                process.wait(timeout=10)
+            except subprocess.TimeoutExpired:
+                os.killpg(process.pid, signal.SIGKILL)
+                process.wait()
+            return None
 
+
+def flow_environment(work):
+    """The flow's environment: ours without make's own variables, with scratch
+    folders inside the run folder."""
     # The project's make must not hand its flags or job server to the flow.
     environment = {key: value for key, value in os.environ.items()
                    if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
@@ -178,19 +198,44 @@ def run_flow(work):
     for key, name in (("XDG_RUNTIME_DIR", "runtime"), ("XDG_STATE_HOME", "state"),
                       ("TMPDIR", "scratch")):
         folder = work / name
-        folder.mkdir(mode=0o700)
+        folder.mkdir(mode=0o700, exist_ok=True)
         environment[key] = str(folder)
+
+    # Yosys drives one ABC process over pipes, and ABC echoes each command
+    # through readline. Without TERM readline takes an 80-column terminal and
+    # scrolls a longer line sideways, and Yosys then misses ABC's end marker
+    # and waits for ever. The command names the scratch folder, so a deep
+    # checkout hangs synthesis unless the terminal is made wide.
+    environment["COLUMNS"] = "4096"
+    return environment
+
+
+def run_flow(work, synth_limit_s=SYNTH_LIMIT_S):
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not (Path(flow_home) / "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+
+    environment = flow_environment(work)
     command = ["make", "-f", str(Path(flow_home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}",
                f"WORK_HOME={work}", f"FLOW_HOME={flow_home}"]
     log = work / "flow.log"
+    log.write_text("")
     started = time.monotonic()
-    with log.open("w") as output:
-        result = subprocess.run(command, cwd=work, env=environment, stdout=output,
-                                stderr=subprocess.STDOUT, check=False)
+
+    # synthesis alone first, under its time limit, then the rest from its results
+    for stage, limit_s in ((["synth"], synth_limit_s), ([], None)):
+        status = run_stage(command + stage, work, environment, log, limit_s)
+        if status is None:
+            tail = "\n".join(read_text(log).splitlines()[-15:])
+            raise FlowError(f"synthesis did not finish within {limit_s} s and was stopped "
+                            f"(a Yosys waiting on its ABC process stops this way); end of {log}:\n{tail}")
+        if status != 0:
+            tail = "\n".join(read_text(log).splitlines()[-30:])
+            raise FlowError(f"the flow stopped with status {status}; end of {log}:\n{tail}")
+
     elapsed = time.monotonic() - started
-    if result.returncode != 0:
-        tail = "\n".join(read_text(log).splitlines()[-30:])
-        raise FlowError(f"the flow stopped with status {result.returncode}; end of {log}:\n{tail}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return elapsed, usage.ru_utime
 

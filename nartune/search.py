@@ -139,3 +139,62 @@ def reachable_codes(frequencies_hz: Callable[[int], float] | Sequence[float],
         result = band_search(count, target)
         ends.setdefault(result.code, tuple(read))
     return dict(sorted(ends.items()))
+
+
+# amplitude search
+
+TAIL_CODES = 32
+TAIL_BITS = (16, 8, 4, 2, 1)
+
+
+@dataclass(frozen=True)
+class AmplitudeResult:
+    code: int
+    tried: tuple[int, ...]
+
+
+def _comparator_reader(amp_high: Callable[[int], bool] | Sequence[bool]) -> Callable[[int], bool]:
+    if callable(amp_high):
+        reader = amp_high
+    else:
+        if isinstance(amp_high, (str, bytes)) or len(amp_high) != TAIL_CODES:
+            raise ValueError(f"expected {TAIL_CODES} comparator decisions, one a tail code")
+        reader = list(amp_high).__getitem__
+
+    def read(code: int) -> bool:
+        value = reader(code)
+        if not isinstance(value, bool):
+            raise ValueError(f"AMP_HIGH at tail code {code} must be True or False, got {value!r}")
+        return value
+
+    return read
+
+
+def amplitude_search(amp_high: Callable[[int], bool] | Sequence[bool]) -> AmplitudeResult:
+    """Run the tail search on amp_high, a table of 32 comparator decisions or a
+    callable giving the decision at a tail code. The callable is asked once a
+    trial, in the order of the trials. A bit is kept while AMP_HIGH is low."""
+    read = _comparator_reader(amp_high)
+    kept = 0
+    tried: list[int] = []
+    for bit in TAIL_BITS:
+        trial = kept | bit
+        tried.append(trial)
+        if not read(trial):
+            kept = trial
+    return AmplitudeResult(kept, tuple(tried))
+
+
+def amplitude_code(swings_mv: Sequence[float], trip_mv: float) -> AmplitudeResult:
+    """Tail search on a table of 32 peak differential swings, with AMP_HIGH
+    asserted where the swing is above trip_mv (a swing at the trip keeps its bit)."""
+    if isinstance(swings_mv, (str, bytes)) or len(swings_mv) != TAIL_CODES:
+        raise ValueError(f"expected {TAIL_CODES} swings, one a tail code")
+    values = []
+    for code, swing in enumerate([*swings_mv, trip_mv]):
+        what = "the trip" if code == TAIL_CODES else f"the swing of tail code {code}"
+        if isinstance(swing, bool) or not isinstance(swing, (int, float)) or not math.isfinite(swing) or swing < 0:
+            raise ValueError(f"{what} must be a finite number of mV, not negative, got {swing!r}")
+        values.append(float(swing))
+    trip = values.pop()
+    return amplitude_search([swing > trip for swing in values])

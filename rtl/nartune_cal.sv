@@ -1,9 +1,12 @@
-// Band search for the Nartune VCO.
-// On start the bank code is set by a 4-bit binary search in which each trial
-// counts DIV8 edges over 16 reference cycles and keeps its bit when the count
-// reaches 96 (2.4 GHz). The first window waits for the PLL's ready, and at the
-// end the code of c and c + 1 whose count lies nearer 96 is chosen, with one
-// extra window only when the search falls to code 0.
+// Amplitude and band search for the Nartune VCO.
+// On start, with the bank at code 8 and VTUNE held at 0.6 V by the PLL, the
+// tail code is found first by a 5-bit successive approximation on AMP_HIGH,
+// keeping each bit while the swing stays under the detector's threshold, and
+// is then frozen. The bank code is then set by a 4-bit binary search in which
+// each trial counts DIV8 edges over 16 reference cycles and keeps its bit when
+// the count reaches 96 (2.4 GHz). The first window waits for the PLL's ready,
+// and at the end the code of c and c + 1 whose count lies nearer 96 is chosen,
+// with one extra window only when the search falls to code 0.
 
 `timescale 1ns / 1ps
 
@@ -11,14 +14,18 @@ module nartune_cal #(
     parameter int unsigned TARGET = 96,
     parameter int unsigned SETTLE_CYCLES = 2,
     parameter int unsigned WINDOW_CYCLES = 16,
-    parameter int unsigned READ_CYCLES = 2
+    parameter int unsigned READ_CYCLES = 2,
+    parameter int unsigned VTUNE_SETTLE_CYCLES = 2,
+    parameter logic [4:0]  TAIL_RESET = 5'd12
 ) (
     input  logic       clk_ref,
     input  logic       clk_div,
     input  logic       rst_n,
     input  logic       start,
     input  logic       ready,
+    input  logic       amp_high,
     output logic [3:0] band,
+    output logic [4:0] tail,
     output logic       hold,
     output logic       done,
     output logic [7:0] count
@@ -29,9 +36,13 @@ module nartune_cal #(
     localparam int unsigned TRIAL_LAST = WINDOW_CLOSE + READ_CYCLES;
     localparam logic [3:0] FIRST_TRIAL = 4'd8;
     localparam logic [7:0] TARGET_COUNT = 8'(TARGET);
+    localparam int unsigned VTUNE_LAST = (VTUNE_SETTLE_CYCLES > 0) ? VTUNE_SETTLE_CYCLES - 1 : 0;
+    localparam logic [4:0] FIRST_TAIL_TRIAL = 5'b10000;
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         IDLE,
+        VTUNE_SETTLE,
+        AMPLITUDE,
         WAIT_READY,
         MEASURE,
         FINISH
@@ -48,6 +59,9 @@ module nartune_cal #(
     logic [1:0] ready_sync;
     logic       window;
     logic       clear;
+    logic [4:0] tail_bit;
+    logic [4:0] tail_kept;
+    logic       amp_decide;
 
     // DIV8 domain
     logic [1:0] window_sync;
@@ -89,6 +103,13 @@ module nartune_cal #(
     assign trial_kept  = edge_count >= TARGET_COUNT;
     assign result_next = trial_kept ? band : result;
 
+    // amplitude decision
+    // amp_high comes from a comparator latched on clk_ref, so it is used
+    // without a synchroniser. It is read on the second edge after a trial is
+    // set, which holds the comparator's decision on that trial.
+    logic [4:0] tail_kept_next;
+    assign tail_kept_next = amp_high ? tail_kept : tail;
+
     // nearer of c and c + 1
     logic [7:0] kept_distance;
     logic [7:0] rejected_distance;
@@ -116,8 +137,14 @@ module nartune_cal #(
             hold           <= 1'b0;
             done           <= 1'b0;
             count          <= 8'd0;
+            tail_bit       <= 5'd0;
+            tail_kept      <= 5'd0;
+            amp_decide     <= 1'b0;
+            tail           <= TAIL_RESET;
         end else if (start && !start_seen) begin
-            state          <= WAIT_READY;
+            // The tail keeps its present code while VTUNE settles, so a
+            // restart does not step the current before the first trial.
+            state          <= VTUNE_SETTLE;
             tick           <= 5'd0;
             trial_bit      <= FIRST_TRIAL;
             result         <= 4'd0;
@@ -130,6 +157,9 @@ module nartune_cal #(
             hold           <= 1'b1;
             done           <= 1'b0;
             count          <= 8'd0;
+            tail_bit       <= FIRST_TAIL_TRIAL;
+            tail_kept      <= 5'd0;
+            amp_decide     <= 1'b0;
         end else begin
             // The clear rises one cycle after each read, so the edge that
             // samples edge_count never sees it change.
@@ -137,6 +167,33 @@ module nartune_cal #(
 
             case (state)
                 IDLE: ;
+
+                VTUNE_SETTLE: begin
+                    tick <= tick + 5'd1;
+                    if (tick == 5'(VTUNE_LAST)) begin
+                        state <= AMPLITUDE;
+                        tick  <= 5'd0;
+                        tail  <= FIRST_TAIL_TRIAL;
+                    end
+                end
+
+                // Two reference cycles a bit. The band search goes straight
+                // on when ready has already been seen, so the amplitude search
+                // only costs time where it outlasts the wait for ready.
+                AMPLITUDE: begin
+                    amp_decide <= !amp_decide;
+                    if (amp_decide) begin
+                        tail_kept <= tail_kept_next;
+                        if (tail_bit != 5'd1) begin
+                            tail_bit <= tail_bit >> 1;
+                            tail     <= tail_kept_next | (tail_bit >> 1);
+                        end else begin
+                            tail_bit <= 5'd0;
+                            tail     <= tail_kept_next;
+                            state    <= ready_sync[1] ? MEASURE : WAIT_READY;
+                        end
+                    end
+                end
 
                 WAIT_READY:
                     if (ready_sync[1]) begin

@@ -126,13 +126,61 @@ def test_missing_metric_raises(tmp_path):
 
 # the run itself
 
-def test_failing_flow_raises(tmp_path, monkeypatch):
+def fake_flow(tmp_path, monkeypatch, makefile):
     flow_home = tmp_path / "orfs"
     flow_home.mkdir()
-    (flow_home / "Makefile").write_text("all:\n\t@echo stopped on purpose\n\t@false\n")
+    (flow_home / "Makefile").write_text(makefile)
     monkeypatch.setenv("FLOW_HOME", str(flow_home))
+    return tmp_path / "work"
+
+
+def test_failing_flow_raises(tmp_path, monkeypatch):
+    work = fake_flow(tmp_path, monkeypatch, "synth:\n\t@echo stopped on purpose\n\t@false\n")
     with pytest.raises(run.FlowError, match="(?s)stopped with status 2.*stopped on purpose"):
-        run.run_flow(tmp_path / "work")
+        run.run_flow(work)
+
+
+def test_failing_stage_after_synthesis_raises(tmp_path, monkeypatch):
+    work = fake_flow(tmp_path, monkeypatch,
+                     "all:\n\t@echo routing failed on purpose\n\t@false\nsynth:\n\t@echo synthesised\n")
+    with pytest.raises(run.FlowError, match="(?s)stopped with status 2.*synthesised.*routing failed"):
+        run.run_flow(work)
+
+
+def test_synthesis_then_the_rest(tmp_path, monkeypatch):
+    work = fake_flow(tmp_path, monkeypatch,
+                     "all:\n\t@echo rest >> order.txt\nsynth:\n\t@echo synth >> order.txt\n")
+    run.run_flow(work)
+    assert (work / "order.txt").read_text().split() == ["synth", "rest"]
+
+
+def test_stuck_synthesis_is_stopped(tmp_path, monkeypatch):
+    # the recipe's sleep stands for a Yosys waiting on ABC, and must be gone afterwards
+    work = fake_flow(tmp_path, monkeypatch, "synth:\n\t@echo $$$$ > sleeper.pid; exec sleep 60\n")
+    started = run.time.monotonic()
+    with pytest.raises(run.FlowError, match="synthesis did not finish within 1 s"):
+        run.run_flow(work, synth_limit_s=1)
+    assert run.time.monotonic() - started < 20
+    pid = int((work / "sleeper.pid").read_text())
+    with pytest.raises(ProcessLookupError):
+        run.os.kill(pid, 0)
+
+
+def test_flow_environment(tmp_path, monkeypatch):
+    monkeypatch.setenv("MAKEFLAGS", "-j8")
+    monkeypatch.delenv("COLUMNS", raising=False)
+    environment = run.flow_environment(tmp_path)
+    assert "MAKEFLAGS" not in environment
+    assert environment["TMPDIR"] == str(tmp_path / "scratch")
+    assert (tmp_path / "scratch").is_dir()
+    # wide enough for ABC's echo of a source command in a deep checkout
+    assert int(environment["COLUMNS"]) > len("abc 01> source " + environment["TMPDIR"]) + 200
+
+
+def test_flow_reads_no_terminal(tmp_path, monkeypatch):
+    work = fake_flow(tmp_path, monkeypatch, "synth:\n\t@cat > stdin.txt\nall:\n")
+    run.run_flow(work, synth_limit_s=10)
+    assert (work / "stdin.txt").read_text() == ""
 
 
 def test_missing_flow_raises(tmp_path, monkeypatch):
