@@ -1,13 +1,16 @@
-"""Model cases of the logic bench, from the model's frequency table at one corner."""
+"""Model cases of the logic bench, from the model's frequency and swing tables at one corner."""
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
 from nartune import bands, search
 
 TUNES = (30, 60, 90)
+SWING_LINE = re.compile(r"^\s*swing_t(\d+)_mv\s*=\s*(\S+)\s*$")
+TRIP_LINE = re.compile(r"^\s*trip_mv\s*=\s*(\S+)\s*$")
 
 
 def read_table(text):
@@ -24,6 +27,44 @@ def read_table(text):
     return frequency
 
 
+def _millivolts(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"unparsed {what}: {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{what} is not a finite number: {text!r}")
+    if value < 0:
+        raise ValueError(f"{what} is negative: {text!r}")
+    return value
+
+
+def read_swings(text):
+    """Peak differential swings in mV at tail codes 0 to 31 (band code 8, VTUNE 0.6 V) and the
+    comparator's trip in mV, from the model's output; each exactly once."""
+    swings = {}
+    trips = []
+    for line in text.splitlines():
+        if match := SWING_LINE.match(line):
+            code = int(match.group(1))
+            what = f"swing of tail code {code}"
+            if code >= search.TAIL_CODES:
+                raise ValueError(f"{what} is beyond the last tail code, {search.TAIL_CODES - 1}")
+            if code in swings:
+                raise ValueError(f"{what} is given more than once")
+            swings[code] = _millivolts(match.group(2), what)
+        elif match := TRIP_LINE.match(line):
+            if trips:
+                raise ValueError("trip_mv is given more than once")
+            trips.append(_millivolts(match.group(1), "trip"))
+    missing = [code for code in range(search.TAIL_CODES) if code not in swings]
+    if missing:
+        raise ValueError(f"{len(missing)} swings missing, first tail code {missing[0]}")
+    if not trips:
+        raise ValueError("trip_mv is missing")
+    return [swings[code] for code in range(search.TAIL_CODES)], trips[0]
+
+
 def right_codes(frequency):
     """Codes that the search rule can end on with this table at 0.6 V.
 
@@ -34,16 +75,21 @@ def right_codes(frequency):
 
 
 def case_line(name, text):
-    """One line of the bench's model file: name, right codes in hex, then the 16 codes at
-    0.3, 0.6 and 0.9 V in MHz."""
+    """One line of the bench's model file: name, right band codes in hex, the tail code, the trip
+    and the 32 swings in mV, then the 16 band codes at 0.3, 0.6 and 0.9 V in MHz."""
     if not name or any(character.isspace() for character in name):
         raise ValueError(f"case name {name!r} must be one word")
 
-    # The bench gets the frequencies as written here, so the codes are worked out from the same figures.
+    # The bench gets the figures as written here, so the codes are worked out from the same figures.
     frequency = {key: float(f"{value:.6f}") for key, value in read_table(text).items()}
     codes = "".join(f"{code:x}" for code in right_codes(frequency))
+    swings, trip = read_swings(text)
+    swings = [float(f"{swing:.6f}") for swing in swings]
+    trip = float(f"{trip:.6f}")
+    tail = search.amplitude_code(swings, trip).code
+    amplitude = [str(tail), f"{trip:.6f}", *(f"{swing:.6f}" for swing in swings)]
     values = [f"{frequency[(code, tune)]:.6f}" for tune in TUNES for code in bands.CODES]
-    return " ".join([name, codes, *values])
+    return " ".join([name, codes, *amplitude, *values])
 
 
 def main(argv=None):
@@ -61,7 +107,7 @@ def main(argv=None):
 
     options.output.parent.mkdir(parents=True, exist_ok=True)
     options.output.write_text(f"# model table at corner {options.corner}, written by nartune.logic_cases\n{line}\n")
-    print(f"{options.output}: corner {options.corner}, right codes {line.split()[1]}")
+    print(f"{options.output}: corner {options.corner}, right codes {line.split()[1]}, tail code {line.split()[2]}")
     return 0
 
 

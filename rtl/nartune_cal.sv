@@ -190,7 +190,10 @@ module nartune_cal #(
                         end else begin
                             tail_bit <= 5'd0;
                             tail     <= tail_kept_next;
-                            state    <= ready_sync[1] ? MEASURE : WAIT_READY;
+                            if (ready_sync[1])
+                                state <= MEASURE;
+                            else
+                                state <= WAIT_READY;
                         end
                     end
                 end

@@ -1,4 +1,4 @@
-# Band search logic: d_cosim library and logic tests
+# Amplitude and band search logic: d_cosim library and logic tests
 
 RTL_SOURCES := rtl/nartune_cal.sv
 COSIM_WRAPPER := rtl/nartune_cal_cosim.v
@@ -7,9 +7,10 @@ COSIM_LIBRARY := $(COSIM_DIR)/nartune_cal_cosim.so
 LOGIC_DIR := build/logic
 SEARCH_CASES := tests/cases/search_cases.txt
 SEARCH_EVENTS := tests/cases/search_events.txt
+AMP_CASES := tests/cases/amp_cases.txt
 PYTHON ?= python3
 
-# The model's table at each sign-off corner drives the bench's DIV8 as well.
+# The model's table at each sign-off corner drives the bench's DIV8 and comparator as well.
 MODEL_COMMAND ?= $(PYTHON) -m nartune.model
 MODEL_NETLIST ?= $(SIGNOFF_NETLIST)
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
@@ -52,8 +53,9 @@ logic-model:
 	@cat $(foreach corner,$(MODEL_CORNERS),$(LOGIC_DIR)/model_$(corner).txt) > $(MODEL_CASES)
 
 logic-bench: $(LOGIC_DIR)/cal_tb.vvp $(LOGIC_DIR)/reset_tb.vvp logic-model
-	vvp -n $(LOGIC_DIR)/cal_tb.vvp +cases=$(SEARCH_CASES) +events=$(SEARCH_EVENTS) +model=$(MODEL_CASES)
+	vvp -n $(LOGIC_DIR)/cal_tb.vvp +cases=$(SEARCH_CASES) +events=$(SEARCH_EVENTS) +amp=$(AMP_CASES) \
+		+model=$(MODEL_CASES)
 	vvp -n $(LOGIC_DIR)/reset_tb.vvp
 
 logic-test: cosim
-	$(PYTHON) -m pytest -q tests/test_search.py tests/test_logic_cases.py tests/test_rtl.py
+	$(PYTHON) -m pytest -q tests/test_search.py tests/test_logic_cases.py tests/test_rtl.py tests/test_flow.py

@@ -9,9 +9,11 @@ module nartune_cal_reset_tb;
     logic       rst_n;
     logic       start = 1'b0;
     logic       ready = 1'b0;
+    logic       amp_high = 1'b0;
     logic       ref_running = 1'b0;
     logic       div_running = 1'b0;
     wire  [3:0] band;
+    wire  [4:0] tail;
     wire        hold;
     wire        done;
     wire  [7:0] count;
@@ -22,7 +24,9 @@ module nartune_cal_reset_tb;
         .rst_n(rst_n),
         .start(start),
         .ready(ready),
+        .amp_high(amp_high),
         .band(band),
+        .tail(tail),
         .hold(hold),
         .done(done),
         .count(count)
@@ -31,21 +35,24 @@ module nartune_cal_reset_tb;
     always #10 if (ref_running) clk_ref = ~clk_ref;
     always #1.667 if (div_running) clk_div = ~clk_div;
 
+    // a comparator that finds the swing high from tail code 10 up
+    always @(posedge clk_ref) amp_high <= tail >= 5'd10;
+
     integer unknowns = 0;
     integer wrong_values = 0;
 
     task automatic check(input string label);
-        logic [13:0] outputs;
+        logic [18:0] outputs;
         integer      found;
-        outputs = {band, hold, done, count};
+        outputs = {band, tail, hold, done, count};
         found = 0;
-        for (int i = 0; i < 14; i++)
+        for (int i = 0; i < 19; i++)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz)
                 found++;
         unknowns = unknowns + found;
-        if (found == 0 && (band !== 4'd8 || hold !== 1'b0 || done !== 1'b0 || count !== 8'd0))
+        if (found == 0 && (band !== 4'd8 || tail !== 5'd12 || hold !== 1'b0 || done !== 1'b0 || count !== 8'd0))
             wrong_values = wrong_values + 1;
-        $display("%-36s band %b hold %b done %b count %b", label, band, hold, done, count);
+        $display("%-36s band %b tail %b hold %b done %b count %b", label, band, tail, hold, done, count);
     endtask
 
     initial begin
@@ -73,6 +80,19 @@ module nartune_cal_reset_tb;
         #1 check("reset during a search");
         #100 rst_n = 1'b1;
         #100 check("after the second release");
+
+        // reset in the middle of the amplitude search, on its second trial (code 8)
+        @(posedge clk_ref);
+        #3 start = 1'b1;
+        #40 start = 1'b0;
+        #80 if (tail !== 5'd8 || hold !== 1'b1) begin
+            $display("amplitude search not under way when reset was asserted");
+            wrong_values = wrong_values + 1;
+        end
+        rst_n = 1'b0;
+        #1 check("reset during the amplitude search");
+        #100 rst_n = 1'b1;
+        #100 check("after the third release");
 
         $display("reset_mismatches = %0d", wrong_values);
         $display("reset_unknowns = %0d", unknowns);

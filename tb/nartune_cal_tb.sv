@@ -1,4 +1,5 @@
 // Self-checking testbench for nartune_cal, runs the cases of +cases=FILE, +events=FILE and +model=FILE
+// with the amplitude cases of +amp=FILE
 
 `timescale 1ns / 1fs
 
@@ -12,13 +13,17 @@ module nartune_cal_tb;
     localparam real COUNT_STEP_MHZ = 25.0;
     localparam int  TRIAL_CYCLES = 20;
     localparam int  SEARCH_WINDOWS = 4;
+    localparam int  TAIL_CODES = 32;
+    localparam logic [4:0] TAIL_RESET_CODE = 5'd12;
 
     logic       clk_ref = 1'b0;
     logic       clk_div = 1'b0;
     logic       rst_n;
     logic       start = 1'b0;
     logic       ready = 1'b0;
+    logic       amp_high = 1'b0;
     wire  [3:0] band;
+    wire  [4:0] tail;
     wire        hold;
     wire        done;
     wire  [7:0] count;
@@ -29,7 +34,9 @@ module nartune_cal_tb;
         .rst_n(rst_n),
         .start(start),
         .ready(ready),
+        .amp_high(amp_high),
         .band(band),
+        .tail(tail),
         .hold(hold),
         .done(done),
         .count(count)
@@ -60,11 +67,26 @@ module nartune_cal_tb;
         if (div_running)
             clk_div = div_phase;
 
-    // trial log, sampled on the reference clock
+    // behavioural detector and comparator
+    // The comparator decides on each rising edge of clk_ref from the swing of
+    // the tail code then applied, at band code 8 and VTUNE 0.6 V.
+    real swing_mv[0:TAIL_CODES-1];
+    real trip_mv = 0.0;
+
+    always @(posedge clk_ref)
+        amp_high <= $isunknown(tail) ? 1'bx : swing_mv[tail] > trip_mv;
+
+    // trial logs, sampled on the reference clock
+    // The tail code is read on the edges where the logic takes the
+    // comparator's decision (dut.amp_decide), so the log holds the codes decided.
     string  tried;
+    string  tail_tried;
     logic   searching = 1'b0;
     logic   hold_error = 1'b0;
+    logic   freeze_error = 1'b0;
+    logic   window_seen = 1'b0;
     logic [3:0] last_band;
+    logic [4:0] frozen_tail;
 
     always @(posedge clk_ref) begin
         if (searching) begin
@@ -75,8 +97,19 @@ module nartune_cal_tb;
                 trial_index = trial_index + 1;
                 last_band = band;
             end
+            if (dut.amp_decide === 1'b1)
+                tail_tried = {tail_tried, $sformatf(".%0d", tail)};
+            if (window_seen && tail !== frozen_tail)
+                freeze_error = 1'b1;
         end
     end
+
+    // the tail must stay put from the first window to the end of the search
+    always @(posedge dut.window)
+        if (searching && !window_seen) begin
+            window_seen = 1'b1;
+            frozen_tail = tail;
+        end
 
     // tally
     integer failures = 0;
@@ -94,7 +127,45 @@ module nartune_cal_tb;
     endtask
 
     function automatic logic outputs_at_reset();
-        return band === 4'd8 && hold === 1'b0 && done === 1'b0 && count === 8'd0;
+        return band === 4'd8 && tail === TAIL_RESET_CODE && hold === 1'b0 && done === 1'b0 && count === 8'd0;
+    endfunction
+
+    // amplitude cases, by name
+    string  amp_names[$];
+    string  amp_trials[$];
+    integer amp_codes[$];
+    real    amp_trips[$];
+    real    amp_swings[$];
+    integer expect_tail;
+    string  expect_tail_tried;
+
+    function automatic void use_amplitude(input string name, input string path, input integer line_number);
+        integer found;
+        found = -1;
+        foreach (amp_names[i])
+            if (amp_names[i] == name)
+                found = i;
+        if (found < 0) begin
+            $display("error: %s line %0d names amplitude case %s, which the +amp file does not hold",
+                     path, line_number, name);
+            $fatal(1);
+        end
+        for (int code = 0; code < TAIL_CODES; code++)
+            swing_mv[code] = amp_swings[found * TAIL_CODES + code];
+        trip_mv = amp_trips[found];
+        expect_tail = amp_codes[found];
+        expect_tail_tried = amp_trials[found];
+    endfunction
+
+    // true when the trial log ends with the expected trials of one whole search
+    function automatic logic tail_log_right(input logic whole);
+        string expected;
+        expected = {".", expect_tail_tried};
+        if (whole)
+            return tail_tried == expected;
+        if (tail_tried.len() < expected.len())
+            return 1'b0;
+        return tail_tried.substr(tail_tried.len() - expected.len(), tail_tried.len() - 1) == expected;
     endfunction
 
     // one search
@@ -153,8 +224,11 @@ module nartune_cal_tb;
     function automatic void clear_log(input integer stop);
         stop_trial = stop;
         tried = "";
+        tail_tried = "";
         trial_index = -1;
         hold_error = 1'b0;
+        freeze_error = 1'b0;
+        window_seen = 1'b0;
     endfunction
 
     function automatic string notes(input logic ok, input logic timed_out);
@@ -164,6 +238,10 @@ module nartune_cal_tb;
             note = {note, ", timed out"};
         if (hold_error)
             note = {note, ", hold or done wrong during the search"};
+        if (freeze_error)
+            note = {note, ", tail moved during the band search"};
+        if (tail !== 5'(expect_tail))
+            note = {note, ", wrong tail code"};
         return note;
     endfunction
 
@@ -180,22 +258,24 @@ module nartune_cal_tb;
         search(ready_ns, t_ready, t_done, timed_out);
 
         ok = !timed_out && !hold_error && band === 4'(expect_code) && count === 8'(expect_count)
-             && tried == expect_tried && hold === 1'b0 && done === 1'b1;
+             && tried == expect_tried && hold === 1'b0 && done === 1'b1
+             && !freeze_error && tail === 5'(expect_tail) && tail_log_right(1'b1);
 
         // no window may open before ready is seen
         if (ok && t_done - t_ready < expect_tried.len() * TRIAL_CYCLES * REF_PERIOD)
             ok = 1'b0;
 
         tally(name, ok);
-        $display("case %-20s band %0d count %0d tried %-6s done %0.0f ns after ready  %s",
-                 name, band, count, tried, t_done - t_ready, notes(ok, timed_out));
+        $display("case %-20s band %0d count %0d tried %-6s tail %0d tried %-15s done %0.0f ns after ready  %s",
+                 name, band, count, tried, tail, tail_tried.substr(1, tail_tried.len() - 1), t_done - t_ready,
+                 notes(ok, timed_out));
 
         ready = 1'b1;
     endtask
 
     // event case: start raised again, or rst_n asserted, at a given reference
     // cycle after the first start, with the window of that trial open
-    task automatic run_event_case(input string name, input string kind, input integer cycle,
+    task automatic run_event_case(input string name, input string kind, input string during, input integer cycle,
                                   input integer expect_code, input integer expect_count,
                                   input string expect_tried);
         realtime t_event;
@@ -203,7 +283,7 @@ module nartune_cal_tb;
         logic    timed_out;
         logic    ok;
         logic    reset_seen;
-        logic    in_window;
+        logic    in_search;
         string   note;
 
         clear_log(-1);
@@ -217,13 +297,15 @@ module nartune_cal_tb;
         @(posedge clk_ref);
         #(START_OFFSET) start = 1'b0;
         repeat (cycle - 2) @(posedge clk_ref);
-        #(START_OFFSET) in_window = dut.window === 1'b1;
+        // the amplitude search runs while dut.tail_bit is not zero
+        #(START_OFFSET) in_search = (during == "window") ? dut.window === 1'b1 : |dut.tail_bit === 1'b1;
 
         if (kind == "restart") begin
             // A new start abandons the search and begins a fresh one from code 8,
             // with hold kept high and done kept low throughout.
             start = 1'b1;
             t_event = $realtime;
+            window_seen = 1'b0;
             repeat (2) @(posedge clk_ref);
             #(START_OFFSET) start = 1'b0;
             wait_done(CASE_TIMEOUT, t_done, timed_out);
@@ -231,6 +313,7 @@ module nartune_cal_tb;
             // Reset clears every output at once and the block then waits for a start.
             #(EVENT_OFFSET - START_OFFSET);
             searching = 1'b0;
+            window_seen = 1'b0;
             rst_n = 1'b0;
             #1 reset_seen = outputs_at_reset();
             #(2 * REF_PERIOD) rst_n = 1'b1;
@@ -239,23 +322,25 @@ module nartune_cal_tb;
             search(0, t_event, t_done, timed_out);
         end
 
-        ok = !timed_out && !hold_error && in_window && reset_seen && band === 4'(expect_code)
+        ok = !timed_out && !hold_error && in_search && reset_seen && band === 4'(expect_code)
              && count === 8'(expect_count) && tried == expect_tried && hold === 1'b0 && done === 1'b1
-             && t_done - t_event >= SEARCH_WINDOWS * TRIAL_CYCLES * REF_PERIOD;
+             && t_done - t_event >= SEARCH_WINDOWS * TRIAL_CYCLES * REF_PERIOD
+             && !freeze_error && tail === 5'(expect_tail) && tail_log_right(1'b0);
 
         note = notes(ok, timed_out);
-        if (!in_window)
-            note = {note, ", window closed at the event"};
+        if (!in_search)
+            note = {note, ", the ", during, " search not under way at the event"};
         if (!reset_seen)
             note = {note, ", outputs not at their reset values"};
         tally(name, ok);
-        $display("case %-20s band %0d count %0d tried %-8s done %0.0f ns after the last start  %s",
-                 name, band, count, tried, t_done - t_event, note);
+        $display("case %-20s band %0d count %0d tried %-8s tail %0d done %0.0f ns after the last start  %s",
+                 name, band, count, tried, tail, t_done - t_event, note);
     endtask
 
     // model case: the model's table at 0.6 V drives DIV8 (low_mhz and high_mhz hold
     // 0.3 and 0.9 V), and the chosen code must be one that the search rule can end
-    // on, with 2.4 GHz inside its band
+    // on, with 2.4 GHz inside its band. The model's swings at code 8 and 0.6 V drive
+    // the comparator, and the tail code must be the rule's.
     task automatic run_model_case(input string name, input string expect_codes);
         realtime t_ready;
         realtime t_done;
@@ -288,6 +373,7 @@ module nartune_cal_tb;
 
         count_right = count === 8'(reading) || count === 8'(reading + 1);
         ok = !timed_out && !hold_error && code_right && count_right && hold === 1'b0 && done === 1'b1
+             && !freeze_error && tail === 5'(expect_tail)
              && (tried.len() == SEARCH_WINDOWS || tried.len() == SEARCH_WINDOWS + 1)
              && t_done - t_ready >= tried.len() * TRIAL_CYCLES * REF_PERIOD
              && margin_mhz >= 0.0;
@@ -303,8 +389,8 @@ module nartune_cal_tb;
             least_margin_mhz = margin_mhz;
         model_cases = model_cases + 1;
         tally(name, ok);
-        $display("case %-20s band %0d count %0d tried %-6s done %0.0f ns after ready  codes %-4s margin %0.1f MHz  %s",
-                 name, band, count, tried, t_done - t_ready, expect_codes, margin_mhz, note);
+        $display("case %-20s band %0d count %0d tried %-6s tail %0d done %0.0f ns after ready  codes %-4s margin %0.1f MHz  %s",
+                 name, band, count, tried, tail, t_done - t_ready, expect_codes, margin_mhz, note);
     endtask
 
     // case files
@@ -356,9 +442,61 @@ module nartune_cal_tb;
             words.push_back(word);
     endfunction
 
+    // amplitude case file: name, trip, tail code, trials, 32 swings (mV)
+    task automatic read_amplitudes(input string path);
+        string  line;
+        string  rest;
+        integer file;
+        integer line_number;
+        integer code;
+        real    value;
+
+        file = open_cases(path);
+        line_number = 0;
+        while (!$feof(file)) begin
+            line = "";
+            if ($fgets(line, file) == 0)
+                break;
+            line_number = line_number + 1;
+            if (skipped(line))
+                continue;
+
+            split(line);
+            if (words.size() != 4 + TAIL_CODES) begin
+                $display("error: %s line %0d has %0d fields, expected %0d", path, line_number, words.size(),
+                         4 + TAIL_CODES);
+                $fatal(1);
+            end
+            if ($sscanf(words[2], "%d%s", code, rest) != 1 || !is_decimal(words[2]) || code >= TAIL_CODES) begin
+                $display("error: %s line %0d, tail code '%s' is not 0 to 31", path, line_number, words[2]);
+                $fatal(1);
+            end
+            amp_names.push_back(words[0]);
+            amp_codes.push_back(code);
+            amp_trials.push_back(words[3]);
+            for (int i = 0; i <= TAIL_CODES; i++) begin
+                if ($sscanf(words[i == 0 ? 1 : i + 3], "%f%s", value, rest) != 1 || !(value >= 0.0)) begin
+                    $display("error: %s line %0d, '%s' is not a swing or trip in mV", path, line_number,
+                             words[i == 0 ? 1 : i + 3]);
+                    $fatal(1);
+                end
+                if (i == 0)
+                    amp_trips.push_back(value);
+                else
+                    amp_swings.push_back(value);
+            end
+        end
+        $fclose(file);
+        if (amp_names.size() == 0) begin
+            $display("error: %s holds no amplitude case", path);
+            $fatal(1);
+        end
+    endtask
+
     task automatic run_directed(input string path);
         string  line;
         string  name;
+        string  amplitude;
         string  expect_tried;
         integer file;
         integer fields;
@@ -378,17 +516,18 @@ module nartune_cal_tb;
             if (skipped(line))
                 continue;
 
-            fields = $sscanf(line, "%s %d %d %d %d %s %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d",
-                             name, ready_ns, stop, expect_code, expect_count, expect_tried,
+            fields = $sscanf(line, "%s %s %d %d %d %d %s %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d",
+                             name, amplitude, ready_ns, stop, expect_code, expect_count, expect_tried,
                              table_mhz[0], table_mhz[1], table_mhz[2], table_mhz[3],
                              table_mhz[4], table_mhz[5], table_mhz[6], table_mhz[7],
                              table_mhz[8], table_mhz[9], table_mhz[10], table_mhz[11],
                              table_mhz[12], table_mhz[13], table_mhz[14], table_mhz[15]);
-            if (fields != 22) begin
-                $display("error: %s line %0d has %0d fields, expected 22", path, line_number, fields);
+            if (fields != 23) begin
+                $display("error: %s line %0d has %0d fields, expected 23", path, line_number, fields);
                 $fatal(1);
             end
             check_table(path, line_number);
+            use_amplitude(amplitude, path, line_number);
             run_case(name, ready_ns, stop, expect_code, expect_count, expect_tried);
         end
         $fclose(file);
@@ -397,7 +536,9 @@ module nartune_cal_tb;
     task automatic run_events(input string path);
         string  line;
         string  name;
+        string  amplitude;
         string  kind;
+        string  during;
         string  expect_tried;
         integer file;
         integer fields;
@@ -418,14 +559,18 @@ module nartune_cal_tb;
             if (skipped(line))
                 continue;
 
-            fields = $sscanf(line, "%s %s %d %d %d %s %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d",
-                             name, kind, cycle, expect_code, expect_count, expect_tried,
+            fields = $sscanf(line, "%s %s %s %s %d %d %d %s %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d",
+                             name, amplitude, kind, during, cycle, expect_code, expect_count, expect_tried,
                              table_mhz[0], table_mhz[1], table_mhz[2], table_mhz[3],
                              table_mhz[4], table_mhz[5], table_mhz[6], table_mhz[7],
                              table_mhz[8], table_mhz[9], table_mhz[10], table_mhz[11],
                              table_mhz[12], table_mhz[13], table_mhz[14], table_mhz[15]);
-            if (fields != 22) begin
-                $display("error: %s line %0d has %0d fields, expected 22", path, line_number, fields);
+            if (fields != 24) begin
+                $display("error: %s line %0d has %0d fields, expected 24", path, line_number, fields);
+                $fatal(1);
+            end
+            if (during != "amplitude" && during != "window") begin
+                $display("error: %s line %0d, search %s is neither amplitude nor window", path, line_number, during);
                 $fatal(1);
             end
             if (kind != "restart" && kind != "reset") begin
@@ -437,7 +582,8 @@ module nartune_cal_tb;
                 $fatal(1);
             end
             check_table(path, line_number);
-            run_event_case(name, kind, cycle, expect_code, expect_count, expect_tried);
+            use_amplitude(amplitude, path, line_number);
+            run_event_case(name, kind, during, cycle, expect_code, expect_count, expect_tried);
             found = found + 1;
         end
         $fclose(file);
@@ -446,6 +592,15 @@ module nartune_cal_tb;
             $fatal(1);
         end
     endtask
+
+    localparam int MODEL_FIELDS = 3 + 1 + TAIL_CODES + 48;
+
+    function automatic logic is_decimal(input string word);
+        for (int i = 0; i < word.len(); i++)
+            if (word[i] < "0" || word[i] > "9")
+                return 1'b0;
+        return word.len() > 0;
+    endfunction
 
     task automatic run_models(input string path);
         string  line;
@@ -467,10 +622,12 @@ module nartune_cal_tb;
             if (skipped(line))
                 continue;
 
-            // name, codes the rule can end on (hex), then 16 codes at each of 0.3, 0.6 and 0.9 V
+            // name, codes the rule can end on (hex), tail code, trip and 32 swings (mV),
+            // then 16 codes at each of 0.3, 0.6 and 0.9 V
             split(line);
-            if (words.size() != 50) begin
-                $display("error: %s line %0d has %0d fields, expected 50", path, line_number, words.size());
+            if (words.size() != MODEL_FIELDS) begin
+                $display("error: %s line %0d has %0d fields, expected %0d", path, line_number, words.size(),
+                         MODEL_FIELDS);
                 $fatal(1);
             end
             codes = words[1];
@@ -485,10 +642,26 @@ module nartune_cal_tb;
                              path, line_number, codes);
                     $fatal(1);
                 end
+            if ($sscanf(words[2], "%d%s", expect_tail, rest) != 1 || expect_tail < 0 || expect_tail >= TAIL_CODES
+                || !is_decimal(words[2])) begin
+                $display("error: %s line %0d, tail code '%s' is not 0 to 31", path, line_number, words[2]);
+                $fatal(1);
+            end
+            for (int i = 0; i <= TAIL_CODES; i++) begin
+                if ($sscanf(words[i + 3], "%f%s", value, rest) != 1 || !(value >= 0.0)) begin
+                    $display("error: %s line %0d, field %0d '%s' is not a swing or trip in mV",
+                             path, line_number, i + 4, words[i + 3]);
+                    $fatal(1);
+                end
+                if (i == 0)
+                    trip_mv = value;
+                else
+                    swing_mv[i - 1] = value;
+            end
             for (int i = 0; i < 48; i++) begin
-                if ($sscanf(words[i + 2], "%f%s", value, rest) != 1 || !(value > 0.0)) begin
+                if ($sscanf(words[i + 36], "%f%s", value, rest) != 1 || !(value > 0.0)) begin
                     $display("error: %s line %0d, field %0d '%s' is not a positive frequency in MHz",
-                             path, line_number, i + 3, words[i + 2]);
+                             path, line_number, i + 37, words[i + 36]);
                     $fatal(1);
                 end
                 case (i / 16)
@@ -509,11 +682,17 @@ module nartune_cal_tb;
 
     initial begin
         string path;
+        string amp_path;
 
         if (!$value$plusargs("cases=%s", path)) begin
             $display("error: no case file, give +cases=FILE");
             $fatal(1);
         end
+        if (!$value$plusargs("amp=%s", amp_path)) begin
+            $display("error: no amplitude case file, give +amp=FILE");
+            $fatal(1);
+        end
+        read_amplitudes(amp_path);
 
         for (int code = 0; code < 16; code++)
             frequency_mhz[code] = 2400.0;

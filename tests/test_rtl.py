@@ -8,15 +8,19 @@ from pathlib import Path
 import pytest
 
 from nartune.logic_cases import case_line
-from test_search import CASES_FILE, EVENTS_FILE, read_cases, read_events
+from test_search import AMP_FILE, CASES_FILE, EVENTS_FILE, read_amplitude_cases, read_cases, read_events
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "nartune_cal.sv"
 CASE_BENCH = ROOT / "tb" / "nartune_cal_tb.sv"
 RESET_BENCH = ROOT / "tb" / "nartune_cal_reset_tb.sv"
 SMOKE_DECK = ROOT / "tests" / "cases" / "cal_cosim_smoke.sp"
-LINEAR_LOG = ROOT / "tests" / "cases" / "bands_linear.log"
+AMP_TABLE = ROOT / "tests" / "cases" / "amp_model_table.txt"
 TIMEOUT_S = 120
+
+# ready_150 read 1667 ns from ready to done with the band search alone (rtl/nartune_cal.sv
+# before the amplitude search, same bench timing), and may grow by 100 ns at most.
+BAND_SEARCH_ALONE_NS = 1667
 
 
 def tool(name):
@@ -40,7 +44,7 @@ def simulate(bench, rtl, folder, *plusargs):
 
 
 def run_cases(rtl, folder, cases_file=CASES_FILE, *plusargs):
-    run = simulate(CASE_BENCH, rtl, folder, f"+cases={cases_file}", *plusargs)
+    run = simulate(CASE_BENCH, rtl, folder, f"+cases={cases_file}", f"+amp={AMP_FILE}", *plusargs)
     assert run.returncode == 0, run.stdout + run.stderr
     return run.stdout
 
@@ -50,6 +54,19 @@ def test_case_bench(tmp_path):
     print(output)
     assert figure(output, "cases") == len(read_cases(CASES_FILE))
     assert figure(output, "failures") == 0
+    amplitude = read_amplitude_cases(AMP_FILE)
+    for case in read_cases(CASES_FILE):
+        expected = amplitude[case["amplitude"]]
+        trials = ".".join(str(trial) for trial in expected["tried"])
+        assert re.search(rf"^case {case['name']}\s+band {case['code']} .* tail {expected['code']} tried {trials} .*pass$",
+                         output, re.MULTILINE), case["name"]
+
+
+def test_amplitude_search_costs_little_time(tmp_path):
+    # ready 150 ns after hold, as the PLL gives it
+    output = run_cases(RTL, tmp_path)
+    done_ns = float(re.search(r"^case ready_150\s.* done (\d+) ns after ready", output, re.MULTILINE).group(1))
+    assert BAND_SEARCH_ALONE_NS < done_ns <= BAND_SEARCH_ALONE_NS + 100
 
 
 def test_reset_bench(tmp_path):
@@ -61,7 +78,7 @@ def test_reset_bench(tmp_path):
 
 
 def test_case_bench_missing_file(tmp_path):
-    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={tmp_path / 'missing.txt'}")
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={tmp_path / 'missing.txt'}", f"+amp={AMP_FILE}")
     assert run.returncode != 0
     assert "cannot open" in run.stdout
     assert "failures =" not in run.stdout
@@ -69,10 +86,48 @@ def test_case_bench_missing_file(tmp_path):
 
 def test_case_bench_garbled_file(tmp_path):
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text("typical 0 -1 5 97 8465 2625 2575 2550\n")
-    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={garbled}")
+    garbled.write_text("typical typical 0 -1 5 97 8465 2625 2575 2550\n")
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={garbled}", f"+amp={AMP_FILE}")
     assert run.returncode != 0
-    assert "expected 22" in run.stdout
+    assert "expected 23" in run.stdout
+    assert "failures =" not in run.stdout
+
+
+def test_case_bench_needs_amplitude_file(tmp_path):
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}")
+    assert run.returncode != 0 and "give +amp=FILE" in run.stdout
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+amp={tmp_path / 'missing.txt'}")
+    assert run.returncode != 0 and "cannot open" in run.stdout
+    empty = tmp_path / "empty.txt"
+    empty.write_text("# nothing\n")
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+amp={empty}")
+    assert run.returncode != 0 and "holds no amplitude case" in run.stdout
+    assert "failures =" not in run.stdout
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda line: line.rsplit(maxsplit=1)[0], "expected 36"),
+    (lambda line: line.replace(" 1368", " 13x8"), "is not a swing or trip"),
+    (lambda line: line.replace(" 1368", " -1368"), "is not a swing or trip"),
+    (lambda line: line.replace("typical               850  12", "typical               850  1x"), "not 0 to 31"),
+    (lambda line: line.replace("typical               850  12", "typical               850  32"), "not 0 to 31"),
+])
+def test_amplitude_file_garbled(tmp_path, change, message):
+    line = [line for line in AMP_FILE.read_text().splitlines() if line.startswith("typical ")][0]
+    garbled = tmp_path / "amp.txt"
+    garbled.write_text(change(line) + "\n")
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+amp={garbled}")
+    assert run.returncode != 0
+    assert message in run.stdout, run.stdout
+    assert "failures =" not in run.stdout
+
+
+def test_unknown_amplitude_case(tmp_path):
+    cases = tmp_path / "cases.txt"
+    cases.write_text(CASES_FILE.read_text().replace("typical             typical ", "typical             nokit   "))
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={cases}", f"+amp={AMP_FILE}")
+    assert run.returncode != 0
+    assert "names amplitude case nokit" in run.stdout
     assert "failures =" not in run.stdout
 
 
@@ -92,10 +147,10 @@ def model_file(folder, *lines):
 
 
 def test_model_case_on_linear_bands(tmp_path):
-    cases = model_file(tmp_path, case_line("model_linear", LINEAR_LOG.read_text()))
+    cases = model_file(tmp_path, case_line("model_linear", AMP_TABLE.read_text()))
     output = run_cases(RTL, tmp_path, CASES_FILE, f"+model={cases}")
     print(output)
-    assert re.search(r"^case model_linear\s+band 5 count 96 tried 8465 .*margin 120\.0 MHz  pass$",
+    assert re.search(r"^case model_linear\s+band 5 count 96 tried 8465 +tail 15 .*margin 120\.0 MHz  pass$",
                      output, re.MULTILINE), output
     assert figure(output, "model_cases") == 1
     assert figure(output, "model_margin_mhz") == 120
@@ -103,28 +158,38 @@ def test_model_case_on_linear_bands(tmp_path):
 
 
 def test_model_case_misses_are_counted(tmp_path):
-    # wrong expected code, then a band too narrow for 2.4 GHz at 0.3 V
-    good = case_line("model_linear", LINEAR_LOG.read_text()).split()
+    # wrong expected code, a band too narrow for 2.4 GHz at 0.3 V, then a wrong expected tail code
+    good = case_line("model_linear", AMP_TABLE.read_text()).split()
     wrong_code = " ".join(["wrong_code", "6", *good[2:]])
     narrow = list(good)
-    narrow[0], narrow[2 + 5] = "narrow_band", "2410.0"
-    cases = model_file(tmp_path, wrong_code, " ".join(narrow))
+    narrow[0], narrow[36 + 5] = "narrow_band", "2410.0"
+    wrong_tail = " ".join(["wrong_tail", good[1], "14", *good[3:]])
+    cases = model_file(tmp_path, wrong_code, " ".join(narrow), wrong_tail)
     output = run_cases(RTL, tmp_path, CASES_FILE, f"+model={cases}")
-    assert figure(output, "failures") == 2
+    assert figure(output, "failures") == 3
     assert figure(output, "model_margin_mhz") == -10
-    assert re.search(r"^misses: wrong_code narrow_band$", output, re.MULTILINE), output
+    assert re.search(r"^misses: wrong_code narrow_band wrong_tail$", output, re.MULTILINE), output
+    assert re.search(r"^case wrong_tail\s.*tail 15 .*FAIL, wrong tail code$", output, re.MULTILINE), output
     assert re.search(r"^case wrong_code\s.*FAIL, code not among the right ones$", output, re.MULTILINE), output
     assert re.search(r"^case narrow_band\s.*FAIL, 2\.4 GHz outside the band$", output, re.MULTILINE), output
 
 
+AMPLITUDE_FIELDS = "15 850.5 " + "800.0 " * 32
+
+
 @pytest.mark.parametrize("line, message", [
-    ("model_tt 5 " + "2400.0 " * 47, "expected 50"),
-    ("model_tt 5 " + "2400.0 " * 47 + "24x0", "not a positive frequency"),
-    ("model_tt 5 " + "2400.0 " * 47 + "-2400", "not a positive frequency"),
-    ("model_tt 5g " + "2400.0 " * 48, "not hex digits"),
+    ("model_tt 5 " + AMPLITUDE_FIELDS + "2400.0 " * 47, "expected 84"),
+    ("model_tt 5 " + "2400.0 " * 48, "expected 84"),
+    ("model_tt 5 " + AMPLITUDE_FIELDS + "2400.0 " * 47 + "24x0", "not a positive frequency"),
+    ("model_tt 5 " + AMPLITUDE_FIELDS + "2400.0 " * 47 + "-2400", "not a positive frequency"),
+    ("model_tt 5g " + AMPLITUDE_FIELDS + "2400.0 " * 48, "not hex digits"),
+    ("model_tt 5 " + AMPLITUDE_FIELDS.replace("15 ", "1f ", 1) + "2400.0 " * 48, "tail code '1f' is not 0 to 31"),
+    ("model_tt 5 " + AMPLITUDE_FIELDS.replace("850.5", "nan") + "2400.0 " * 48, "is not a swing or trip"),
+    ("model_tt 5 " + AMPLITUDE_FIELDS.replace("800.0 ", "8o0.0 ", 1) + "2400.0 " * 48, "is not a swing or trip"),
 ])
 def test_model_file_garbled(tmp_path, line, message):
-    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+model={model_file(tmp_path, line)}")
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+amp={AMP_FILE}",
+                   f"+model={model_file(tmp_path, line)}")
     assert run.returncode != 0
     assert message in run.stdout
     assert "failures =" not in run.stdout
@@ -132,11 +197,12 @@ def test_model_file_garbled(tmp_path, line, message):
 
 @pytest.mark.parametrize("plusarg", ["events", "model"])
 def test_missing_or_empty_extra_file(tmp_path, plusarg):
-    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+{plusarg}={tmp_path / 'missing.txt'}")
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+amp={AMP_FILE}",
+                   f"+{plusarg}={tmp_path / 'missing.txt'}")
     assert run.returncode != 0 and "cannot open" in run.stdout
     empty = tmp_path / "empty.txt"
     empty.write_text("# nothing\n")
-    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+{plusarg}={empty}")
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+amp={AMP_FILE}", f"+{plusarg}={empty}")
     assert run.returncode != 0 and "holds no" in run.stdout
     assert "failures =" not in run.stdout
 
@@ -144,9 +210,17 @@ def test_missing_or_empty_extra_file(tmp_path, plusarg):
 def test_event_file_with_unknown_event(tmp_path):
     garbled = tmp_path / "events.txt"
     garbled.write_text(EVENTS_FILE.read_text().replace(" restart ", " pause "))
-    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+events={garbled}")
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+amp={AMP_FILE}", f"+events={garbled}")
     assert run.returncode != 0
     assert "neither restart nor reset" in run.stdout
+
+
+def test_event_file_with_unknown_search(tmp_path):
+    garbled = tmp_path / "events.txt"
+    garbled.write_text(EVENTS_FILE.read_text().replace(" window ", " pause "))
+    run = simulate(CASE_BENCH, RTL, tmp_path, f"+cases={CASES_FILE}", f"+amp={AMP_FILE}", f"+events={garbled}")
+    assert run.returncode != 0
+    assert "neither amplitude nor window" in run.stdout
 
 
 # Each entry plants one deliberate test bug in a copy of the RTL and names a
@@ -162,6 +236,16 @@ PLANTED_BUGS = {
                            "always_ff @(posedge clk_div) begin", "div_stops_kept"),
     "no_fifth_window": ("end else if (result_next == 4'd0) begin", "end else if (1'b0) begin",
                         "code0_answer"),
+    "amplitude_sense_swapped": ("assign tail_kept_next = amp_high ? tail_kept : tail;",
+                                "assign tail_kept_next = amp_high ? tail : tail_kept;", "typical"),
+    "amplitude_one_cycle_a_bit": ("amp_decide <= !amp_decide;", "amp_decide <= 1'b1;", "typical"),
+    "amplitude_trial_from_old_code": ("tail     <= tail_kept_next | (tail_bit >> 1);",
+                                      "tail     <= tail_kept | (tail_bit >> 1);", "typical"),
+    "tail_moves_in_band_search": ("tick  <= 5'd0;\n                        count <= edge_count;\n",
+                                  "tick  <= 5'd0;\n                        count <= edge_count;\n"
+                                  "                        tail  <= tail + 5'd1;\n", "typical"),
+    "wrong_reset_code": ("parameter logic [4:0]  TAIL_RESET = 5'd12", "parameter logic [4:0]  TAIL_RESET = 5'd13",
+                         "reset_in_amplitude"),
 }
 
 
@@ -173,9 +257,9 @@ def test_bench_catches_planted_bug(bug, tmp_path):
     copy = tmp_path / RTL.name
     copy.write_text(f"// Deliberate test bug '{bug}', planted by tests/test_rtl.py in a copy.\n"
                     + source.replace(original, planted))
-    output = run_cases(copy, tmp_path)
+    output = run_cases(copy, tmp_path, CASES_FILE, f"+events={EVENTS_FILE}")
     assert figure(output, "failures") > 0
-    assert re.search(rf"^case {case}\s.*FAIL$", output, re.MULTILINE), output
+    assert re.search(rf"^case {case}\s.*  FAIL(, .*)?$", output, re.MULTILINE), output
 
 
 def test_cosim_smoke():
@@ -190,4 +274,6 @@ def test_cosim_smoke():
     assert figure(run.stdout, "window_count") == 96
     assert figure(run.stdout, "band") == 15
     assert figure(run.stdout, "final_count") == 96
-    assert figure(run.stdout, "done_us") == pytest.approx(1.75, abs=0.01)
+    assert figure(run.stdout, "tail") == 31
+    # 1.75 us with the band search alone, and 11 reference cycles more for the amplitude search
+    assert figure(run.stdout, "done_us") == pytest.approx(1.97, abs=0.01)

@@ -1,14 +1,16 @@
-"""Known-answer tests of the band search rule."""
+"""Known-answer tests of the band and amplitude search rules."""
 
 import math
 from pathlib import Path
 
 import pytest
 
-from nartune.search import SearchResult, band_search, reachable_codes, readings, window_count
+from nartune.search import (AmplitudeResult, SearchResult, amplitude_code, amplitude_search, band_search,
+                            reachable_codes, readings, window_count)
 
 CASES_FILE = Path(__file__).parent / "cases" / "search_cases.txt"
 EVENTS_FILE = Path(__file__).parent / "cases" / "search_events.txt"
+AMP_FILE = Path(__file__).parent / "cases" / "amp_cases.txt"
 COUNT_STEP_MHZ = 25
 
 
@@ -19,18 +21,18 @@ def read_cases(path):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 22:
-            raise ValueError(f"{path} line {number}: {len(fields)} fields, expected 22")
+        if len(fields) != 23:
+            raise ValueError(f"{path} line {number}: {len(fields)} fields, expected 23")
         try:
-            ready_ns, stop_trial, code, count = (int(field) for field in fields[1:5])
-            tried = tuple(int(digit, 16) for digit in fields[5])
-            frequencies = [int(field) for field in fields[6:]]
+            ready_ns, stop_trial, code, count = (int(field) for field in fields[2:6])
+            tried = tuple(int(digit, 16) for digit in fields[6])
+            frequencies = [int(field) for field in fields[7:]]
         except ValueError as error:
             raise ValueError(f"{path} line {number}: {error}") from None
         for frequency in frequencies:
             if frequency <= 0 or frequency % COUNT_STEP_MHZ:
                 raise ValueError(f"{path} line {number}: {frequency} MHz is not a positive multiple of 25 MHz")
-        cases.append({"name": fields[0], "ready_ns": ready_ns, "stop_trial": stop_trial,
+        cases.append({"name": fields[0], "amplitude": fields[1], "ready_ns": ready_ns, "stop_trial": stop_trial,
                       "code": code, "count": count, "tried": tried,
                       "counts": [frequency // COUNT_STEP_MHZ for frequency in frequencies]})
     if not cases:
@@ -45,18 +47,44 @@ def read_events(path):
         if not line.strip() or line.startswith("#"):
             continue
         fields = line.split()
-        if len(fields) != 22 or fields[1] not in ("restart", "reset"):
-            raise ValueError(f"{path} line {number}: expected 22 fields with event restart or reset")
+        if len(fields) != 24 or fields[2] not in ("restart", "reset") or fields[3] not in ("amplitude", "window"):
+            raise ValueError(f"{path} line {number}: expected 24 fields with event restart or reset "
+                             "during the amplitude search or a window")
         try:
-            cycle, code, count = (int(field) for field in fields[2:5])
-            tried = tuple(int(digit, 16) for digit in fields[5])
-            frequencies = [int(field) for field in fields[6:]]
+            cycle, code, count = (int(field) for field in fields[4:7])
+            tried = tuple(int(digit, 16) for digit in fields[7])
+            frequencies = [int(field) for field in fields[8:]]
         except ValueError as error:
             raise ValueError(f"{path} line {number}: {error}") from None
         if any(frequency <= 0 or frequency % COUNT_STEP_MHZ for frequency in frequencies):
             raise ValueError(f"{path} line {number}: a frequency is not a positive multiple of 25 MHz")
-        cases.append({"name": fields[0], "event": fields[1], "cycle": cycle, "code": code, "count": count,
+        cases.append({"name": fields[0], "amplitude": fields[1], "event": fields[2], "during": fields[3],
+                      "cycle": cycle, "code": code, "count": count,
                       "tried": tried, "counts": [frequency // COUNT_STEP_MHZ for frequency in frequencies]})
+    if not cases:
+        raise ValueError(f"{path} holds no cases")
+    return cases
+
+
+def read_amplitude_cases(path):
+    """Cases of the amplitude file, as a dict by name."""
+    cases = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 36:
+            raise ValueError(f"{path} line {number}: {len(fields)} fields, expected 36")
+        try:
+            trip = float(fields[1])
+            code = int(fields[2])
+            tried = tuple(int(trial) for trial in fields[3].split("."))
+            swings = [float(field) for field in fields[4:]]
+        except ValueError as error:
+            raise ValueError(f"{path} line {number}: {error}") from None
+        if fields[0] in cases:
+            raise ValueError(f"{path} line {number}: case {fields[0]} given twice")
+        cases[fields[0]] = {"trip": trip, "code": code, "tried": tried, "swings": swings}
     if not cases:
         raise ValueError(f"{path} holds no cases")
     return cases
@@ -89,16 +117,45 @@ EVENT_CASES = read_events(EVENTS_FILE)
 
 @pytest.mark.parametrize("case", EVENT_CASES, ids=[case["name"] for case in EVENT_CASES])
 def test_event_case_ends_as_a_fresh_search(case):
-    # the search after the event is whole, and the codes before it are the start of the same search
+    # the search after the event is whole, and the codes before it are the start of the same search;
+    # an event during the amplitude search comes before the first band trial leaves code 8
     fresh = band_search(case["counts"])
     assert (case["code"], case["count"]) == (fresh.code, fresh.count)
     before = case["tried"][:len(case["tried"]) - len(fresh.tried)]
     assert case["tried"][len(before):] == fresh.tried
-    assert 0 < len(before) < len(fresh.tried) and before == fresh.tried[:len(before)]
+    if case["during"] == "amplitude":
+        assert before == ()
+    else:
+        assert 0 < len(before) < len(fresh.tried) and before == fresh.tried[:len(before)]
 
 
 def test_event_file_has_both_events():
     assert {case["event"] for case in EVENT_CASES} == {"restart", "reset"}
+    assert {(case["event"], case["during"]) for case in EVENT_CASES} == {
+        (event, during) for event in ("restart", "reset") for during in ("amplitude", "window")}
+
+
+AMPLITUDE_CASES = read_amplitude_cases(AMP_FILE)
+
+
+@pytest.mark.parametrize("name", sorted(AMPLITUDE_CASES))
+def test_amplitude_case(name):
+    case = AMPLITUDE_CASES[name]
+    assert amplitude_code(case["swings"], case["trip"]) == AmplitudeResult(case["code"], case["tried"])
+
+
+def test_amplitude_file_has_its_ends():
+    codes = {name: case["code"] for name, case in AMPLITUDE_CASES.items()}
+    assert codes["stuck_low"] == 31 and codes["stuck_high"] == 0
+    assert codes["at_trip"] == 14
+    assert {0, 31} <= set(codes.values())
+
+
+def test_every_amplitude_case_runs_in_the_bench():
+    # the bench runs an amplitude case only through a band or event case that names it
+    named = {case["amplitude"] for case in SHARED_CASES + EVENT_CASES}
+    assert named <= set(AMPLITUDE_CASES)
+    assert set(AMPLITUDE_CASES) <= named
 
 
 def test_shared_file_has_directed_cases():
@@ -158,6 +215,83 @@ def test_callable_asked_once_a_window():
 
 def test_custom_target():
     assert band_search(TYPICAL, target=100).code == 3
+
+
+# amplitude rule on plain tables
+RISING = [500 + 28 * code for code in range(32)]
+
+
+def test_typical_tail_search():
+    assert amplitude_code(RISING, 850) == AmplitudeResult(12, (16, 8, 12, 14, 13))
+
+
+def test_trip_scales_the_answer():
+    # twice the trip, or half, moves the code far from 12
+    assert amplitude_code(RISING, 1700).code == 31
+    assert amplitude_code(RISING, 425).code == 0
+    assert amplitude_code([2 * swing for swing in RISING], 850).code == 0
+
+
+def test_swing_at_the_trip_keeps_the_bit():
+    swings = [500 + 25 * code for code in range(32)]
+    assert amplitude_code(swings, 850).code == 14
+    assert amplitude_code(swings, 849.999).code == 13
+
+
+def test_comparator_stuck():
+    assert amplitude_search([False] * 32) == AmplitudeResult(31, (16, 24, 28, 30, 31))
+    assert amplitude_search([True] * 32) == AmplitudeResult(0, (16, 8, 4, 2, 1))
+
+
+def test_comparator_asked_once_a_trial():
+    asked = []
+    result = amplitude_search(lambda code: asked.append(code) or RISING[code] > 850)
+    assert asked == [16, 8, 12, 14, 13] and result.code == 12
+
+
+def test_comparator_that_changes_its_mind():
+    # the rule keeps what each trial decided, even when a later answer disagrees
+    answers = iter([False, True, True, True, True])
+    assert amplitude_search(lambda code: next(answers)) == AmplitudeResult(16, (16, 24, 20, 18, 17))
+
+
+@pytest.mark.parametrize("table", [[False] * 31, [False] * 33, "0" * 32, [0] * 32, [None] * 32])
+def test_bad_comparator_table(table):
+    with pytest.raises(ValueError):
+        amplitude_search(table)
+
+
+@pytest.mark.parametrize("swings, trip, message", [
+    (RISING[:31], 850, "32 swings"),
+    (RISING + [900], 850, "32 swings"),
+    (RISING[:5] + [math.nan] + RISING[6:], 850, "tail code 5"),
+    (RISING[:5] + [-1.0] + RISING[6:], 850, "tail code 5"),
+    (RISING[:5] + ["500"] + RISING[6:], 850, "tail code 5"),
+    (RISING[:5] + [True] + RISING[6:], 850, "tail code 5"),
+    (RISING, math.inf, "trip"),
+    (RISING, None, "trip"),
+    ("x" * 32, 850, "32 swings"),
+])
+def test_bad_swing_table(swings, trip, message):
+    with pytest.raises(ValueError, match=message):
+        amplitude_code(swings, trip)
+
+
+def test_amplitude_reader_rejects_garbled_files(tmp_path):
+    good = [line for line in AMP_FILE.read_text().splitlines() if line.startswith("typical ")][0]
+    short = tmp_path / "short.txt"
+    short.write_text(good.rsplit(maxsplit=1)[0] + "\n")
+    text = tmp_path / "text.txt"
+    text.write_text(good.replace(" 1368", " 13x8") + "\n")
+    trials = tmp_path / "trials.txt"
+    trials.write_text(good.replace("16.8.12.14.13", "16.8.12.14.x") + "\n")
+    twice = tmp_path / "twice.txt"
+    twice.write_text(good + "\n" + good + "\n")
+    empty = tmp_path / "empty.txt"
+    empty.write_text("# nothing\n")
+    for path in (short, text, trials, twice, empty):
+        with pytest.raises(ValueError):
+            read_amplitude_cases(path)
 
 
 # window count
