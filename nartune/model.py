@@ -190,7 +190,8 @@ def swing_at_tail(p, code, vtune, tail):
     """Swing at a tail code, linear in the tail current: A = A_run I(tail) / I(run)."""
     if int(tail) != tail or not 0 <= tail < TAIL_CODES:
         raise ValueError(f"tail code {tail!r} is not a code from 0 to {TAIL_CODES - 1}")
-    return swing_at_runs(p, code, vtune) * p.tail_currents_a[tail] / p.tail_currents_a[p.swing_tail]
+    ratio = p.tail_currents_a[tail] / p.tail_currents_a[p.swing_tail]
+    return swing_at_runs(p, code, vtune) * ratio
 
 
 def tail_code(p):

@@ -284,6 +284,7 @@ def test_agreement_errors_in_both_directions():
 
 def test_table_names_match_the_range_bench():
     lines = model.table_lines(flat_parameters())
-    assert len(lines) == 48
+    assert len([line for line in lines if line.startswith("f_c")]) == 48
+    assert len(lines) == 48 + 32 + 1
     assert lines[0].startswith("f_c0_v30_mhz = ")
     assert replace(flat_parameters(), corner="ss_hot").corner == "ss_hot"
