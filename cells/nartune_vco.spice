@@ -66,20 +66,21 @@ XD1 B1 BAND1 VDD VSS sg13g2_buf_1
 XD2 B2 BAND2 VDD VSS sg13g2_buf_2
 XD3 B3 BAND3 VDD VSS sg13g2_buf_4
 
-* Tail steering drivers. Each segment is on only while EN is high; its dump switch gets the
-* complement, so the segment's current always has a path.
+* Tail drivers. EN steers every selected segment between TAIL and DUMP, so enabling the
+* core moves no mirror drain. A segment whose bit is low has neither switch closed and draws
+* nothing, because dumping it too would cost the whole 8 mA while the core runs.
 XEP ENP EN VDD VSS sg13g2_buf_1
 XEN ENN EN VDD VSS sg13g2_inv_1
 XA0 T0P TAIL0 EN VDD VSS sg13g2_and2_1
-XN0 T0N TAIL0 EN VDD VSS sg13g2_nand2_1
+XN0 T0N EN TAIL0 VDD VSS sg13g2_nor2b_1
 XA1 T1P TAIL1 EN VDD VSS sg13g2_and2_1
-XN1 T1N TAIL1 EN VDD VSS sg13g2_nand2_1
+XN1 T1N EN TAIL1 VDD VSS sg13g2_nor2b_1
 XA2 T2P TAIL2 EN VDD VSS sg13g2_and2_1
-XN2 T2N TAIL2 EN VDD VSS sg13g2_nand2_1
+XN2 T2N EN TAIL2 VDD VSS sg13g2_nor2b_1
 XA3 T3P TAIL3 EN VDD VSS sg13g2_and2_1
-XN3 T3N TAIL3 EN VDD VSS sg13g2_nand2_1
+XN3 T3N EN TAIL3 VDD VSS sg13g2_nor2b_1
 XA4 T4P TAIL4 EN VDD VSS sg13g2_and2_1
-XN4 T4N TAIL4 EN VDD VSS sg13g2_nand2_1
+XN4 T4N EN TAIL4 VDD VSS sg13g2_nor2b_1
 
 * varactor gate reset while disabled or searching
 XRST RESETB HOLD EN VDD VSS sg13g2_nor2b_1

@@ -34,7 +34,8 @@ IREF vdd iref 100u
 RIREF vdd iref 1meg
 """
 
-# The core's steering inputs as the kit drivers give them with EN high, tail code from .param tail.
+# The core's switch inputs as the kit drivers give them with EN high: a segment's TAIL switch
+# follows its bit and no DUMP switch is closed. Tail code from .param tail.
 CORE = """.param tail = %d
 .param tbit0 = {tail - 2*floor(tail/2)}
 .param tbit1 = {floor(tail/2) - 2*floor(tail/4)}
@@ -44,18 +45,14 @@ CORE = """.param tail = %d
 VENP enp 0 {vdd}
 VENN enn 0 0
 VT0P t0p 0 {tbit0 * vdd}
-VT0N t0n 0 {(1 - tbit0) * vdd}
 VT1P t1p 0 {tbit1 * vdd}
-VT1N t1n 0 {(1 - tbit1) * vdd}
 VT2P t2p 0 {tbit2 * vdd}
-VT2N t2n 0 {(1 - tbit2) * vdd}
 VT3P t3p 0 {tbit3 * vdd}
-VT3N t3n 0 {(1 - tbit3) * vdd}
 VT4P t4p 0 {tbit4 * vdd}
-VT4N t4n 0 {(1 - tbit4) * vdd}
+VOFF off 0 0
 """ % RESET_TAIL
 
-CORE_PINS = "iref ivb enp enn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n vdd 0 core"
+CORE_PINS = "iref ivb enp enn t0p off t1p off t2p off t3p off t4p off vdd 0 core"
 
 
 def stdcells():
