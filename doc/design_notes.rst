@@ -828,3 +828,49 @@ there, so ``startup_chain`` measured an edge that the tank did not cause and rea
 The bench now counts the first DIV8 rising edge after the tank has reached 300 mV. At
 ss_hot, code 15, 0.3 V it reads 12.45 ns (``signoff sim`` at that corner, extracted blocks),
 against the limit of 100 ns.
+
+Synthesis hung under a clean environment
+----------------------------------------
+
+Under ``env -i`` with only PATH, PDK_ROOT, FLOW_HOME, PYTHON_EXE and an empty HOME, as CI
+starts, the ``flow`` bench stopped in Yosys's first ABC pass 3 times in 3. Both processes were
+asleep, Yosys reading ABC's output and ABC waiting on its input, although ABC had written its
+netlist and printed its end marker. The cause is the terminal width. With TERM unset, ABC's
+readline takes the terminal as 80 columns wide, and when it echoes Yosys's ``source
+.../yosys-abc-XXXXXX/abc.script`` line, which is longer than 80 columns under the flow's
+scratch folder, it scrolls the line sideways. Yosys then never finishes reading. On a
+3-gate design under ``env -i`` a TMPDIR of 35 characters passed and one of 37 hung, and
+``COLUMNS=400`` or ``TERM=xterm`` removed the hang. A full login session sets TERM, and the
+180 direct runs used ``/tmp``, which is why they passed. We have not found the line of Yosys
+0.69's reader that trips on the scrolled echo.
+
+``flow/run.py`` now sets ``COLUMNS=4096`` and runs ``make synth`` alone first, with stdin
+from ``/dev/null``, in its own process group and with a 60 s limit, so that a hang fails in a
+minute with its reason. Under the ``env -i`` command the flow bench then passed twice in 2
+(159 s and 128 s, synthesis about 1.8 s). A copy without the ``COLUMNS`` line stopped after
+60 s with "synthesis did not finish within 60 s" and left no process behind.
+
+A steered tail burned its whole range
+-------------------------------------
+
+The first cut of the segmented tail steered every segment between the pair's TAIL node and
+a DUMP node, so that no mirror drain would move when a bit changed. An unselected segment
+then still ran its current, into DUMP. At tt the search kept tail code 14 (about 4.9 mA),
+but the core drew the whole 8 mA, and ``current`` read 10.41 mA at code 0 against the 9 mA
+limit. Only EN now steers between TAIL and DUMP (kit and2 and nor2b drivers). A segment
+whose bit is low has both switches open and draws nothing, so its drain falls to VSS and
+its turn-on kicks the mirror gate, which the filter capacitor must hold down. The
+``tail_settle`` row judges that kick. With these drivers ``current`` read 7.26 mA at tt on
+the schematic. While EN is low the selected segments run into DUMP.
+
+Tail code in every bench
+------------------------
+
+Each bench that measures a frequency, a swing or a current finds its tail code first, by the
+search's rule: band code 8 and VTUNE 0.6 V, a trial code = kept | bit from 16 down to 1, a run
+from the DC state with a 1 pC kick to 18 ns, AMP_HIGH read at 17.5 ns after the comparator's
+first decision at 15 ns, and the bit kept while AMP_HIGH is low. ngspice's ``source`` of a
+file of control lines loads that file as a new circuit, so the loop cannot be shared between
+decks and each deck carries its own copy. The Python benches share ``blocks.tail_code``,
+which runs the same deck once a trial. At tt the loop found code 14 in ``range``,
+``current`` and ``bias``.
