@@ -30,7 +30,7 @@ foreach bit 16 8 4 2 1
   tran $&step 18n 0 $&step
   let decision = -1
   meas tran decision find v(amp_high) at=17.5n
-  if decision < 0
+  if decision < -0.5
     echo error: no comparator decision at tail code $&trial
     quit 1
   end

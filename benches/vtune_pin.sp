@@ -12,7 +12,8 @@ XLN clkn_load clkn vdd 0 sg13g2_inv_1
 CLP clkp_load 0 5f
 CLN clkn_load 0 5f
 
-XDUT vdd 0 iref en hold vtune band0 band1 band2 band3 clkp clkn tankp tankn vco_front
+XDUT vdd 0 iref en hold vtune band0 band1 band2 band3 tail0 tail1 tail2 tail3 tail4 clkref amp_high
++ clkp clkn tankp tankn vco_front
 XFIRSTP clkp vdd 0 prescaler_dummy
 XFIRSTN clkn vdd 0 prescaler_dummy
 

@@ -338,3 +338,73 @@ Figures come from the whole ``.ci/run`` named in ``README.md``.
        were compared with the model of each corner.
      - Up to 1.15% (ss_hot, code 15, 0.3 V) against the 1.5% allowed. ``tuning.png`` shows
        the model's lines through the ``range`` points.
+
+Review of the model, the flow and the repaired bias, and of the amplitude-loop plan
+-----------------------------------------------------------------------------------
+
+A further reader worked cases through the landed design's netlists and model (J rows), and
+another through the plan of the amplitude loop before it was built (K rows). J3 and J4 are
+left for the next piece of work and are not in this table. Figures come from the whole
+``.ci/run`` named in ``README.md`` unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 30 40
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1. VB's 25 uA copy in the core was 2 um by 0.5 um, about 3.9 mV of threshold sigma.
+       Eight samples of ``precharge`` at ss_hot spread the gate error from 7.96 to 9.64 mV
+       against 10, and a 3-sigma copy error cut the upper half window at ss_hot from 1.67 to
+       1.04 band steps.
+     - risks the precharge row and the half window
+     - @@J1FIX@@
+     - @@J1COVER@@
+   * - J2. The tail's noise current was 0.40 nA/rtHz at 1 MHz at tt, most of it the reference
+       diode's multiplied by 57, and a 57 uA tail step moved the frequency by 0.98 MHz, so the
+       term was about -106 dBc/Hz at 1 MHz, past the -108 of the phase-noise row.
+     - the phase-noise row likely missed
+     - @@J2FIX@@
+     - @@J2COVER@@
+   * - J5. The flow's synthesis hung in the first ABC pass under ``env -i`` (3 of 3), so two
+       clean-clone ``.ci/run`` s failed on the ``flow`` bench's 20 minutes.
+     - blocks CI
+     - Cause found: with TERM unset ABC's readline takes 80 columns and scrolls the long
+       ``source`` line of Yosys's ABC script sideways, and Yosys never finishes reading it
+       (``doc/design_notes.rst``). ``flow/run.py`` sets ``COLUMNS=4096`` and runs synthesis
+       alone first with a 60 s limit and stdin from ``/dev/null``.
+     - The ``flow`` bench passed twice under the ``env -i`` command, and in the clean-clone
+       ``.ci/run`` that CI starts the same way. A copy without the ``COLUMNS`` line stopped
+       after 60 s with its reason.
+   * - K1. The trip point spread 0.875 to 1.151 of nominal from rppd and the follower's gain
+       alone, and a 4-bit tail's 11% step took the swing ratio past a 0.70 to 1.00 V window.
+     - breaks the swing window at ss_hot and ff_cold
+     - @@K1FIX@@
+     - @@K1COVER@@
+   * - K2. A switched tail segment lifts its mirror drain by 0.4 to 0.7 V when it turns on and
+       kicks the filtered mirror gate, so the tail ran 8 to 11% high for microseconds.
+     - breaks the swing window and the 1.6 V rule at a mode change
+     - @@K2FIX@@
+     - @@K2COVER@@
+   * - K3. No reset code serves both ends: 5.7 mA gives 1.625 V on the pair at ff_cold, code 0,
+       0.9 V, and 4.9 mA leaves the pair's negative conductance at 1.36 to 1.43 times the loss at
+       ss_hot against the core row's 2.
+     - breaks the stress rule at ff_cold as planned
+     - @@K3FIX@@
+     - @@K3COVER@@
+   * - K4. Adding the amplitude search in front of the band search would take the slowest
+       ``cal`` to 30 minutes and CI past its 30.
+     - breaks the CI limit
+     - The amplitude search runs in the wait between ``hold`` and ``ready``, two reference
+       cycles a bit after two cycles for VTUNE. With ``ready`` 150 ns after ``hold`` the search
+       ends 60 ns later than before (logic bench, ``ready_150``).
+     - @@K4COVER@@
+   * - K5. The swing budget left out VTUNE and the drift case. Code 0 at 0.9 V swings 1.15
+       times its 0.6 V swing, and an ss part over codes and temperature spans exactly the
+       0.45 to 1.5 V of the two rows.
+     - the swing rows could not both pass
+     - The swing rows cover every corner at its own search (codes 0 and 15 at 0.3 and 0.9 V,
+       ``range``) and the drift case (``drift``, the codes chosen at 27 C, at -40 and 125 C).
+     - @@K5COVER@@

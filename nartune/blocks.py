@@ -252,7 +252,7 @@ def tail_code(header, netlist, folder, timeout=600):
         deck = spice.Deck(decision_deck(header, netlist, tail), corner=None, kit="ihp-sg13g2",
                           figures=("decision_v",), timeout=timeout, name=f"tail{tail}")
         decision = spice.run_deck(deck, folder / f"tail{tail:02d}").figures["decision_v"]
-        if decision < 0:
+        if decision < -0.5:
             raise spice.SpiceError(f"no comparator decision at tail code {tail}")
         return decision > 0.6
 
@@ -300,7 +300,7 @@ while k < 12
   tran {STEP_S:g} 18n 0 {STEP_S:g}
   let decision = -1
   meas tran decision find v(amp_high) at=17.5n
-  if decision < 0
+  if decision < -0.5
     echo error: no comparator decision at $&middle V
     quit 1
   end
