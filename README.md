@@ -3,21 +3,25 @@
 Nartune is a self-calibrating 2.4 GHz LC VCO on IHP SG13G2 for the clock PLL of an
 accelerator chip. An NMOS cross-coupled core drives a centre-tapped 2 nH coil, a 4-bit
 cap_cmim bank sets the band, and an AC-coupled inversion-mode varactor pair tunes within
-it. At start-up a band search in SystemVerilog counts prescaler edges and picks the band
-code that puts 2.4 GHz near the middle of the PLL's VTUNE window (0.3 to 0.9 V), so the
-PLL locks at any corner from -40 to 125 C and 1.08 to 1.32 V without a per-part retune.
+it. At start-up the logic first sets the core's tail current: a peak detector and a latched
+comparator tell it whether the swing is above a threshold, and a successive approximation
+of a 5-bit tail code keeps the swing just under it. A band search in SystemVerilog then
+counts prescaler edges and picks the band code that puts 2.4 GHz near the middle of the
+PLL's VTUNE window (0.3 to 0.9 V), so the PLL locks at any corner from -40 to 125 C and 1.08
+to 1.32 V without a per-part retune. Both codes stay frozen while the PLL runs.
 
 ```
-            VDD                                        clk_ref (50 MHz)
-             |                                               |
-        coil (2 nH, CT)                                 +-------------+
-        |           |                      DIV8         | nartune_cal |
-  TANKP +--+-----+--+ TANKN   buffer -> prescaler ----->|    (SV)     |--> hold, done
-        |  |     |  |         (AC-coupled   (TSPC /8)    +-------------+
-       var bank  core         inverters)                  ^      | band[3:0]
-        |  ^ BAND ^ EN, IREF        |                     ready  |
-     VTUNE  |                  CLKP, CLKN            kit buffers (sg13g2)
-            +------------------------------------------------+
+            VDD                                               clk_ref (50 MHz)
+             |                                                       |
+        coil (2 nH, CT)                                       +-------------+
+        |           |                          DIV8           |             |--> hold, done
+  TANKP +--+-----+--+ TANKN    buffer -> prescaler ---------->| nartune_cal |
+        |  |     |  |          (AC-coupled   (TSPC /8)        |    (SV)     |<-- AMP_HIGH
+       var bank core detector   inverters)                    |             |
+        |   ^     ^      |           |                        +-------------+
+     VTUNE  |     |      +--> AMP_HIGH (latched on clk_ref)      |         |
+            |     +--- TAIL[4:0], EN                        band[3:0]  tail[4:0]
+            +------------------------- kit drivers (sg13g2) <----+---------+
 ```
 
 ## Results
