@@ -6,7 +6,7 @@ IREF vdd iref 100u
 RIREF vdd iref 1meg
 
 * device under test, IVB into a load near the varactor replica's VB
-XCORE tankp tankn iref ivb enp enn t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n vdd 0 core
+XCORE tankp tankn iref ivb enp enn t0 t1 t2 t3 t4 vdd 0 core
 RIVB ivb 0 8k
 
 * enable and the reset code 12, through 100 ohm
@@ -20,16 +20,11 @@ VENP enp_src 0 {vdd}
 RENP enp_src enp 100
 VENN enn_src 0 0
 RENN enn_src enn 100
-B0P t0p 0 V = {tbit0 * vdd}
-B0N t0n 0 V = {(1 - tbit0) * vdd}
-B1P t1p 0 V = {tbit1 * vdd}
-B1N t1n 0 V = {(1 - tbit1) * vdd}
-B2P t2p 0 V = {tbit2 * vdd}
-B2N t2n 0 V = {(1 - tbit2) * vdd}
-B3P t3p 0 V = {tbit3 * vdd}
-B3N t3n 0 V = {(1 - tbit3) * vdd}
-B4P t4p 0 V = {tbit4 * vdd}
-B4N t4n 0 V = {(1 - tbit4) * vdd}
+VT0 t0 0 {tbit0 * vdd}
+VT1 t1 0 {tbit1 * vdd}
+VT2 t2 0 {tbit2 * vdd}
+VT3 t3 0 {tbit3 * vdd}
+VT4 t4 0 {tbit4 * vdd}
 
 * differential drive around VDD, as the coil's centre tap holds the tank
 VP tankp vdd dc 0 ac 0.5

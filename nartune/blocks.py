@@ -34,8 +34,7 @@ IREF vdd iref 100u
 RIREF vdd iref 1meg
 """
 
-# The core's switch inputs as the kit drivers give them with EN high: a segment's TAIL switch
-# follows its bit and no DUMP switch is closed. Tail code from .param tail.
+# The core's switch inputs with EN high, tail code from .param tail
 CORE = """.param tail = %d
 .param tbit0 = {tail - 2*floor(tail/2)}
 .param tbit1 = {floor(tail/2) - 2*floor(tail/4)}
@@ -44,15 +43,14 @@ CORE = """.param tail = %d
 .param tbit4 = {floor(tail/16)}
 VENP enp 0 {vdd}
 VENN enn 0 0
-VT0P t0p 0 {tbit0 * vdd}
-VT1P t1p 0 {tbit1 * vdd}
-VT2P t2p 0 {tbit2 * vdd}
-VT3P t3p 0 {tbit3 * vdd}
-VT4P t4p 0 {tbit4 * vdd}
-VOFF off 0 0
+VT0 t0 0 {tbit0 * vdd}
+VT1 t1 0 {tbit1 * vdd}
+VT2 t2 0 {tbit2 * vdd}
+VT3 t3 0 {tbit3 * vdd}
+VT4 t4 0 {tbit4 * vdd}
 """ % RESET_TAIL
 
-CORE_PINS = "iref ivb enp enn t0p off t1p off t2p off t3p off t4p off vdd 0 core"
+CORE_PINS = "iref ivb enp enn t0 t1 t2 t3 t4 vdd 0 core"
 
 
 def stdcells():
