@@ -857,11 +857,28 @@ The first cut of the segmented tail steered every segment between the pair's TAI
 a DUMP node, so that no mirror drain would move when a bit changed. An unselected segment
 then still ran its current, into DUMP. At tt the search kept tail code 14 (about 4.9 mA),
 but the core drew the whole 8 mA, and ``current`` read 10.41 mA at code 0 against the 9 mA
-limit. Only EN now steers between TAIL and DUMP (kit and2 and nor2b drivers). A segment
-whose bit is low has both switches open and draws nothing, so its drain falls to VSS and
-its turn-on kicks the mirror gate, which the filter capacitor must hold down. The
-``tail_settle`` row judges that kick. With these drivers ``current`` read 7.26 mA at tt on
-the schematic. While EN is low the selected segments run into DUMP.
+limit. Only EN now steers between TAIL and DUMP. A segment whose bit is low is open and
+draws nothing, so its drain falls to VSS and its turn-on kicks the mirror gate, which the
+filter capacitor must hold down (the ``tail_settle`` row judges that kick). With the bits
+gated by EN in kit and2 and nor2b cells ``current`` read 7.26 mA at tt on the schematic.
+While EN is low the selected segments run into DUMP.
+
+Tail drivers cost a third of every step
+---------------------------------------
+
+``cal`` at tt took 27.5 CPU minutes on the schematic, against about 14 minutes before the
+amplitude loop, because a whole-IP time step had become much dearer. A 60 ns run of the
+whole IP at tt took 41.5 s of analysis, and the same run took 37.5 s without the detector
+and 24.9 s with the twelve kit gates of the tail drivers replaced by fixed levels. The design
+before the loop took 27.5 s for the run. Each gate is six PSP devices, and their outputs sit
+on wide switch gates that couple to the TAIL node's swing.
+
+The core now has one EN steering pair after a shared node (SUM), and one switch a segment
+from its mirror drain to SUM, whose gate the tail pin drives directly. The minimum part has
+an always-on switch of the same density, so every mirror drain sits at the same voltage.
+Only EN keeps its two kit drivers. The 60 ns run then took 28.6 s with the detector. The
+price is a second switch in the tail's path, about 50 mV at 8.5 mA, which the switches'
+56 um a mA keep equal to the old single enable switch's drop.
 
 Tail code in every bench
 ------------------------
