@@ -5,20 +5,20 @@
 * peak followers onto the hold capacitor
 XF1 VDD TANKP HOLD VSS sg13_lv_nmos w=20u l=0.36u ng=4
 XF2 VDD TANKN HOLD VSS sg13_lv_nmos w=20u l=0.36u ng=4
-XCH HOLD VSS cap_cmim w=50u l=50u
+XCH HOLD VSS cap_cmim w=28u l=28u
 
 * threshold, the bleed current through rppd
-XRT HOLD SHIFT VSS rppd w=2u l=42u
+XRT HOLD SHIFT VSS rppd w=2u l=51u
 XMB SHIFT IREF VSS VSS sg13_lv_nmos w=16u l=2u ng=8
 
 * replica at the tank's common mode
 XFR VDD VDD REP VSS sg13_lv_nmos w=20u l=0.36u ng=4
-XMR REP IREF VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+XMR REP IREF VSS VSS sg13_lv_nmos w=48u l=2u ng=24
 
 * The comparator's inputs kick back about 20 fC at each decision. Both get the same
 * resistor and capacitor, so the kick is common mode and the ripple is filtered.
 XCS SHIFT VSS cap_cmim w=12u l=12u
-XRR REP REPF VSS rppd w=2u l=42u
+XRR REP REPF VSS rppd w=2u l=51u
 XCR REPF VSS cap_cmim w=12u l=12u
 
 * clocked comparator, SHIFT against REPF
