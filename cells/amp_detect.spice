@@ -8,17 +8,21 @@ XF2 VDD TANKN HOLD VSS sg13_lv_nmos w=20u l=0.36u ng=4
 XCH HOLD VSS cap_cmim w=28u l=28u
 
 * threshold, the bleed current through rppd
-XRT HOLD SHIFT VSS rppd w=2u l=51u
+XRT HOLD SHIFT VSS rppd w=2u l=53u
 XMB SHIFT IREF VSS VSS sg13_lv_nmos w=16u l=2u ng=8
 
-* replica at the tank's common mode
-XFR VDD VDD REP VSS sg13_lv_nmos w=20u l=0.36u ng=4
+* Replica at the tank's common mode. The coil's centre tap drops up to 11 mV below VDD
+* at ss_hot, so the replica's gate takes the tank's own mean rather than VDD.
+XRA TANKP CM VSS rhigh w=0.5u l=7.4u
+XRB TANKN CM VSS rhigh w=0.5u l=7.4u
+XCM CM VSS cap_cmim w=26u l=26u
+XFR VDD CM REP VSS sg13_lv_nmos w=20u l=0.36u ng=4
 XMR REP IREF VSS VSS sg13_lv_nmos w=48u l=2u ng=24
 
 * The comparator's inputs kick back about 20 fC at each decision. Both get the same
 * resistor and capacitor, so the kick is common mode and the ripple is filtered.
 XCS SHIFT VSS cap_cmim w=12u l=12u
-XRR REP REPF VSS rppd w=2u l=51u
+XRR REP REPF VSS rppd w=2u l=53u
 XCR REPF VSS cap_cmim w=12u l=12u
 
 * clocked comparator, SHIFT against REPF
@@ -41,6 +45,7 @@ XO AMP_HIGH Q VDD VSS sg13g2_buf_1
 
 * wiring estimate, removed once drawn
 C1 HOLD VSS 10f
+C9 CM VSS 3f
 C2 SHIFT VSS 3f
 C3 REP VSS 3f
 C8 REPF VSS 3f
