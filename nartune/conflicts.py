@@ -33,7 +33,8 @@ def tracked_files(root):
     result = subprocess.run(["git", "-C", str(root), "ls-files", "-z"], capture_output=True, check=False)
     if result.returncode != 0:
         raise RuntimeError(f"git ls-files failed in {root}: {result.stderr.decode(errors='replace').strip()}")
-    return [root / name for name in result.stdout.decode().split("\0") if name]
+    # an unmerged file is listed once for each of its stages
+    return [root / name for name in dict.fromkeys(result.stdout.decode().split("\0")) if name]
 
 
 def scan(paths):
