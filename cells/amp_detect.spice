@@ -9,7 +9,7 @@ XCH HOLD VSS cap_cmim w=28u l=28u
 
 * threshold, the bleed current through rppd
 XRT HOLD SHIFT VSS rppd w=2u l=53u
-XMB SHIFT IREF VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+XMB SHIFT IREF VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4           ; 50 uA, half the reference diode at its L
 
 * Replica at the tank's common mode. The coil's centre tap drops up to 11 mV below VDD
 * at ss_hot, so the replica's gate takes the tank's own mean rather than VDD.
@@ -17,7 +17,7 @@ XRA TANKP CM VSS rhigh w=0.5u l=7.4u
 XRB TANKN CM VSS rhigh w=0.5u l=7.4u
 XCM CM VSS cap_cmim w=26u l=26u
 XFR VDD CM REP VSS sg13_lv_nmos w=20u l=0.36u ng=4
-XMR REP IREF VSS VSS sg13_lv_nmos w=48u l=2u ng=24
+XMR REP IREF VSS VSS sg13_lv_nmos w=24u l=0.5u ng=12          ; 150 uA
 
 * The comparator's inputs kick back about 20 fC at each decision. Both get the same
 * resistor and capacitor, so the kick is common mode and the ripple is filtered.
