@@ -29,10 +29,10 @@ DUT_DECK = ROOT / "benches" / "nartune_dut.inc"
 GROUND = ("0", "gnd")
 TOP_DEVICES = 5
 
-STOP_NS = 200.0
-RECORD_NS = 120.0
-SEARCH_NS = 400.0
-STEP_PS = 5.0
+STOP_NS = 100.0
+RECORD_NS = 60.0
+SEARCH_NS = 320.0
+STEP_PS = 10.0
 SETTLE_TOLERANCE = 0.01
 
 # a flattened device line of `listing e`: "  286 : n.x1.xm1.nsg13_lv_nmos out in 0 0 x1.xm1:model w=..."

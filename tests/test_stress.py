@@ -310,3 +310,21 @@ def test_table_lists_worst_first_by_label(tmp_path):
     assert first.startswith("core X23 (d TANKN, g TANKP, s tail)")
     assert first.endswith("code 0, 0.9 V  over")
     assert second.startswith("xdut.xbuf.xm4") and not second.endswith("over")
+
+
+def test_codes_held_reads_the_last_sample_least_significant_first():
+    waves = {"tail0": np.array([0.0, 1.2]), "tail1": np.array([1.2, 0.0]), "tail2": np.array([0.0, 1.2]),
+             "tail3": np.array([0.0, 0.0]), "tail4": np.array([1.2, 1.2])}
+    assert stress.codes_held(waves, [f"tail{bit}" for bit in range(5)], 0.6) == 0b10101
+
+
+def test_codes_held_refuses_a_missing_pin():
+    with pytest.raises(stress.StressError, match="tail4"):
+        stress.codes_held({"tail0": np.array([0.0])}, ["tail0", "tail4"], 0.6)
+
+
+def test_search_deck_runs_the_logic_from_the_reset_state():
+    text = stress.search_deck("* header\n", "/cells.spice")
+    assert "nartune_cal_cosim.so" in text
+    assert "VEN en_src 0 pwl(0 0 2n 0 2.1n {vdd})" in text
+    assert f"tran {stress.STEP_PS * 1e-12:.4g} {stress.SEARCH_NS * 1e-9:.4g} 0 " in text
