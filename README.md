@@ -85,9 +85,9 @@ drawn blocks are in `doc/layout.png`, made by `make layout-plot` on this design.
 
 ## Commands
 
-`make run` runs the whole IP at typical: the search on transistors with the logic in
-ngspice's d_cosim, then the frequency at VTUNE 0.3 and 0.9 V, and prints them. Alone it runs at about 0.39 s of CPU a simulated ns (first 300 ns at tt), about 15 minutes
-in all.
+`make run` runs the whole IP at typical: the amplitude search and the band search on
+transistors with the logic in ngspice's d_cosim, then the frequency at VTUNE 0.3 and 0.9 V
+with both codes held, and prints them. Alone it takes about @@RUNTIME@@ minutes of CPU.
 
 `make test` runs what CI runs: pytest, a docutils rendering of every document under `doc/`
 that fails on any warning, then `signoff run` on every configuration in `signoff/`, and
@@ -96,14 +96,15 @@ prints `signoff/pending`. Each run also plants its configuration's faults
 layout script (the core's pair drains, the bank's driver risers on the wrong tracks),
 caught by LVS, a decimal slip in the buffer's load resistors, caught by the `current` row,
 the coil's halves each given the whole coil's loss, caught by the model's `phase_noise`,
-and a slip in the search's next trial code, caught by the logic bench.
+and two slips in the logic (the band search's next trial code, and a tail bit kept on the
+wrong sense of AMP_HIGH), caught by the logic bench.
 
 `make layout` writes the drawn blocks' GDS under `build/layout/`, and `make extracted`
 extracts them with `signoff extract` and joins their fingers into `build/merged/`, which
-`signoff/nartune.toml` simulates. `make crossings`, `make stress`, `make vtune` (VTUNE's
-pin model and the tuning-gain doublet at tt) and `make settle` (the varactor gates followed
-for 8 us at ff_cold) are longer runs outside CI, recorded in `doc/design_notes.rst` and the
-datasheet.
+`signoff/nartune.toml` simulates. `make stress` runs CI's `stress` bench alone at
+ff_cold and ss_cold. `make crossings`, `make vtune` (VTUNE's pin model and the tuning-gain
+doublet at tt) and `make settle` (the varactor gates followed for 8 us at ff_cold) are
+longer runs outside CI, recorded in `doc/design_notes.rst` and the datasheet.
 
 `make flow` takes the band search through the kit's stock OpenROAD flow (`flow/`), as the
 `flow` bench does in CI. `make plots RUN=build/signoff/nartune LABEL="..."` redraws the
