@@ -21,14 +21,14 @@ XMS2 D2 MG VSS VSS sg13_lv_nmos w=112u l=0.5u ng=56
 XMS3 D3 MG VSS VSS sg13_lv_nmos w=224u l=0.5u ng=112
 XMS4 D4 MG VSS VSS sg13_lv_nmos w=448u l=0.5u ng=224
 
-* Segment switches onto SUM, 56 um a mA so that every mirror drain sits at the same voltage.
+* Segment switches onto SUM, 69 um a mA so that every mirror drain sits at the same voltage.
 * The minimum part's switch is always on and only matches the segments' drop.
-XSM DM VDD SUM VSS sg13_lv_nmos w=144u l=0.13u ng=72           ; about 50 mV at 2.5 mA
-XS0 D0 T0 SUM VSS sg13_lv_nmos w=10u l=0.13u ng=5
-XS1 D1 T1 SUM VSS sg13_lv_nmos w=20u l=0.13u ng=10
-XS2 D2 T2 SUM VSS sg13_lv_nmos w=40u l=0.13u ng=20
-XS3 D3 T3 SUM VSS sg13_lv_nmos w=80u l=0.13u ng=40
-XS4 D4 T4 SUM VSS sg13_lv_nmos w=160u l=0.13u ng=80
+XSM DM VDD SUM VSS sg13_lv_nmos w=172u l=0.13u ng=86           ; about 40 mV at 2.5 mA
+XS0 D0 T0 SUM VSS sg13_lv_nmos w=12u l=0.13u ng=6
+XS1 D1 T1 SUM VSS sg13_lv_nmos w=24u l=0.13u ng=12
+XS2 D2 T2 SUM VSS sg13_lv_nmos w=48u l=0.13u ng=24
+XS3 D3 T3 SUM VSS sg13_lv_nmos w=96u l=0.13u ng=48
+XS4 D4 T4 SUM VSS sg13_lv_nmos w=192u l=0.13u ng=96
 
 * EN steers the whole selected tail between the pair and DUMP, so SUM and every selected
 * drain stay put when the core is enabled. A segment whose bit is low is open and draws
