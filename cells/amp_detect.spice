@@ -27,12 +27,12 @@ XCR REPF VSS cap_cmim w=12u l=12u
 
 * clocked comparator, SHIFT against REPF
 XMT X CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XI1 D1 SHIFT X VSS sg13_lv_nmos w=8u l=0.5u ng=4
-XI2 D2 REPF X VSS sg13_lv_nmos w=8u l=0.5u ng=4
-XN1 OUTN OUTP D1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XN2 OUTP OUTN D2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
-XP1 OUTN OUTP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XP2 OUTP OUTN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XI1 D1 SHIFT X VSS sg13_lv_nmos w=16u l=1u ng=8
+XI2 D2 REPF X VSS sg13_lv_nmos w=16u l=1u ng=8
+XN1 OUTN OUTP D1 VSS sg13_lv_nmos w=4u l=0.26u ng=2
+XN2 OUTP OUTN D2 VSS sg13_lv_nmos w=4u l=0.26u ng=2
+XP1 OUTN OUTP VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2
+XP2 OUTP OUTN VDD VDD sg13_lv_pmos w=4u l=0.26u ng=2
 XR1 OUTN CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XR2 OUTP CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XR3 D1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
