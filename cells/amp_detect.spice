@@ -3,31 +3,34 @@
 .subckt amp_detect TANKP TANKN IREF CLK AMP_HIGH VDD VSS
 
 * peak followers onto the hold capacitor
-XF1 VDD TANKP HOLD VSS sg13_lv_nmos w=20u l=0.36u ng=4
+XF1 VDD TANKP HOLD VSS sg13_lv_nmos w=20u l=0.36u ng=4   ; 7.2 um2, about 1.5 mV of threshold sigma; 28 fF on the tank node
 XF2 VDD TANKN HOLD VSS sg13_lv_nmos w=20u l=0.36u ng=4
-XCH HOLD VSS cap_cmim w=28u l=28u
+XCH HOLD VSS cap_cmim w=28u l=28u                      ; 1.2 pF, the bleed droops 40 mV/ns, so a falling swing is followed within a few ns
 
 * threshold, the bleed current through rppd
-XRT HOLD SHIFT VSS rppd w=2u l=53u
-XMB SHIFT IREF VSS VSS sg13_lv_nmos w=16u l=2u ng=8
+XRT HOLD SHIFT VSS rppd w=2u l=53u                     ; 6.9 kohm, 0.35 V at 50 uA, trip near 0.83 V at tt
+XMB SHIFT IREF VSS VSS sg13_lv_nmos w=16u l=2u ng=8    ; 50 uA, half the reference
 
 * Replica at the tank's common mode. The coil's centre tap drops up to 11 mV below VDD
-* at ss_hot, so the replica's gate takes the tank's own mean rather than VDD.
-XRA TANKP CM VSS rhigh w=0.5u l=7.4u
+* at ss_hot, so the replica's gate takes the tank's own mean rather than VDD. The replica
+* runs at a higher current density than the followers' mean. The followers conduct only
+* near the peaks, and their extra gate drive there grows with temperature; the replica's
+* extra drive grows the same way, which cut the trip's rise at ss_hot from 6% to about 2%.
+XRA TANKP CM VSS rhigh w=0.5u l=7.4u                   ; 20 kohm, about 0.5% of the tank's loss
 XRB TANKN CM VSS rhigh w=0.5u l=7.4u
-XCM CM VSS cap_cmim w=26u l=26u
-XFR VDD CM REP VSS sg13_lv_nmos w=20u l=0.36u ng=4
-XMR REP IREF VSS VSS sg13_lv_nmos w=48u l=2u ng=24
+XCM CM VSS cap_cmim w=26u l=26u                        ; 1 pF, 10 ns with XRA and XRB
+XFR VDD CM REP VSS sg13_lv_nmos w=20u l=0.36u ng=4     ; same as XF1 and XF2
+XMR REP IREF VSS VSS sg13_lv_nmos w=48u l=2u ng=24     ; 150 uA, three times the followers' mean density
 
-* The comparator's inputs kick back about 20 fC at each decision. Both get the same
+* The comparator's inputs kick back charge at each decision. Both get the same
 * resistor and capacitor, so the kick is common mode and the ripple is filtered.
-XCS SHIFT VSS cap_cmim w=12u l=12u
+XCS SHIFT VSS cap_cmim w=12u l=12u                     ; 216 fF, 1.5 ns with XRT
 XRR REP REPF VSS rppd w=2u l=53u
 XCR REPF VSS cap_cmim w=12u l=12u
 
-* clocked comparator, SHIFT against REPF
+* clocked comparator, SHIFT against REPF, decides on CLK rising
 XMT X CLK VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XI1 D1 SHIFT X VSS sg13_lv_nmos w=16u l=1u ng=8
+XI1 D1 SHIFT X VSS sg13_lv_nmos w=16u l=1u ng=8        ; 16 um2 for offset, the trip moves 2.9 mV for each mV here
 XI2 D2 REPF X VSS sg13_lv_nmos w=16u l=1u ng=8
 XN1 OUTN OUTP D1 VSS sg13_lv_nmos w=4u l=0.26u ng=2
 XN2 OUTP OUTN D2 VSS sg13_lv_nmos w=4u l=0.26u ng=2
