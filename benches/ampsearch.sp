@@ -34,12 +34,13 @@ foreach bit 16 8 4 2 1
   destroy all
 end
 
-* settled swing at the code found
+* Settled swing at the code found. The swing holds within 0.1% from 8 ns to 30 ns after
+* the kick, so the last 8 ns of a 20 ns run stand for it.
 alterparam tail = $&kept
 reset
-tran $&step 30n 0 $&step
+tran $&step 20n 0 $&step
 let vd = v(tankp) - v(tankn)
-let swing_v = vecmax(vd * (time ge 20e-9))
+let swing_v = vecmax(vd * (time ge 12e-9))
 echo tail_code = $&kept
 echo swing_v = $&swing_v
 .endc
