@@ -6,7 +6,7 @@ Detector trip point through the comparator: bisection on the drive amplitude at 
 VDD vdd 0 {vdd}
 VREF vref 0 {vdd}
 IREF vref iref 100u
-XREF iref iref 0 0 sg13_lv_nmos w=32u l=2u ng=16
+XREF iref iref 0 0 sg13_lv_nmos w=16u l=0.5u ng=8    ; as the core's reference diode
 
 * tank-like drive around VDD, 50 ohm each side
 VP srcp 0 dc {vdd} sin({vdd} {amp} {fin} 0 0 0)
