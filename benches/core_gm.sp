@@ -9,8 +9,8 @@ RIREF vdd iref 1meg
 XCORE tankp tankn iref ivb enp enn t0 t1 t2 t3 t4 vdd 0 core
 RIVB ivb 0 8k
 
-* enable and the reset code 12, through 100 ohm
-.param tail = 12
+* enable and the reset code 11, through 100 ohm
+.param tail = 11
 .param tbit0 = {tail - 2*floor(tail/2)}
 .param tbit1 = {floor(tail/2) - 2*floor(tail/4)}
 .param tbit2 = {floor(tail/4) - 2*floor(tail/8)}

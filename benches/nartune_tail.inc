@@ -1,7 +1,7 @@
 * Tail code from the bench parameter tail, and the 50 MHz reference at the detector
 
 * the logic's reset code unless the bench searches
-.param tail = 12
+.param tail = 11
 .param tbit0 = {tail - 2*floor(tail/2)}
 .param tbit1 = {floor(tail/2) - 2*floor(tail/4)}
 .param tbit2 = {floor(tail/4) - 2*floor(tail/8)}

@@ -14,16 +14,16 @@ XR1 IREF MG VSS rhigh w=0.5u l=31u                            ; 100 kohm
 XC1 VSS MG VSS VSS sg13_lv_nmos w=960u l=10u ng=48           ; 113 pF, corner near 14 kHz; C sets the resistor's noise at 1 MHz
 
 * tail mirror: a minimum part and five binary segments
-XMM DM MG VSS VSS sg13_lv_nmos w=400u l=0.5u ng=200          ; 25 times XM4, 2.5 mA
-XMS0 D0 MG VSS VSS sg13_lv_nmos w=28u l=0.5u ng=14            ; one step, 0.175 mA
-XMS1 D1 MG VSS VSS sg13_lv_nmos w=56u l=0.5u ng=28
-XMS2 D2 MG VSS VSS sg13_lv_nmos w=112u l=0.5u ng=56
-XMS3 D3 MG VSS VSS sg13_lv_nmos w=224u l=0.5u ng=112
-XMS4 D4 MG VSS VSS sg13_lv_nmos w=448u l=0.5u ng=224
+XMM DM MG VSS VSS sg13_lv_nmos w=440u l=0.5u ng=220          ; 27.5 times XM4, 2.75 mA, so that a step is under 5% of the least current searched (3.5 mA at ff_cold)
+XMS0 D0 MG VSS VSS sg13_lv_nmos w=26u l=0.5u ng=13            ; one step, 0.16 mA
+XMS1 D1 MG VSS VSS sg13_lv_nmos w=52u l=0.5u ng=26
+XMS2 D2 MG VSS VSS sg13_lv_nmos w=104u l=0.5u ng=52
+XMS3 D3 MG VSS VSS sg13_lv_nmos w=208u l=0.5u ng=104
+XMS4 D4 MG VSS VSS sg13_lv_nmos w=416u l=0.5u ng=208
 
-* Segment switches onto SUM, 69 um a mA so that every mirror drain sits at the same voltage.
+* Segment switches onto SUM, 74 um a mA so that every mirror drain sits at the same voltage.
 * The minimum part's switch is always on and only matches the segments' drop.
-XSM DM VDD SUM VSS sg13_lv_nmos w=172u l=0.13u ng=86           ; about 40 mV at 2.5 mA
+XSM DM VDD SUM VSS sg13_lv_nmos w=204u l=0.13u ng=102          ; about 40 mV at 2.75 mA
 XS0 D0 T0 SUM VSS sg13_lv_nmos w=12u l=0.13u ng=6
 XS1 D1 T1 SUM VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XS2 D2 T2 SUM VSS sg13_lv_nmos w=48u l=0.13u ng=24

@@ -23,7 +23,7 @@ PROBE = """VP tankp vdd dc 0 ac 0.5
 VN tankn vdd dc 0 ac 0.5 180
 """
 
-RESET_TAIL = 12
+RESET_TAIL = 11
 TAIL_CODES = 32
 SWING_CODES = (0, 15)
 SWING_TUNES = (0.3, 0.6, 0.9)

@@ -16,7 +16,7 @@ module nartune_cal #(
     parameter int unsigned WINDOW_CYCLES = 16,
     parameter int unsigned READ_CYCLES = 2,
     parameter int unsigned VTUNE_SETTLE_CYCLES = 2,
-    parameter logic [4:0]  TAIL_RESET = 5'd12
+    parameter logic [4:0]  TAIL_RESET = 5'd11
 ) (
     input  logic       clk_ref,
     input  logic       clk_div,

@@ -50,7 +50,7 @@ module nartune_cal_reset_tb;
             if (outputs[i] === 1'bx || outputs[i] === 1'bz)
                 found++;
         unknowns = unknowns + found;
-        if (found == 0 && (band !== 4'd8 || tail !== 5'd12 || hold !== 1'b0 || done !== 1'b0 || count !== 8'd0))
+        if (found == 0 && (band !== 4'd8 || tail !== 5'd11 || hold !== 1'b0 || done !== 1'b0 || count !== 8'd0))
             wrong_values = wrong_values + 1;
         $display("%-36s band %b tail %b hold %b done %b count %b", label, band, tail, hold, done, count);
     endtask

@@ -14,7 +14,7 @@ module nartune_cal_tb;
     localparam int  TRIAL_CYCLES = 20;
     localparam int  SEARCH_WINDOWS = 4;
     localparam int  TAIL_CODES = 32;
-    localparam logic [4:0] TAIL_RESET_CODE = 5'd12;
+    localparam logic [4:0] TAIL_RESET_CODE = 5'd11;
 
     logic       clk_ref = 1'b0;
     logic       clk_div = 1'b0;

@@ -244,7 +244,7 @@ PLANTED_BUGS = {
     "tail_moves_in_band_search": ("tick  <= 5'd0;\n                        count <= edge_count;\n",
                                   "tick  <= 5'd0;\n                        count <= edge_count;\n"
                                   "                        tail  <= tail + 5'd1;\n", "typical"),
-    "wrong_reset_code": ("parameter logic [4:0]  TAIL_RESET = 5'd12", "parameter logic [4:0]  TAIL_RESET = 5'd13",
+    "wrong_reset_code": ("parameter logic [4:0]  TAIL_RESET = 5'd11", "parameter logic [4:0]  TAIL_RESET = 5'd13",
                          "reset_in_amplitude"),
 }
 
