@@ -36,7 +36,9 @@ VP tankp vdd dc 0 ac 0.5
 VN tankn vdd dc 0 ac 0.5 180
 
 .control
-foreach code 0 31 12
+* the reset code last, so that the AC run below is at it
+set reset_code = 12
+foreach code 0 31 $reset_code
   alterparam tail = $code
   reset
   op
@@ -50,5 +52,6 @@ let g_neg_ms = -1000 * real(-i(VP))
 let c_core_ff = 1e15 * imag(-i(VP)) / (2 * pi * 2.4e9)
 echo g_neg_ms = $&g_neg_ms
 echo c_core_ff = $&c_core_ff
+echo tail_code = $reset_code
 .endc
 .end
