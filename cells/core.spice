@@ -11,7 +11,7 @@ XM4 IREF IREF VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8         ; same L as the tai
 
 * mirror-gate filter
 XR1 IREF MG VSS rhigh w=0.5u l=31u                            ; 100 kohm
-XC1 VSS MG VSS VSS sg13_lv_nmos w=1020u l=10u ng=102          ; 120 pF, corner near 13 kHz; C sets the resistor's noise at 1 MHz
+XC1 VSS MG VSS VSS sg13_lv_nmos w=960u l=10u ng=48           ; 113 pF, corner near 14 kHz; C sets the resistor's noise at 1 MHz
 
 * tail mirror: a minimum part and five binary segments
 XMM DM MG VSS VSS sg13_lv_nmos w=400u l=0.5u ng=200          ; 25 times XM4, 2.5 mA

@@ -22,16 +22,24 @@ DRIVER_FINGERS = 4
 FIXED_CAP = 22.5         # XCF of bank
 LENGTH = 0.13
 
-# core sizes, as in cells/core.spice; two-micron fingers throughout
+# core sizes, as in cells/core.spice; two-micron fingers unless noted
 PAIR_FINGERS = 80        # XM1, XM2, each
-ENABLE_FINGERS = 80      # XM3
-REFERENCE_FINGERS = 4    # XM4
-MIRROR_FINGERS = 228     # XM5
 MIRROR_L = 0.5
-MIRROR_ROWS = 4
-COPY_NMOS_W = 2          # XM6
-COPY_NMOS_FINGERS = 1
-COPY_NMOS_L = 0.5
+REFERENCE_FINGERS = 8    # XM4
+# tail mirror drains and their fingers: XMM, then XMS0 to XMS4
+SEGMENTS = [("DM", 200), ("D0", 14), ("D1", 28), ("D2", 56), ("D3", 112), ("D4", 224)]
+MIRROR_ROWS = 8
+ROW_PITCH = 6.2
+# steering switches of each drain: gate to TAIL, gate to DUMP, fingers of each
+SWITCHES = [("DM", "ENP", "ENN", 43), ("D0", "T0P", "T0N", 3), ("D1", "T1P", "T1N", 6),
+            ("D2", "T2P", "T2N", 12), ("D3", "T3P", "T3N", 24), ("D4", "T4P", "T4N", 48)]
+DUMP_FINGERS = 160       # XMD
+FILTER_RES_L = 31        # XR1 (rhigh)
+CAP_DEVICES = 6          # XC1, drawn as six 8-finger devices of 20 um fingers
+CAP_FINGERS = 8
+CAP_L = 10
+COPY_W = 12.3            # XM6, XM6B, XM6C, each
+COPY_FINGERS = 6
 COPY_PMOS_W = 32         # XM7, XM8, each
 COPY_PMOS_FINGERS = 16
 COPY_PMOS_L = 1.0
@@ -512,82 +520,124 @@ def units(first, second, count_first, count_second):
     return order + [first] * count_first + [second] * count_second
 
 
+def spread(counts):
+    """Drain of each two-finger unit, every segment spread evenly along the sequence."""
+    slots = []
+    for name, units in counts.items():
+        slots += [((k + 0.5) / units, name) for k in range(units)]
+    return [name for _, name in sorted(slots)]
+
+
 def core(library, kit):
     top = library.new_cell("core")
     centre = (PAIR_FINGERS * 2 + 4) * 0.51 / 2 + 0.15
+    names = [name for name, _ in SEGMENTS]
 
-    # mirror rows, XM4 at the middle of the two inner rows, dummies at the ends
-    per_row = (MIRROR_FINGERS + REFERENCE_FINGERS) // 2 // MIRROR_ROWS
-    assert per_row * 2 * MIRROR_ROWS == MIRROR_FINGERS + REFERENCE_FINGERS
-    references = REFERENCE_FINGERS // 2
-    mirror_left = snap(centre - ((per_row + 2) * 2 * (MIRROR_L + 0.38) + 0.3) / 2)
-    rows = []
-    for index in range(MIRROR_ROWS):
-        y = index * 4.6
-        inner = index in (MIRROR_ROWS // 2 - 1, MIRROR_ROWS // 2)
-        holds = [False] * per_row
-        if inner and references:
-            holds[per_row // 2] = True
-            references -= 1
-        gates = ["D", "D"] + ["T"] * (2 * per_row) + ["D", "D"]
-        strips = ["via"] * 3
-        for reference in holds:
-            strips += ["up" if reference else "down", "via"]
-        strips += ["via"] * 2
+    # Mirror rows: the minimum part and the five segments share every row, spread evenly,
+    # with two dummies at each end. Each drain strip climbs on Metal2 to its own Metal3 track
+    # above the row.
+    order = spread({name: fingers // 2 for name, fingers in SEGMENTS})
+    sizes = [len(order) // MIRROR_ROWS + (1 if r < len(order) % MIRROR_ROWS else 0) for r in range(MIRROR_ROWS)]
+    mirror_left = snap(centre - ((max(sizes) + 2) * 2 * (MIRROR_L + 0.38) + 0.3) / 2)
+
+    def track(y, k):
+        return y + 3.0 + 0.5 * k
+
+    # a substrate tie across the middle of the array as well as above and below it (LU.b)
+    middle = MIRROR_ROWS // 2
+    rows, start = [], 0
+    for index, count in enumerate(sizes):
+        y = index * ROW_PITCH + (2.0 if index >= middle else 0.0)
+        drains = order[start:start + count]
+        start += count
+        gates = ["D", "D"] + ["T"] * (2 * count) + ["D", "D"]
+        strips = ["down"] * 3
+        for _ in drains:
+            strips += ["via", "down"]
+        strips += ["down"] * 2
         row = Row(top, kit, "nmos", 2.0, MIRROR_L, gates, strips, mirror_left, y)
-        row.channel("Metal2")
-        low, high = row.spans["B"]
-        for metal in ("Metal1", "Metal2", "Metal3"):
-            box(top, metal, low, y - 1.2, high, y - 0.43)
-        via(top, "Metal1", low, y - 1.2, high, y - 0.43)
-        via(top, "Metal2", low, y - 1.2, high, y - 0.43)
-        low, high = row.spans["T"]
-        box(top, "Metal1", low, y + 2.43, high, y + 2.95)
+        for i, name in enumerate(drains):
+            x, ty = row.strip(3 + 2 * i), track(y, names.index(name))
+            box(top, "Metal2", x - 0.125, y + 1.9, x + 0.125, ty + 0.29)
+            box(top, "Metal2", x - 0.145, ty, x + 0.145, ty + 0.29)
+            box(top, "Via2", x - 0.095, ty + 0.05, x + 0.095, ty + 0.24)
+        for k in range(len(names)):
+            box(top, "Metal3", row.left - 0.3, track(y, k), row.right + 0.3, track(y, k) + 0.29)
         rows.append(row)
-    assert references == 0
 
-    # substrate ties above and below the mirror
-    span = (-2.0, 2 * centre + 2.0)
-    strip_width = um(round(span[1] - span[0], 3))
-    tie = kit("ptap1", w=strip_width, l="1u")
-    ties = (-2.7, rows[-1].y + 3.5)
-    for y in ties:
-        top.add(gdstk.Reference(tie, (span[0], y)))
-
-    # straps on Metal4: IREF, MIRROR, VSS
-    straps = {"IREF": centre - 8.0, "MIRROR": centre, "VSS": centre + 8.0}
+    # VSS on Metal2 west of the rows, from the source bars and the substrate ties
+    vss_x = (mirror_left - 2.6, mirror_left - 1.8)
     for row in rows:
-        x = straps["IREF"]
-        stack(top, "Metal1", "Metal4", x - 0.4, row.y + 2.43, x + 0.4, row.y + 2.95)
-        x = straps["MIRROR"]
-        box(top, "Metal4", x - 0.4, row.y - 1.2, x + 0.4, row.y - 0.43)
-        via(top, "Metal3", x - 0.4, row.y - 1.2, x + 0.4, row.y - 0.43)
-        x = straps["VSS"]
-        stack(top, "Metal2", "Metal4", x - 0.4, row.y + 0.6, x + 0.4, row.y + 1.4)
-    for y in ties:
-        x = straps["VSS"]
-        stack(top, "Metal1", "Metal4", x - 0.4, y + 0.1, x + 0.4, y + 0.9)
+        low = row.spans["B"][0]
+        box(top, "Metal1", vss_x[0], row.y - 1.0, vss_x[1], row.y - 0.43)
+        box(top, "Metal1", vss_x[1], row.y - 0.69, low, row.y - 0.43)
+        via(top, "Metal1", vss_x[0], row.y - 1.0, vss_x[1], row.y - 0.43)
+    east = max(row.right for row in rows) + 1.0
+    tie = kit("ptap1", w=um(round(east - vss_x[0], 3)), l="1u")
+    ties = (-2.7, rows[-1].y + 6.0)
+    top.add(gdstk.Reference(tie, (vss_x[0], ties[1])))
+    top.add(gdstk.Reference(tie, (vss_x[0], rows[middle - 1].y + 6.0)))
+    for y in ties + (rows[middle - 1].y + 6.0,):
+        stack(top, "Metal1", "Metal2", vss_x[0], y + 0.1, vss_x[1], y + 0.9)
+    box(top, "Metal2", vss_x[0], ties[0] + 0.1, vss_x[1], ties[1] + 0.9)
 
-    # enable switch, EN bar above, TAIL through Metal2 and Metal3, MIRROR below
-    switch_y = rows[-1].y + 6.8
-    gates = ["T"] * ENABLE_FINGERS
-    strips = ["via" if j % 2 == 0 else "down" for j in range(ENABLE_FINGERS + 1)]
-    switch_left = centre - (ENABLE_FINGERS * 0.51 + 0.3) / 2
-    enable = Row(top, kit, "nmos", 2.0, LENGTH, gates, strips, snap(switch_left), switch_y)
-    low, high = enable.spans["B"]
-    for metal in ("Metal1", "Metal2", "Metal3"):
-        box(top, metal, low, switch_y - 1.8, high, switch_y - 0.43)
-    via(top, "Metal1", low, switch_y - 1.8, high, switch_y - 0.69)
-    via(top, "Metal2", low, switch_y - 1.8, high, switch_y - 0.43)
-    x = straps["MIRROR"]
-    box(top, "Metal4", x - 0.4, rows[0].y - 1.2, x + 0.4, switch_y - 0.43)
-    via(top, "Metal3", x - 0.4, switch_y - 1.8, x + 0.4, switch_y - 0.43)
-    box(top, "Metal1", -6.0, enable.top_bar[0], enable.spans["T"][1], enable.top_bar[1])
-    label(top, "Metal1", "EN", -5.8, (enable.top_bar[0] + enable.top_bar[1]) / 2)
+    # MG on Metal4 over a source strip near the west end of every row
+    mg_x = rows[0].strip(8)
+    for row in rows:
+        stack(top, "Metal1", "Metal4", mg_x - 0.3, row.y + 2.36, mg_x + 0.3, row.y + 2.76)
+    box(top, "Metal4", mg_x - 0.3, rows[0].y + 2.36, mg_x + 0.3, rows[-1].y + 2.76)
+
+    # dump load XMD: gates and drains on the VDD bar above, DUMP through Metal2 and Metal3
+    dump_y = rows[-1].y + 8.0
+    gates = ["T"] * DUMP_FINGERS
+    strips = ["via" if j % 2 == 0 else "up" for j in range(DUMP_FINGERS + 1)]
+    dump = Row(top, kit, "nmos", 2.0, LENGTH, gates, strips, snap(centre - (DUMP_FINGERS * 0.51 + 0.3) / 2), dump_y)
+
+    # Steering switches, a column each: the DUMP switch below with its gate bar at the foot,
+    # the TAIL switch above with its gate bar at the head, and the shared drain between them.
+    lower_y = dump_y + 4.2
+    upper_y = lower_y + 3.6
+    width = sum(fingers * 0.51 + 0.3 for *_, fingers in SWITCHES) + 1.2 * (len(SWITCHES) - 1)
+    x = snap(centre - width / 2)
+    lower, upper, straps = [], [], {}
+    for drain, tail_gate, dump_gate, fingers in SWITCHES:
+        gates = ["B"] * fingers
+        strips = ["via" if j % 2 == 0 else "up" for j in range(fingers + 1)]
+        below = Row(top, kit, "nmos", 2.0, LENGTH, gates, strips, x, lower_y)
+        gates = ["T"] * fingers
+        strips = ["via" if j % 2 == 0 else "down" for j in range(fingers + 1)]
+        above = Row(top, kit, "nmos", 2.0, LENGTH, gates, strips, x, upper_y)
+        low = min(below.spans["T"][0], above.spans["B"][0])
+        high = max(below.spans["T"][1], above.spans["B"][1])
+        box(top, "Metal1", low, lower_y + 2.43, high, upper_y - 0.43)
+        low, high = above.spans["T"]
+        label(top, "Metal1", tail_gate, (low + high) / 2, upper_y + 2.56)
+        low, high = below.spans["B"]
+        label(top, "Metal1", dump_gate, (low + high) / 2, lower_y - 0.56)
+
+        # drain strap on Metal4 down to the drain's tracks, clear of the MG strap
+        strap = (below.left + below.right) / 2
+        if abs(strap - mg_x) < 1.2:
+            strap = mg_x + 1.2 if mg_x + 1.5 < below.right else mg_x - 1.2
+        stack(top, "Metal1", "Metal4", strap - 0.3, lower_y + 2.6, strap + 0.3, upper_y - 0.6)
+        k = names.index(drain)
+        box(top, "Metal4", strap - 0.25, track(rows[0].y, k), strap + 0.25, upper_y - 0.6)
+        for row in rows:
+            via(top, "Metal3", strap - 0.25, track(row.y, k), strap + 0.25, track(row.y, k) + 0.29)
+        lower.append(below)
+        upper.append(above)
+        x = snap(below.right + 0.15 + 1.2)
+
+    # DUMP on Metal3 over XMD and the lower switches, joined at both ends
+    west, east = -3.5, 2 * centre + 3.5
+    for row in [dump] + lower:
+        row.channel("Metal3", west, east)
+    for x in (west, east - 1.5):
+        box(top, "Metal3", x, dump_y + 0.1, x + 1.5, lower_y + 1.9)
 
     # cross-coupled pair in ABBA units between dummies; XM1 drains up to TANKP and gates on
     # the TANKN bar below, XM2 the other way round
-    pair_y = switch_y + 7.0
+    pair_y = upper_y + 7.0
     order = units("A", "B", PAIR_FINGERS // 2, PAIR_FINGERS // 2)
     gates = ["D", "D"] + [g for unit in order for g in (("B", "B") if unit == "A" else ("T", "T"))] + ["D", "D"]
     strips = ["via"] * 3
@@ -596,13 +646,12 @@ def core(library, kit):
     strips += ["via"] * 2
     pair = Row(top, kit, "nmos", 2.0, LENGTH, gates, strips, 0.0, pair_y)
 
-    # TAIL on Metal3 over both channels, joined round the ends of the TANKN bus. Metal2 is
-    # kept to the source strips, away from the drains.
-    west, east = -3.5, pair.right + 3.5
-    for row in (pair, enable):
+    # TAIL on Metal3 over the pair and the upper switches, joined round the ends of the TANKN
+    # bus. Metal2 is kept to the source strips, away from the drains.
+    for row in [pair] + upper:
         row.channel("Metal3", west, east)
     for x in (west, east - 1.5):
-        box(top, "Metal3", x, switch_y + 0.1, x + 1.5, pair_y + 1.9)
+        box(top, "Metal3", x, upper_y + 0.1, x + 1.5, pair_y + 1.9)
 
     # Tank buses: Metal5 and TopMetal1 fed from the Metal1 bars through small stacks every
     # 2 um. Full Metal1 to Metal4 plates here put 40 fF more on each tank node, most of it
@@ -620,22 +669,91 @@ def core(library, kit):
         via(top, "TopMetal1", x, bottom, x + 6.0, bottom + 3.07 if name == "TANKP" else pair_y - 0.43)
         label(top, "TopMetal2", name, x + 3.0, north - 0.5)
 
-    # bias copy: XM6 beside the mirror, XM7 and XM8 below it in their own well
-    gates = ["T"] * COPY_NMOS_FINGERS
-    strips = ["via" if j % 2 == 0 else "down" for j in range(COPY_NMOS_FINGERS + 1)]
-    copy_left = snap(mirror_left - COPY_NMOS_FINGERS * (COPY_NMOS_L + 0.38) - 3.0)
-    copy = Row(top, kit, "nmos", COPY_NMOS_W / COPY_NMOS_FINGERS, COPY_NMOS_L, gates, strips, copy_left, 0.0)
-    copy.channel("Metal2", copy.left - 0.3, rows[0].left)
-    low, high = copy.spans["B"]
-    box(top, "Metal1", low, -1.2, high, -0.43)
-    x = (low + high) / 2
-    stack(top, "Metal1", "Metal3", x - 0.4, -1.2, x + 0.4, -0.43)
-    low, high = copy.spans["T"]
-    iref_y = (copy.width + 0.43, copy.width + 0.95)
-    box(top, "Metal1", low, iref_y[0], high, iref_y[1])
-    stack(top, "Metal1", "Metal4", x - 0.4, iref_y[0], x + 0.4, iref_y[1])
-    box(top, "Metal4", x - 0.4, iref_y[0], straps["IREF"] + 0.4, iref_y[1])
+    # reference diode XM4 and the bias copy XM6, XM6B, XM6C west of the rows, IREF on the
+    # gate bars; the copy's three devices run in series from PDIODE at the west end to VSS
+    copy_width = COPY_FINGERS * (MIRROR_L + 0.38) + 0.3
+    diode_width = REFERENCE_FINGERS * (MIRROR_L + 0.38) + 0.3
+    x = snap(vss_x[0] - 1.5 - diode_width - 3 * (copy_width + 1.5))
+    copies = []
+    for _ in range(3):
+        gates = ["T"] * COPY_FINGERS
+        strips = ["down" if j % 2 == 0 else "via" for j in range(COPY_FINGERS + 1)]
+        row = Row(top, kit, "nmos", COPY_W / COPY_FINGERS, MIRROR_L, gates, strips, x, 2.0 - COPY_W / COPY_FINGERS)
+        row.channel("Metal2")
+        copies.append(row)
+        x = snap(row.right + 0.15 + 1.5)
+    gates = ["T"] * REFERENCE_FINGERS
+    strips = ["down" if j % 2 == 0 else "up" for j in range(REFERENCE_FINGERS + 1)]
+    diode = Row(top, kit, "nmos", 2.0, MIRROR_L, gates, strips, x, 0.0)
+    box(top, "Metal1", copies[0].spans["T"][0], 2.43, diode.spans["T"][1], 2.69)
+    label(top, "Metal1", "IREF", (diode.spans["T"][0] + diode.spans["T"][1]) / 2, 2.56)
 
+    # source bars: XM6 on S1, XM6B on S2, XM6C and XM4 on VSS, each source bar to the
+    # drain channel of the next device east on Metal2
+    for row in copies + [diode]:
+        low, high = row.spans["B"]
+        box(top, "Metal1", low, row.y - 1.0, high, row.y - 0.43)
+    box(top, "Metal1", copies[2].spans["B"][0], -1.0, vss_x[1], -0.43)
+    for first, second in ((copies[0], copies[1]), (copies[1], copies[2])):
+        x = second.left - 0.3
+        box(top, "Metal2", x - 0.3, -1.0, x + 0.3, second.y + second.width - 0.1)
+        high = first.spans["B"][1]
+        box(top, "Metal2", high - 0.6, -1.0, x + 0.3, -0.43)
+        via(top, "Metal1", high - 0.6, -1.0, high, -0.43)
+
+    # filter resistor XR1 above XM4, IREF at its foot and MG at its head
+    resistor_x = snap((diode.spans["T"][0] + diode.spans["T"][1]) / 2 - 0.25)
+    resistor_y = 3.5
+    top.add(gdstk.Reference(kit("rhigh", w="0.5u", l=um(FILTER_RES_L), b="0"), (resistor_x, resistor_y)))
+    box(top, "Metal1", resistor_x + 0.02, 2.43, resistor_x + 0.48, resistor_y - 0.15)
+    head = resistor_y + FILTER_RES_L + 0.15
+
+    # filter capacitor XC1: six devices in a column further west, MG on their gate bars and
+    # a Metal2 strap east of them, VSS on their source bars and a Metal2 strap west of them
+    cap_width = CAP_FINGERS * (CAP_L + 0.38) + 0.3
+    cap_east = snap(copies[0].left - 0.15 - 4.0)
+    cap_x = snap(cap_east - cap_width)
+    mg_strap = (cap_east + 1.0, cap_east + 1.8)
+    cap_vss = (cap_x - 2.6, cap_x - 1.8)
+    # The bottom substrate tie runs under the copy and the capacitors too, and a tie sits
+    # between each pair of capacitors, so that no active area lies 20 um from a tie (LU.b).
+    bottom_tie = kit("ptap1", w=um(round(east - cap_vss[0], 3)), l="1u")
+    top.add(gdstk.Reference(bottom_tie, (cap_vss[0], ties[0])))
+    cap_tie = kit("ptap1", w=um(round(mg_strap[0] - 0.5 - cap_vss[0], 3)), l="1u")
+    caps = []
+    for index in range(CAP_DEVICES):
+        y = -0.5 + index * 24.0
+        top.add(gdstk.Reference(cap_tie, (cap_vss[0], y + 21.6)))
+        stack(top, "Metal1", "Metal2", cap_vss[0], y + 21.7, cap_vss[1], y + 22.5)
+        cap = Row(top, kit, "nmos", 20.0, CAP_L, ["T"] * CAP_FINGERS, ["down"] * (CAP_FINGERS + 1), cap_x, y)
+        low, high = cap.spans["T"]
+        box(top, "Metal1", high, y + 20.43, mg_strap[1], y + 20.69)
+        box(top, "Metal1", mg_strap[0], y + 20.43, mg_strap[1], y + 21.0)
+        via(top, "Metal1", mg_strap[0], y + 20.43, mg_strap[1], y + 21.0)
+        low, high = cap.spans["B"]
+        box(top, "Metal1", cap_vss[0], y - 0.69, low, y - 0.43)
+        box(top, "Metal1", cap_vss[0], y - 1.0, cap_vss[1], y - 0.43)
+        via(top, "Metal1", cap_vss[0], y - 1.0, cap_vss[1], y - 0.43)
+        caps.append(cap)
+    box(top, "Metal2", mg_strap[0], caps[0].y + 20.43, mg_strap[1], caps[-1].y + 21.0)
+    box(top, "Metal2", cap_vss[0], caps[0].y - 1.0, cap_vss[1], max(caps[-1].y - 0.43, ties[1] + 0.9))
+
+    # MG: the resistor's head to the strap on Metal1, the rows' strap to it on Metal5
+    box(top, "Metal1", mg_strap[0], head, resistor_x + 0.48, head + 0.26)
+    box(top, "Metal1", mg_strap[0], head - 0.2, mg_strap[1], head + 0.46)
+    via(top, "Metal1", mg_strap[0], head - 0.2, mg_strap[1], head + 0.46)
+    mg_y = rows[4].y + 2.36
+    stack(top, "Metal4", "Metal5", mg_x - 0.3, mg_y, mg_x + 0.3, mg_y + 0.4)
+    stack(top, "Metal2", "Metal5", mg_strap[0], mg_y - 0.2, mg_strap[1], mg_y + 0.6)
+    box(top, "Metal5", mg_strap[0], mg_y - 0.2, mg_x + 0.3, mg_y + 0.6)
+
+    # VSS from the capacitors' strap to the top tie on Metal3
+    y = ties[1]
+    stack(top, "Metal2", "Metal3", cap_vss[0], y + 0.1, cap_vss[1], y + 0.9)
+    stack(top, "Metal1", "Metal3", vss_x[0], y + 0.1, vss_x[1], y + 0.9)
+    box(top, "Metal3", cap_vss[0], y + 0.1, vss_x[1], y + 0.9)
+
+    # bias copy's PMOS pair XM7 and XM8 below the rows in their own well
     gates = ["T"] * (2 * COPY_PMOS_FINGERS)
     strips = ["via"]
     for unit in units("A", "B", COPY_PMOS_FINGERS // 2, COPY_PMOS_FINGERS // 2):
@@ -658,20 +776,27 @@ def core(library, kit):
     box(top, "Metal2", x - 0.3, tap_y + 0.1, x + 0.3, well_y + 1.0)
     label(top, "Metal2", "VDD", x, well_y + 1.0)
 
-    # PDIODE from the drain of XM6 round to the gates of XM7 and XM8
-    x = (copy.spans["B"][0] + copy.spans["B"][1]) / 2
+    # PDIODE from XM6's drain channel down to the gates of XM7 and XM8 on Metal3
+    x = copies[0].left - 0.3
     gate_y = well_y + width + 0.43
-    box(top, "Metal3", x - 0.4, gate_y, x + 0.4, -0.43)
-    box(top, "Metal3", x - 0.4, gate_y, source.spans["T"][0] + 0.8, gate_y + 0.52)
+    stack(top, "Metal2", "Metal3", x - 0.3, copies[0].y + 0.1, x + 0.3, copies[0].y + copies[0].width - 0.1)
+    box(top, "Metal3", x - 0.3, gate_y, x + 0.3, copies[0].y + 0.5)
+    box(top, "Metal3", x - 0.3, gate_y, source.spans["T"][0] + 0.8, gate_y + 0.52)
     stack(top, "Metal1", "Metal3", source.spans["T"][0], gate_y, source.spans["T"][0] + 0.8, gate_y + 0.52)
 
-    # straps, with the IREF and VSS ports
-    x = straps["IREF"]
-    box(top, "Metal4", x - 0.4, min(iref_y[0], rows[0].y + 2.43), x + 0.4, max(iref_y[1], rows[-1].y + 2.95))
-    label(top, "Metal4", "IREF", x, rows[-1].y + 2.7)
-    x = straps["VSS"]
-    box(top, "Metal4", x - 0.4, ties[0] + 0.1, x + 0.4, ties[1] + 0.9)
-    label(top, "Metal4", "VSS", x, ties[1] + 0.5)
+    # VDD of XMD: its bar west to a Metal4 strap, down to the tap and across on Metal5
+    low, high = dump.spans["T"]
+    vdd_x = (west - 3.0, west - 2.2)
+    box(top, "Metal1", vdd_x[0], dump_y + 2.43, low, dump_y + 2.95)
+    stack(top, "Metal1", "Metal4", vdd_x[0], dump_y + 2.43, vdd_x[1], dump_y + 2.95)
+    box(top, "Metal4", vdd_x[0], tap_y + 0.1, vdd_x[1], dump_y + 2.95)
+    stack(top, "Metal4", "Metal5", vdd_x[0], tap_y + 0.1, vdd_x[1], tap_y + 0.9)
+    x = source.right + 0.8
+    stack(top, "Metal2", "Metal5", x - 0.3, tap_y + 0.1, x + 0.3, tap_y + 0.9)
+    box(top, "Metal5", vdd_x[0], tap_y + 0.1, x + 0.3, tap_y + 0.9)
+
+    # VSS port on the west strap
+    label(top, "Metal2", "VSS", (vss_x[0] + vss_x[1]) / 2, ties[1] + 0.5)
     return top
 
 
