@@ -127,7 +127,7 @@ RTAIL4 tail4_src tail4 100
 .param t_kick = {(1 - settled) * t_en}
 IKICK tankp tankn pwl(0 0 {t_kick + 0.1n} 0 {t_kick + 0.2n} 4m {t_kick + 0.4n} 4m {t_kick + 0.5n} 0)
 
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-3
 .control
 * The search from the reset code 12: trial 16 dropped, 8 kept, then 12, 10 and 9 dropped.
 * Every bit turns on and off on this path.
