@@ -40,9 +40,9 @@ XD4 D4 T4N DUMP VSS sg13_lv_nmos w=96u l=0.13u ng=48
 XMD VDD VDD DUMP VSS sg13_lv_nmos w=320u l=0.13u ng=160        ; DUMP within about 0.13 V of TAIL at codes 0 to 30 with the tank running
 
 * varactor bias copy, 25 uA sourced into IVB
-XM6 PDIODE IREF S1 VSS sg13_lv_nmos w=12.3u l=0.5u ng=6         ; three in series act as 12.3u by 1.5u, 18 um2, with the short-L threshold of XM4
-XM6B S1 IREF S2 VSS sg13_lv_nmos w=12.3u l=0.5u ng=6
-XM6C S2 IREF VSS VSS sg13_lv_nmos w=12.3u l=0.5u ng=6
+XM6 PDIODE IREF S1 VSS sg13_lv_nmos w=11.82u l=0.5u ng=6         ; three in series act as 11.8u by 1.5u, 17.7 um2, with the short-L threshold of XM4
+XM6B S1 IREF S2 VSS sg13_lv_nmos w=11.82u l=0.5u ng=6
+XM6C S2 IREF VSS VSS sg13_lv_nmos w=11.82u l=0.5u ng=6
 XM7 PDIODE PDIODE VDD VDD sg13_lv_pmos w=32u l=1u ng=16
 XM8 IVB PDIODE VDD VDD sg13_lv_pmos w=32u l=1u ng=16          ; weak inversion, 130 mV of margin with VB at 0.9 V and VDD at 1.08 V
 
