@@ -130,13 +130,13 @@ let kelvin = $temp + 273.15
 noise v(sense) VNOISE dec 10 1e4 1e6
 setplot noise1
 let spectrum = onoise_spectrum
-let i_10khz_pa = 1e12 * spectrum[0]
-let i_100khz_pa = 1e12 * spectrum[10]
-let i_1mhz_pa = 1e12 * spectrum[20]
 if length(spectrum) ne 21
   echo error: the noise sweep did not give 21 points
   quit 1
 end
+let i_10khz_pa = 1e12 * spectrum[0]
+let i_100khz_pa = 1e12 * spectrum[10]
+let i_1mhz_pa = 1e12 * spectrum[20]
 echo i_10khz_pa = $&i_10khz_pa
 echo i_100khz_pa = $&i_100khz_pa
 echo i_1mhz_pa = $&i_1mhz_pa
@@ -154,6 +154,10 @@ noise v(rcheck) VNOISE lin 2 1e5 2e5
 setplot noise1
 let rhigh_noise_ratio = onoise_spectrum[0] / sqrt(4 * boltzmann * kelvin * $resistance)
 echo rhigh_noise_ratio = $&rhigh_noise_ratio
+if rhigh_noise_ratio lt 0.5
+  echo error: the rhigh of the kit makes too little noise in .noise, so the filter share is missing
+  quit 1
+end
 setplot const
 destroy all
 

@@ -77,10 +77,11 @@ VCLKREF clkref_src 0 pulse(0 {vddd} 15n 100p 100p 9.9n 20n)
 RCLKREF clkref_src clkref 100
 
 * EN rises at t_en, or is high from the DC state when settled = 1. The tail code then steps
-* through c0 to c6, one step on each 20 ns reference edge from t_first, as the search does.
+* through c0 to c6, one step on each rising edge of the 50 MHz reference from t_first, as the
+* search does.
 .param settled = 0
 .param t_en = 5n
-.param t_first = 45n
+.param t_first = 55n
 .param c0 = 12
 .param c1 = 12
 .param c2 = 12
@@ -136,7 +137,7 @@ set codes = ( 16 8 12 10 9 8 )
 set visited = ( $reset_code 16 8 10 9 )
 let h = 20p
 let t_en = 5n
-let t_first = 45n
+let t_first = 55n
 let t_window = t_first + 200n
 let t_stop = t_window + 8n
 let reference = vector(32) * 0 - 1
