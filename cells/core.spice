@@ -21,9 +21,9 @@ XMS2 D2 MG VSS VSS sg13_lv_nmos w=104u l=0.5u ng=52
 XMS3 D3 MG VSS VSS sg13_lv_nmos w=208u l=0.5u ng=104
 XMS4 D4 MG VSS VSS sg13_lv_nmos w=416u l=0.5u ng=208
 
-* Segment switches onto SUM, 74 um a mA so that every mirror drain sits at the same voltage.
+* Segment switches onto SUM, 63 to 74 um a mA so that the mirror drains sit within a few mV.
 * The minimum part's switch is always on and only matches the segments' drop.
-XSM DM VDD SUM VSS sg13_lv_nmos w=204u l=0.13u ng=102          ; about 40 mV at 2.75 mA
+XSM DM VDD SUM VSS sg13_lv_nmos w=172u l=0.13u ng=86           ; about 45 mV at 2.75 mA
 XS0 D0 T0 SUM VSS sg13_lv_nmos w=12u l=0.13u ng=6
 XS1 D1 T1 SUM VSS sg13_lv_nmos w=24u l=0.13u ng=12
 XS2 D2 T2 SUM VSS sg13_lv_nmos w=48u l=0.13u ng=24
