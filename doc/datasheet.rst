@@ -1,14 +1,15 @@
 Nartune datasheet
 =================
 
-Nartune is a 2.4 GHz LC VCO with its own band search, for the clock PLL of an
-accelerator chip on IHP SG13G2. It runs from 1.2 V thin-oxide devices only. After a
-start-up search of about 2 us, 2.4 GHz lies inside the PLL's locked window of VTUNE
-(0.3 to 0.9 V) at any process corner from 1.08 to 1.32 V and -40 to 125 C.
+Nartune is a 2.4 GHz LC VCO with its own amplitude and band search, for the clock PLL of
+an accelerator chip on IHP SG13G2. It runs from 1.2 V thin-oxide devices only. After a
+start-up search of about 2 us, the tank swings within 0.45 to 1.5 V peak differential and
+2.4 GHz lies inside the PLL's locked window of VTUNE (0.3 to 0.9 V) at any process corner
+from 1.08 to 1.32 V and -40 to 125 C.
 
 The core, bank and varactor are drawn, and every whole-IP figure below is simulated on
-their extracted netlists (capacitance only) with the coil, buffer and prescaler as
-schematics. A model in Python, whose parameters come from block runs at the same corner,
+their extracted netlists (capacitance only) with the coil, detector, buffer and prescaler
+as schematics. A model in Python, whose parameters come from block runs at the same corner,
 gives the phase-noise estimate and the frequency of every code, and the band search logic
 goes through the kit's stock OpenROAD flow.
 
@@ -16,9 +17,13 @@ Operation
 ---------
 
 The core is an NMOS cross-coupled pair on a centre-tapped 2 nH coil whose centre tap
-sits on VDD. Its tail is a 57:1 NMOS mirror fed with 100 uA at IREF, switched by EN
-through a series NMOS while the mirror gate stays biased, so the tail turns on within
-a nanosecond. A 4-bit bank of 15 equal switched cap_cmim units sets the band. Each unit
+sits on VDD. Its tail is an NMOS mirror of a 100 uA reference at IREF, made of a minimum
+part of 2.8 mA and five binary segments of 0.16 mA a step (tt), so the tail code
+TAIL[4:0] sets 2.8 to 7.8 mA. The mirror's gates sit behind 100 kOhm of rhigh and 113 pF of
+MOS capacitance, a corner near 14 kHz that keeps the reference's own noise out of the tank.
+Each segment switches onto a shared node, and EN steers that node's current either into the
+pair or into a dump device held near the pair's tail voltage, so enabling the core moves no
+mirror drain. A segment whose bit is low is open and draws nothing. A 4-bit bank of 15 equal switched cap_cmim units sets the band. Each unit
 is two capacitors and a differential NMOS switch. Each plate has its own rhigh divider,
 50 kOhm to VSS and 33 kOhm to its bit's node, which an 8 um PMOS pulls to VDD while the bit
 is off and an NMOS pulls to VSS while it is on. An off plate therefore sits at 0.6 VDD
@@ -51,27 +56,77 @@ copy of the first stage so that both tank nodes see the same load.
 Power-up and timing
 -------------------
 
-The supply comes first, then IREF. EN may rise once IREF has run for 20 us, because VB
-charges its 120 pF reservoir and the varactor gates from the 25 uA copy, and the gates must
-be within 10 mV of VB when the tank starts. The tank reaches its swing within about 12 ns of
-EN, and DIV8 runs from then on. The PLL's controller then releases ``rst_n`` and pulses
-``start``, forces VTUNE while ``hold`` is high, and asserts ``ready`` once VTUNE has settled.
+The supply comes first, then IREF. EN may rise once IREF has run for 90 us, because the
+mirror's gate filter settles to 1% of the tail in 52 to 87 us over the corners, and VB
+charges its 120 pF reservoir and the varactor gates from the 25 uA copy within the first
+20 us. The tank reaches its swing within about 12 ns of EN at the reset tail code, and DIV8
+runs from then on. The PLL's controller then releases ``rst_n`` and pulses ``start``,
+forces VTUNE while ``hold`` is high, and asserts ``ready`` once VTUNE has settled.
 When ``done`` rises, ``band`` holds the chosen code and the PLL may close its loop.
 
 ==============================================  ===========  ====================================
 Requirement                                     Value        Reason
 ==============================================  ===========  ====================================
-IREF at 100 uA before EN rises                  >= 20 us     VB charges 120 pF from 25 uA
+IREF at 100 uA before EN rises                  >= 90 us     the tail's gate filter settles
 ``rst_n`` released                              on clk_ref   the logic has no reset synchroniser
 ``ready`` after ``hold`` rises                  >= 150 ns    gates settle after the VTUNE step
 VTUNE while acquiring                           0 to VDD     the 0.3 to 0.9 V window is for lock
 ==============================================  ===========  ====================================
 
-The first window opens 4 reference cycles after ``ready`` (two for its synchroniser and
-two for the bank), 230 ns after ``hold`` at the earliest. ``start`` is taken as synchronous
+The amplitude search takes 12 reference cycles after ``hold`` rises, and the first band
+window opens once it is over and ``ready`` has passed its synchroniser, 4 reference cycles
+after ``ready`` at the earliest. ``start`` is taken as synchronous
 to clk_ref. A second ``start`` during a search abandons it and starts again from code 8, and
-``rst_n`` asserted at any time returns every output to its reset value (band 8, ``hold``,
-``done`` and ``count`` low), as the logic bench checks.
+``rst_n`` asserted at any time returns every output to its reset value (band 8, tail 11,
+``hold``, ``done`` and ``count`` low), as the logic bench checks.
+
+Amplitude loop
+--------------
+
+With a fixed tail the swing would span nearly 4 to 1 over process, supply, band code and
+VTUNE, from 0.43 V at ss_hot, code 15, to 1.61 V at ff_cold, code 0, where the pair would
+see more than the kit's 1.6 V. The logic therefore sets the tail once at power-up and
+freezes it with the band code. A continuous loop would keep moving the tail current, and
+through the varactor's C-V spread the frequency, while the PLL runs.
+
+The detector (``amp_detect``) has two NMOS source followers on TANKP and TANKN onto a
+1.2 pF hold capacitor, which a 50 uA copy of IREF bleeds, so the held level follows a
+falling swing within a few ns. The bleed current through 6.9 kOhm of rppd sets the threshold.
+A replica follower at the tank's own mean (taken through 2 x 20 kOhm of rhigh) gives the
+reference level. A clocked comparator decides on each rising edge of clk_ref, and a latch of
+kit cells holds the decision as AMP_HIGH until the next edge. AMP_HIGH is high when the swing
+is above the threshold, about 0.85 V peak differential at tt. The detector draws 211 uA and
+puts 28.6 fF on each tank node.
+
+After ``start`` the logic holds band code 8, waits 2 reference cycles for VTUNE to settle
+at 0.6 V, and then runs a successive approximation of the tail code from the top bit down.
+Each trial code is set on a rising edge of clk_ref, the comparator decides on the next
+edge, and the logic reads AMP_HIGH on the edge after that, so a bit takes 2 cycles and the
+search 12 cycles in all. A bit is kept while AMP_HIGH is low, so the search ends on the
+largest code whose swing is still under the threshold. The search runs in the wait between
+``hold`` and ``ready``. With ``ready`` 150 ns after ``hold`` the band search ends 60 ns
+later than it would without it.
+
+Before the first search, and after a reset, the tail code is 11 (4.9 mA at ff_cold). The
+reset code is chosen so that the swing from EN until the search is over stays within the
+stress limit at ff_cold, code 0, VTUNE 0.9 V, and start-up at ss_hot still takes @@STARTUP_SSHOT@@ ns.
+
+============================  ==================  =============================================
+Item                          Value               Source
+============================  ==================  =============================================
+Tail code range               0 to 31             2.8 to 7.8 mA at tt, 3.0 to 8.3 at ff_cold
+Tail step                     0.16 mA (tt)        4.8% of the least searched current (ff_cold)
+Swing at code 8, 0.6 V        @@AMP_SWING@@       ``ampsearch``, every corner
+Swing, codes 0 and 15         @@SWING_RANGE@@     ``range``, 0.3 and 0.9 V, every corner
+Largest device voltage        @@STRESS@@          ``stress``, EN through the search
+Tail after a step             @@TAIL_SETTLE@@     ``tail_settle``, against 1%
+============================  ==================  =============================================
+
+The temperature still moves the swing after calibration, because the codes stay frozen.
+The ``drift`` bench takes the codes that the searches find at 27 C and runs the chosen band
+at VTUNE 0.3 and 0.9 V at -40 and 125 C. The swing then spans @@DRIFT_SWING@@, inside the
+0.45 to 1.5 V that the rows allow. A tail whose minimum part rose with temperature like the
+coil's loss would widen that margin, at the cost of a temperature-dependent reference.
 
 Band search
 -----------
@@ -107,13 +162,16 @@ EN         input      oscillator enable, active high
 HOLD       input      ``hold`` of the band search, closes the varactor gate reset
 VTUNE      input      fine tuning, 0.3 to 0.9 V locked, about 23 pF behind 51 Ohm
 BAND[3:0]  input      band code from the search, 0 is the highest band
+TAIL[4:0]  input      tail code from the search, 0 is the least current
+CLKREF     input      clk_ref, the comparator's clock
+AMP_HIGH   output     swing above the detector's threshold, held for a clk_ref cycle
 CLKP/CLKN  output     full-swing clocks at the VCO frequency
 DIV8       output     CLKP divided by 8
 =========  =========  ===================================================
 
-The band search ``nartune_cal`` has the inputs ``clk_ref``, ``clk_div`` (DIV8),
-``rst_n``, ``start`` and ``ready``, and the outputs ``band[3:0]``, ``hold``, ``done``
-and ``count[7:0]``.
+The logic ``nartune_cal`` has the inputs ``clk_ref``, ``clk_div`` (DIV8), ``rst_n``,
+``start``, ``ready`` and ``amp_high``, and the outputs ``band[3:0]``, ``tail[4:0]``,
+``hold``, ``done`` and ``count[7:0]``.
 
 VTUNE
 -----

@@ -891,3 +891,70 @@ file of control lines loads that file as a new circuit, so the loop cannot be sh
 decks and each deck carries its own copy. The Python benches share ``blocks.tail_code``,
 which runs the same deck once a trial. At tt the loop found code 14 in ``range``,
 ``current`` and ``bias``.
+
+Tail mirror ratio over the corners
+----------------------------------
+
+The first cut of the segmented tail took its gate from a reference diode of 2 um length
+while the tail devices were 0.5 um long. The two lengths have different thresholds, and in
+weak inversion the ratio then ran from 0.71 to 1.13 of its tt value (a 400 um device gave
+1.86 mA at ss_cold against 2.61 mA at tt). A reference diode of the tail's length (16 um by
+0.5 um) holds the minimum part within 2.38 to 2.52 mA over the corners. The varactor-bias
+copy must still be large to match (J1), so it is three 11.8 um by 0.5 um devices in series,
+17.7 um2 in all, which keep the short-length threshold of the reference. It sources 24.8 uA
+at tt (22.6 to 25.8 uA over the corners). A reference of two diodes (a 2 um diode, its copy
+and a PMOS mirror into a 0.5 um diode) was tried in a scratch copy and gave +13% at ff_cold
+and -18% at ss_cold at tail code 12, so it was not kept.
+
+Mirror-gate filter and power-up
+-------------------------------
+
+A bypass across the filter resistor, an NMOS closed while EN was low, was meant to let the
+mirror gate charge quickly at power-up. It left the tail 3.35% high 20 ns after EN, because
+gate tunnelling holds the filtered gate 1 to 3 mV below the diode in the settled state and
+the bypass removed that offset until the filter relaxed again. The bypass was removed, so
+EN must now wait for the filter. The tail comes within 1% of its final value 52 to 87 us
+after IREF (0.1% after 75 to 124 us), slowest at ss_cold. A filter of 110 kOhm and 80 pF gave
+67.7 pA/rtHz of tail noise at 1 MHz. With 100 kOhm and 113 pF it gives 58.7 pA/rtHz, because
+at 1 MHz the resistor's noise at the gate falls as sqrt(4kT/R) / (2 pi C f), so the capacitor
+sets it. With the resistor made noiseless in a scratch copy the figure fell to 50.6 pA/rtHz.
+
+Detector: the comparator never tripped
+--------------------------------------
+
+The first comparator never tripped at any tail code. Its input stage kicks back charge at
+each decision, and the threshold node, behind 6.9 kOhm of rppd, fell by about 250 mV while
+the low-impedance replica moved by 45 mV. Both inputs now have the same rppd and 216 fF, so
+the kick is common mode and the followers' ripple is filtered as well.
+
+Detector: trip rose with temperature
+------------------------------------
+
+At ss_hot the trip rose by 16%. The followers conduct only near the peaks of the swing, and
+the extra gate drive that they need there grows with temperature, so the held level fell
+from 0.693 to 0.652 of the single-ended swing. The replica follower now runs at three times
+the followers' mean current density, so its own extra drive grows the same way. Once the
+density was 1x (-6% at ss_hot), then 4x (an overshoot), then 3x (about +2%). It costs 100 uA.
+The replica's gate also takes the tank's mean through 2 x 20 kOhm of rhigh instead of VDD,
+because the coil's DC drop puts the tank's mean up to 11 mV under VDD at ss_hot.
+
+Detector: hold settling and offset
+----------------------------------
+
+With a 3.75 pF hold capacitor the comparator's first decision from the DC state was 3.2 to
+4.4% of the threshold off, and a falling step 3.5% off. With 1.2 pF it is within 0.9%, and the
+input filter takes the larger ripple. Input devices of 4 um2 with a minimum-size latch gave
+about 3.3% sigma of trip. With both areas four times larger it is about 2.4% (8 samples of
+``detect_trip``), still above the 2% at 3 sigma of the budget. The largest part left is
+probably the threshold current's copy against the core's reference diode, about 1.6% by
+estimate, which no run has separated.
+
+Logic: amplitude search
+-----------------------
+
+Icarus refused ``state <= cond ? MEASURE : WAIT_READY`` with an explicit-cast error, so the
+choice is an if and else. The bench's check that the tail stays frozen through the band
+search failed the restart and reset cases at first, because its flag was not cleared at the
+event. One planted bug meant to move the tail after the amplitude search changed nothing the
+bench could see, and was replaced by one that moves it during the band search, and by a wrong
+reset code.
