@@ -360,13 +360,16 @@ left for the next piece of work and are not in this table. Figures come from the
        against 10, and a 3-sigma copy error cut the upper half window at ss_hot from 1.67 to
        1.04 band steps.
      - risks the precharge row and the half window
-     - @@J1FIX@@
+     - The copy is three 11.8 um by 0.5 um devices in series (17.7 um2), on a reference diode of
+       the tail's length, still 24.8 uA at tt. It stays on the fixed reference, never on a
+       switched segment.
      - @@J1COVER@@
    * - J2. The tail's noise current was 0.40 nA/rtHz at 1 MHz at tt, most of it the reference
        diode's multiplied by 57, and a 57 uA tail step moved the frequency by 0.98 MHz, so the
        term was about -106 dBc/Hz at 1 MHz, past the -108 of the phase-noise row.
      - the phase-noise row likely missed
-     - @@J2FIX@@
+     - The mirror gates sit behind 100 kOhm of rhigh and 113 pF of MOS capacitance (corner near
+       14 kHz). The tail noise at 1 MHz fell from 400 to 58.7 pA/rtHz at tt, schematic.
      - @@J2COVER@@
    * - J5. The flow's synthesis hung in the first ABC pass under ``env -i`` (3 of 3), so two
        clean-clone ``.ci/run`` s failed on the ``flow`` bench's 20 minutes.
@@ -381,18 +384,26 @@ left for the next piece of work and are not in this table. Figures come from the
    * - K1. The trip point spread 0.875 to 1.151 of nominal from rppd and the follower's gain
        alone, and a 4-bit tail's 11% step took the swing ratio past a 0.70 to 1.00 V window.
      - breaks the swing window at ss_hot and ff_cold
-     - @@K1FIX@@
+     - A 5-bit tail (step 0.16 mA, 4.8% of the least searched current at ff_cold), rppd named
+       for the threshold, followers of 7.2 um2, a replica at three times their current density
+       and at the tank's own mean, and the rounding rule stated: a bit is kept while the swing
+       stays under the threshold.
      - @@K1COVER@@
    * - K2. A switched tail segment lifts its mirror drain by 0.4 to 0.7 V when it turns on and
        kicks the filtered mirror gate, so the tail ran 8 to 11% high for microseconds.
      - breaks the swing window and the 1.6 V rule at a mode change
-     - @@K2FIX@@
+     - EN steers the selected tail between the pair and a dump node through one pair of switches
+       after a shared node, so enabling the core moves no mirror drain. Steering every segment
+       as planned made the core draw its whole 8 mA at any code (10.4 mA from the IP at tt), so
+       a segment whose bit is low is open, and its turn-on kick is held down by the 113 pF on the
+       filtered gate, as the review's second option allows.
      - @@K2COVER@@
    * - K3. No reset code serves both ends: 5.7 mA gives 1.625 V on the pair at ff_cold, code 0,
        0.9 V, and 4.9 mA leaves the pair's negative conductance at 1.36 to 1.43 times the loss at
        ss_hot against the core row's 2.
      - breaks the stress rule at ff_cold as planned
-     - @@K3FIX@@
+     - Reset code 11: 4.9 mA at ff_cold, 4.4 mA at ss_hot. The core's row stays listed with its
+       figure at the reset code in ``signoff/pending``.
      - @@K3COVER@@
    * - K4. Adding the amplitude search in front of the band search would take the slowest
        ``cal`` to 30 minutes and CI past its 30.
