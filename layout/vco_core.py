@@ -27,12 +27,13 @@ PAIR_FINGERS = 80        # XM1, XM2, each
 MIRROR_L = 0.5
 REFERENCE_FINGERS = 8    # XM4
 # tail mirror drains and their fingers: XMM, then XMS0 to XMS4
-SEGMENTS = [("DM", 200), ("D0", 14), ("D1", 28), ("D2", 56), ("D3", 112), ("D4", 224)]
+SEGMENTS = [("DM", 220), ("D0", 13), ("D1", 26), ("D2", 52), ("D3", 104), ("D4", 208)]
 MIRROR_ROWS = 8
 ROW_PITCH = 6.2
-# steering switches of each drain: gate to TAIL, gate to DUMP, fingers of each
-SWITCHES = [("DM", "ENP", "ENN", 43), ("D0", "T0P", "T0N", 3), ("D1", "T1P", "T1N", 6),
-            ("D2", "T2P", "T2N", 12), ("D3", "T3P", "T3N", 24), ("D4", "T4P", "T4N", 48)]
+# segment switches onto SUM: drain, gate, fingers of each of the two stacked halves
+SWITCHES = [("DM", "VDD", 43), ("D0", "T0", 3), ("D1", "T1", 6),
+            ("D2", "T2", 12), ("D3", "T3", 24), ("D4", "T4", 48)]
+ENABLE_FINGERS = 240     # XSE, XSD, each
 DUMP_FINGERS = 160       # XMD
 FILTER_RES_L = 31        # XR1 (rhigh)
 CAP_DEVICES = 6          # XC1, drawn as six 8-finger devices of 20 um fingers
@@ -533,11 +534,21 @@ def core(library, kit):
     centre = (PAIR_FINGERS * 2 + 4) * 0.51 / 2 + 0.15
     names = [name for name, _ in SEGMENTS]
 
+    # XSE and XSD are the widest rows, and the tail nodes' Metal3 runs 3.5 um past them
+    enable_x = snap(centre - (ENABLE_FINGERS * PITCH + 0.3) / 2)
+    west = snap(enable_x - 3.5)
+    east = snap(2 * centre - west)
+
     # Mirror rows: the minimum part and the five segments share every row, spread evenly,
     # with two dummies at each end. Each drain strip climbs on Metal2 to its own Metal3 track
     # above the row.
     order = spread({name: fingers // 2 for name, fingers in SEGMENTS})
     sizes = [len(order) // MIRROR_ROWS + (1 if r < len(order) % MIRROR_ROWS else 0) for r in range(MIRROR_ROWS)]
+    odd = [name for name, fingers in SEGMENTS if fingers % 2]
+    assert len(odd) <= 1 and (not odd or len(order) % MIRROR_ROWS)
+
+    # An odd segment's last finger ends the shortest row, on a drain strip of its own. The
+    # dummies beyond it sit on that drain too, so that they are shorted and LVS drops them.
     mirror_left = snap(centre - ((max(sizes) + 2) * 2 * (MIRROR_L + 0.38) + 0.3) / 2)
 
     def track(y, k):
@@ -550,14 +561,19 @@ def core(library, kit):
         y = index * ROW_PITCH + (2.0 if index >= middle else 0.0)
         drains = order[start:start + count]
         start += count
-        gates = ["D", "D"] + ["T"] * (2 * count) + ["D", "D"]
+        single = odd and index == MIRROR_ROWS - 1
+        gates = ["D", "D"] + ["T"] * (2 * count + single) + ["D", "D"]
         strips = ["down"] * 3
         for _ in drains:
             strips += ["via", "down"]
-        strips += ["down"] * 2
+        strips += ["via"] * 3 if single else ["down"] * 2
         row = Row(top, kit, "nmos", 2.0, MIRROR_L, gates, strips, mirror_left, y)
-        for i, name in enumerate(drains):
-            x, ty = row.strip(3 + 2 * i), track(y, names.index(name))
+        risers = [(row.strip(3 + 2 * i), name) for i, name in enumerate(drains)]
+        if single:
+            risers.append((row.strip(3 + 2 * count), odd[0]))
+            row.channel("Metal2", row.strip(3 + 2 * count) - 0.125, row.right + 0.125)
+        for x, name in risers:
+            ty = track(y, names.index(name))
             box(top, "Metal2", x - 0.125, y + 1.9, x + 0.125, ty + 0.29)
             box(top, "Metal2", x - 0.145, ty, x + 0.145, ty + 0.29)
             box(top, "Via2", x - 0.095, ty + 0.05, x + 0.095, ty + 0.24)
@@ -572,10 +588,11 @@ def core(library, kit):
         box(top, "Metal1", vss_x[0], row.y - 1.0, vss_x[1], row.y - 0.43)
         box(top, "Metal1", vss_x[1], row.y - 0.69, low, row.y - 0.43)
         via(top, "Metal1", vss_x[0], row.y - 1.0, vss_x[1], row.y - 0.43)
-    east = max(row.right for row in rows) + 1.0
-    tie = kit("ptap1", w=um(round(east - vss_x[0], 3)), l="1u")
+    rows_east = max(row.right for row in rows) + 1.0
+    tie = kit("ptap1", w=um(round(rows_east - vss_x[0], 3)), l="1u")
+    wide_tie = kit("ptap1", w=um(round(east + 1.5 - west, 3)), l="1u")
     ties = (-2.7, rows[-1].y + 6.0)
-    top.add(gdstk.Reference(tie, (vss_x[0], ties[1])))
+    top.add(gdstk.Reference(wide_tie, (west, ties[1])))
     top.add(gdstk.Reference(tie, (vss_x[0], rows[middle - 1].y + 6.0)))
     for y in ties + (rows[middle - 1].y + 6.0,):
         stack(top, "Metal1", "Metal2", vss_x[0], y + 0.1, vss_x[1], y + 0.9)
@@ -587,20 +604,37 @@ def core(library, kit):
         stack(top, "Metal1", "Metal4", mg_x - 0.3, row.y + 2.36, mg_x + 0.3, row.y + 2.76)
     box(top, "Metal4", mg_x - 0.3, rows[0].y + 2.36, mg_x + 0.3, rows[-1].y + 2.76)
 
-    # dump load XMD: gates and drains on the VDD bar above, DUMP through Metal2 and Metal3
+    # dump load XMD: gates and drains on the VDD bar above, DUMP on the source strips
     dump_y = rows[-1].y + 8.0
     gates = ["T"] * DUMP_FINGERS
     strips = ["via" if j % 2 == 0 else "up" for j in range(DUMP_FINGERS + 1)]
-    dump = Row(top, kit, "nmos", 2.0, LENGTH, gates, strips, snap(centre - (DUMP_FINGERS * 0.51 + 0.3) / 2), dump_y)
+    dump = Row(top, kit, "nmos", 2.0, LENGTH, gates, strips, snap(centre - (DUMP_FINGERS * PITCH + 0.3) / 2), dump_y)
 
-    # Steering switches, a column each: the DUMP switch below with its gate bar at the foot,
-    # the TAIL switch above with its gate bar at the head, and the shared drain between them.
-    lower_y = dump_y + 4.2
+    # XSD: ENN on the bar below, DUMP on the via strips, SUM on the bar above
+    disable_y = dump_y + 4.2
+    gates = ["B"] * ENABLE_FINGERS
+    strips = ["via" if j % 2 == 0 else "up" for j in range(ENABLE_FINGERS + 1)]
+    disable = Row(top, kit, "nmos", 2.0, LENGTH, gates, strips, enable_x, disable_y)
+    low, high = disable.spans["B"]
+    label(top, "Metal1", "ENN", (low + high) / 2, disable_y - 0.56)
+    low, high = disable.spans["T"]
+    stack(top, "Metal1", "Metal3", low, disable_y + 2.43, high, disable_y + 2.95)
+
+    # DUMP on one Metal3 sheet over XMD and XSD
+    for row in (dump, disable):
+        row.channel("Metal3", west, east)
+    box(top, "Metal3", west, dump_y + 0.1, east, disable_y + 1.9)
+
+    # Segment switches, a column each: two halves from the drain on the middle bar to SUM,
+    # the lower one gated from its foot and the upper one from its head. Both gate bars
+    # meet on a Metal2 strap beside the column, west of the minimum part's column (its gate
+    # takes VDD from that side) and east of every other.
+    lower_y = disable_y + 4.2
     upper_y = lower_y + 3.6
-    width = sum(fingers * 0.51 + 0.3 for *_, fingers in SWITCHES) + 1.2 * (len(SWITCHES) - 1)
+    width = sum(fingers * PITCH + 0.3 for *_, fingers in SWITCHES) + 1.2 * (len(SWITCHES) - 1)
     x = snap(centre - width / 2)
-    lower, upper, straps = [], [], {}
-    for drain, tail_gate, dump_gate, fingers in SWITCHES:
+    lower, upper = [], []
+    for drain, gate, fingers in SWITCHES:
         gates = ["B"] * fingers
         strips = ["via" if j % 2 == 0 else "up" for j in range(fingers + 1)]
         below = Row(top, kit, "nmos", 2.0, LENGTH, gates, strips, x, lower_y)
@@ -610,34 +644,63 @@ def core(library, kit):
         low = min(below.spans["T"][0], above.spans["B"][0])
         high = max(below.spans["T"][1], above.spans["B"][1])
         box(top, "Metal1", low, lower_y + 2.43, high, upper_y - 0.43)
-        low, high = above.spans["T"]
-        label(top, "Metal1", tail_gate, (low + high) / 2, upper_y + 2.56)
-        low, high = below.spans["B"]
-        label(top, "Metal1", dump_gate, (low + high) / 2, lower_y - 0.56)
+
+        # gate strap
+        strap = snap(x - 0.6 if gate == "VDD" else below.right + 0.6)
+        for row, side, bar in ((below, "B", lower_y - 0.56), (above, "T", upper_y + 2.56)):
+            low, high = row.spans[side]
+            box(top, "Metal1", min(low, strap - 0.145), bar - 0.13, max(high, strap + 0.145), bar + 0.13)
+            box(top, "Metal1", strap - 0.145, bar - 0.2, strap + 0.145, bar + 0.2)
+            via(top, "Metal1", strap - 0.145, bar - 0.2, strap + 0.145, bar + 0.2)
+        box(top, "Metal2", strap - 0.145, lower_y - 0.76, strap + 0.145, upper_y + 2.76)
+        if gate == "VDD":
+            vdd_gate = strap
+        else:
+            low, high = above.spans["T"]
+            label(top, "Metal1", gate, (low + high) / 2, upper_y + 2.56)
 
         # drain strap on Metal4 down to the drain's tracks, clear of the MG strap
-        strap = (below.left + below.right) / 2
-        if abs(strap - mg_x) < 1.2:
-            strap = mg_x + 1.2 if mg_x + 1.5 < below.right else mg_x - 1.2
-        stack(top, "Metal1", "Metal4", strap - 0.3, lower_y + 2.6, strap + 0.3, upper_y - 0.6)
+        middle_x = (below.left + below.right) / 2
+        if abs(middle_x - mg_x) < 1.2:
+            middle_x = mg_x + 1.2 if mg_x + 1.5 < below.right else mg_x - 1.2
+        stack(top, "Metal1", "Metal4", middle_x - 0.3, lower_y + 2.6, middle_x + 0.3, upper_y - 0.6)
         k = names.index(drain)
-        box(top, "Metal4", strap - 0.25, track(rows[0].y, k), strap + 0.25, upper_y - 0.6)
+        box(top, "Metal4", middle_x - 0.25, track(rows[0].y, k), middle_x + 0.25, upper_y - 0.6)
         for row in rows:
-            via(top, "Metal3", strap - 0.25, track(row.y, k), strap + 0.25, track(row.y, k) + 0.29)
+            via(top, "Metal3", middle_x - 0.25, track(row.y, k), middle_x + 0.25, track(row.y, k) + 0.29)
         lower.append(below)
         upper.append(above)
         x = snap(below.right + 0.15 + 1.2)
 
-    # DUMP on Metal3 over XMD and the lower switches, joined at both ends
-    west, east = -3.5, 2 * centre + 3.5
-    for row in [dump] + lower:
+    # XSE: ENP on the bar above, TAIL on the via strips, SUM on the bar below
+    enable_y = upper_y + 4.2
+    gates = ["T"] * ENABLE_FINGERS
+    strips = ["via" if j % 2 == 0 else "down" for j in range(ENABLE_FINGERS + 1)]
+    enable = Row(top, kit, "nmos", 2.0, LENGTH, gates, strips, enable_x, enable_y)
+    low, high = enable.spans["T"]
+    label(top, "Metal1", "ENP", (low + high) / 2, enable_y + 2.56)
+    low, high = enable.spans["B"]
+    stack(top, "Metal1", "Metal3", low, enable_y - 0.95, high, enable_y - 0.43)
+
+    # SUM on two Metal3 sheets, XSD's bar with the lower halves and the upper halves with
+    # XSE's bar, joined at both ends past the drain straps
+    for row in lower + upper:
         row.channel("Metal3", west, east)
+    box(top, "Metal3", west, disable_y + 2.43, east, lower_y + 1.9)
+    box(top, "Metal3", west, upper_y + 0.1, east, enable_y - 0.43)
     for x in (west, east - 1.5):
-        box(top, "Metal3", x, dump_y + 0.1, x + 1.5, lower_y + 1.9)
+        box(top, "Metal3", x, lower_y + 1.9, x + 1.5, upper_y + 0.1)
+
+    # substrate tie across XSE's head, VSS from the mirror's top tie up the east end (LU.b)
+    tie_y = enable_y + 3.3
+    top.add(gdstk.Reference(wide_tie, (west, tie_y)))
+    for y in (ties[1], tie_y):
+        stack(top, "Metal1", "Metal2", east + 0.4, y + 0.1, east + 1.2, y + 0.9)
+    box(top, "Metal2", east + 0.4, ties[1] + 0.1, east + 1.2, tie_y + 0.9)
 
     # cross-coupled pair in ABBA units between dummies; XM1 drains up to TANKP and gates on
     # the TANKN bar below, XM2 the other way round
-    pair_y = upper_y + 7.0
+    pair_y = enable_y + 7.0
     order = units("A", "B", PAIR_FINGERS // 2, PAIR_FINGERS // 2)
     gates = ["D", "D"] + [g for unit in order for g in (("B", "B") if unit == "A" else ("T", "T"))] + ["D", "D"]
     strips = ["via"] * 3
@@ -646,12 +709,12 @@ def core(library, kit):
     strips += ["via"] * 2
     pair = Row(top, kit, "nmos", 2.0, LENGTH, gates, strips, 0.0, pair_y)
 
-    # TAIL on Metal3 over the pair and the upper switches, joined round the ends of the TANKN
-    # bus. Metal2 is kept to the source strips, away from the drains.
-    for row in [pair] + upper:
+    # TAIL on Metal3 over the pair and XSE, joined round the ends of the TANKN bus. Metal2
+    # is kept to the source strips, away from the drains.
+    for row in (pair, enable):
         row.channel("Metal3", west, east)
     for x in (west, east - 1.5):
-        box(top, "Metal3", x, upper_y + 0.1, x + 1.5, pair_y + 1.9)
+        box(top, "Metal3", x, enable_y + 0.1, x + 1.5, pair_y + 1.9)
 
     # Tank buses: Metal5 and TopMetal1 fed from the Metal1 bars through small stacks every
     # 2 um. Full Metal1 to Metal4 plates here put 40 fF more on each tank node, most of it
@@ -789,11 +852,15 @@ def core(library, kit):
     vdd_x = (west - 3.0, west - 2.2)
     box(top, "Metal1", vdd_x[0], dump_y + 2.43, low, dump_y + 2.95)
     stack(top, "Metal1", "Metal4", vdd_x[0], dump_y + 2.43, vdd_x[1], dump_y + 2.95)
-    box(top, "Metal4", vdd_x[0], tap_y + 0.1, vdd_x[1], dump_y + 2.95)
+    box(top, "Metal4", vdd_x[0], tap_y + 0.1, vdd_x[1], lower_y + 3.3)
     stack(top, "Metal4", "Metal5", vdd_x[0], tap_y + 0.1, vdd_x[1], tap_y + 0.9)
     x = source.right + 0.8
     stack(top, "Metal2", "Metal5", x - 0.3, tap_y + 0.1, x + 0.3, tap_y + 0.9)
     box(top, "Metal5", vdd_x[0], tap_y + 0.1, x + 0.3, tap_y + 0.9)
+
+    # VDD on to the gate strap of the minimum part's switches, between the SUM sheets
+    stack(top, "Metal2", "Metal4", vdd_gate - 0.3, lower_y + 2.3, vdd_gate + 0.3, lower_y + 3.3)
+    box(top, "Metal4", vdd_x[0], lower_y + 2.3, vdd_gate + 0.3, lower_y + 3.3)
 
     # VSS port on the west strap
     label(top, "Metal2", "VSS", (vss_x[0] + vss_x[1]) / 2, ties[1] + 0.5)
