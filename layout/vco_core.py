@@ -546,9 +546,6 @@ def core(library, kit):
     sizes = [len(order) // MIRROR_ROWS + (1 if r < len(order) % MIRROR_ROWS else 0) for r in range(MIRROR_ROWS)]
     odd = [name for name, fingers in SEGMENTS if fingers % 2]
     assert len(odd) <= 1 and (not odd or len(order) % MIRROR_ROWS)
-
-    # An odd segment's last finger ends the shortest row, on a drain strip of its own. The
-    # dummies beyond it sit on that drain too, so that they are shorted and LVS drops them.
     mirror_left = snap(centre - ((max(sizes) + 2) * 2 * (MIRROR_L + 0.38) + 0.3) / 2)
 
     def track(y, k):
@@ -561,6 +558,9 @@ def core(library, kit):
         y = index * ROW_PITCH + (2.0 if index >= middle else 0.0)
         drains = order[start:start + count]
         start += count
+
+        # An odd segment's last finger ends the shortest row, on a drain strip of its own.
+        # The dummies beyond it sit on that drain too, so that they are shorted and LVS drops them.
         single = odd and index == MIRROR_ROWS - 1
         gates = ["D", "D"] + ["T"] * (2 * count + single) + ["D", "D"]
         strips = ["down"] * 3
@@ -660,14 +660,14 @@ def core(library, kit):
             label(top, "Metal1", gate, (low + high) / 2, upper_y + 2.56)
 
         # drain strap on Metal4 down to the drain's tracks, clear of the MG strap
-        middle_x = (below.left + below.right) / 2
-        if abs(middle_x - mg_x) < 1.2:
-            middle_x = mg_x + 1.2 if mg_x + 1.5 < below.right else mg_x - 1.2
-        stack(top, "Metal1", "Metal4", middle_x - 0.3, lower_y + 2.6, middle_x + 0.3, upper_y - 0.6)
+        drain_x = (below.left + below.right) / 2
+        if abs(drain_x - mg_x) < 1.2:
+            drain_x = mg_x + 1.2 if mg_x + 1.5 < below.right else mg_x - 1.2
+        stack(top, "Metal1", "Metal4", drain_x - 0.3, lower_y + 2.6, drain_x + 0.3, upper_y - 0.6)
         k = names.index(drain)
-        box(top, "Metal4", middle_x - 0.25, track(rows[0].y, k), middle_x + 0.25, upper_y - 0.6)
+        box(top, "Metal4", drain_x - 0.25, track(rows[0].y, k), drain_x + 0.25, upper_y - 0.6)
         for row in rows:
-            via(top, "Metal3", middle_x - 0.25, track(row.y, k), middle_x + 0.25, track(row.y, k) + 0.29)
+            via(top, "Metal3", drain_x - 0.25, track(row.y, k), drain_x + 0.25, track(row.y, k) + 0.29)
         lower.append(below)
         upper.append(above)
         x = snap(below.right + 0.15 + 1.2)
@@ -683,13 +683,15 @@ def core(library, kit):
     stack(top, "Metal1", "Metal3", low, enable_y - 0.95, high, enable_y - 0.43)
 
     # SUM on two Metal3 sheets, XSD's bar with the lower halves and the upper halves with
-    # XSE's bar, joined at both ends past the drain straps
+    # XSE's bar, joined at both ends and in the gap east of every column
     for row in lower + upper:
         row.channel("Metal3", west, east)
     box(top, "Metal3", west, disable_y + 2.43, east, lower_y + 1.9)
     box(top, "Metal3", west, upper_y + 0.1, east, enable_y - 0.43)
     for x in (west, east - 1.5):
         box(top, "Metal3", x, lower_y + 1.9, x + 1.5, upper_y + 0.1)
+    for row in lower:
+        box(top, "Metal3", row.right + 0.25, lower_y + 1.9, row.right + 1.25, upper_y + 0.1)
 
     # substrate tie across XSE's head, VSS from the mirror's top tie up the east end (LU.b)
     tie_y = enable_y + 3.3
