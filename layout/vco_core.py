@@ -561,7 +561,7 @@ def core(library, kit):
 
         # An odd segment's last finger ends the shortest row, on a drain strip of its own.
         # The dummies beyond it sit on that drain too, so that they are shorted and LVS drops them.
-        single = odd and index == MIRROR_ROWS - 1
+        single = bool(odd) and index == MIRROR_ROWS - 1
         gates = ["D", "D"] + ["T"] * (2 * count + single) + ["D", "D"]
         strips = ["down"] * 3
         for _ in drains:
