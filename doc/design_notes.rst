@@ -878,7 +878,7 @@ from its mirror drain to SUM, whose gate the tail pin drives directly. The minim
 an always-on switch of the same density, so every mirror drain sits at the same voltage.
 Only EN keeps its two kit drivers. The 60 ns run then took 28.6 s with the detector. The
 price is a second switch in the tail's path, about 50 mV at 8.5 mA, which the switches'
-56 um a mA keep equal to the old single enable switch's drop.
+63 to 74 um a mA keep close to the old single enable switch's drop.
 
 Tail code in every bench
 ------------------------
