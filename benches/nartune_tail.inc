@@ -18,6 +18,8 @@ RTAIL2 tail2_src tail2 100
 RTAIL3 tail3_src tail3 100
 RTAIL4 tail4_src tail4 100
 
-* 50 MHz reference at the detector's comparator, first rising edge at 15 ns
-VCLKREF clkref_src 0 pulse(0 {vddd} 15n 100p 100p 9.9n 20n)
+* 50 MHz reference at the detector's comparator, first rising edge at 15 ns; a bench that
+* has no use for the comparator may hold it low with clocked = 0
+.param clocked = 1
+VCLKREF clkref_src 0 pulse(0 {clocked * vddd} 15n 100p 100p 9.9n 20n)
 RCLKREF clkref_src clkref 100
