@@ -40,6 +40,7 @@ XR1 OUTN CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XR2 OUTP CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XR3 D1 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XR4 D2 CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XR5 X CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1        ; holds the tail node while CLK is low, where it would float
 
 * set-reset latch holds the decision while the comparator resets
 XS1 Q OUTN QB VDD VSS sg13g2_nand2_1
