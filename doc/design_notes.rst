@@ -958,3 +958,64 @@ search failed the restart and reset cases at first, because its flag was not cle
 event. One planted bug meant to move the tail after the amplitude search changed nothing the
 bench could see, and was replaced by one that moves it during the band search, and by a wrong
 reset code.
+
+A lossy coil no longer shows in the phase noise
+-----------------------------------------------
+
+The planted coil fault gives each half of the coil the whole coil's loss, so Q falls from 10
+to about 5. Before the amplitude loop it took the model's phase noise at 1 MHz past
+-108 dBc/Hz. With the loop the search makes up for the loss with the tail. In a whole run of
+the ``nartune`` benches (core schematic, bank and varactor extracted) the model's tail code
+went from 15 to 31 and its phase noise only from -113.8 to -110.7 dBc/Hz, so the
+``phase_noise`` row no longer caught it. At tail code 31 the IP draws 10.24 mA at tt
+(``current`` on a patched copy, schematic), over the 9 mA row, which now catches the fault.
+
+Precharge read at the time EN may rise
+--------------------------------------
+
+The tail's gate filter makes EN wait 90 us after IREF, so the varactor gates have until then
+to reach their bias, and ``precharge`` now reads the gate at 90 us instead of 20 us. At 20 us
+the new core's copy left the gate 12.9 to 13.5 mV from its bias at ss_hot (8 samples), and at
+90 us it is within 0.03 mV at every corner. A 90 us run of the whole front end took about ten
+CPU minutes, because the many slowly charging nodes held the step near 0.7 ns. The bench now
+holds only the blocks on the bias path (coil, core, varactor and their drivers), because with
+EN low the bank, detector and clock path sit still on the tank. All 12 runs then take
+44 CPU seconds.
+
+Comparator tail node floating
+-----------------------------
+
+``bias_noise`` at ff_cold stopped at the first time point of a transient with "timestep too
+small" at the comparator's tail node. While CLK is low the tail device is off and the node
+has no path but the input pair. A 1 um PMOS now holds it at VDD while CLK is low, as the
+latch's other internal nodes are held. The bench then gave -127.4 dBc/Hz at ff_cold, and
+``ampsearch`` found codes 15, 31, 3 and 9 at tt, ss_hot, ff_cold and ss_cold with swings of
+0.84 to 0.91 V.
+
+Runs outside CI
+---------------
+
+J1 asks for ``range`` with 8 samples at ss_hot once. On the schematics of commit ab52367
+(every block a schematic, ``signoff sim`` with 8 samples at ss_hot) the upper half window
+spanned 1.79 to 2.07 band steps over the samples, the band overlap 4.19 to 4.30 steps, the
+search margin 89.6 to 97.2 MHz and the least swing 0.71 to 0.74 V, and the amplitude search
+ended at the top code, 31, in every sample. VB spread with a sigma of 9.9 mV over the 8
+``precharge`` samples at ss_hot, about what it was with the small copy (9.7 mV), so the copy
+is not what sets VB's spread.
+
+The mirror gate's filter is the core's slowest node, with a time constant near 11 us. One
+run of the core alone, its tank driven at 0.9 V peak differential, followed the tail for
+12 us after a step from code 12 to 16 at tt. The tail moved from 5.4005 to 5.3937 mA
+(-0.13%) and the mirror gate fell by 41 uV, still moving, most likely the swing's onset at
+the start relaxing. Several time constants were not run, because 30 us of this run takes
+about two hours.
+
+The corner crossings were rerun for start-up, the amplitude search and ``range``. At
+ff 1.32 V -40 C with slow passives the detector's threshold rises with rppd (0.43 to 0.44 V
+against 0.37 V at ff_cold) and its sine-drive trip reaches 1.13 V, so the search kept tail
+code 29 and the swing settled at 1.40 V at code 8 and 1.61 V at code 0. That crossing is in
+``signoff/pending`` with its figures.
+
+``stress`` at ff_cold found the TSPC prescaler's devices worst (1.574 V across one NMOS,
+independent of the tank), and the pair below them. From EN at the reset code through the
+amplitude search the worst was 1.566 V.
