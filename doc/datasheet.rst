@@ -371,8 +371,10 @@ Layout
 ------
 
 The core, bank and varactor are drawn by ``layout/vco_core.py`` from the kit's PCells
-(``make layout``) and shown below, left to right (``make layout-plot``). The pair and tail
-mirror are interdigitated with dummies, the bank's 15 units sit in a common-centroid array
+(``make layout``) and shown below, left to right (``make layout-plot``). The tail's minimum
+part and its five segments are interdigitated over eight rows with dummies at the ends,
+the mirror gate's filter resistor and its 113 pF of MOS capacitance sit beside them, and
+the EN steering pair lies in full-width rows under the pair, the bank's 15 units sit in a common-centroid array
 inside a ring of dummy units, and the varactor pair, its coupling capacitors and its bias
 are mirrored about the tank's axis. Each coupling capacitor is four MIM plates, because
 the kit allows at most 5625 um2 in one. TANKP and TANKN leave on TopMetal2 for the coil.
@@ -380,7 +382,7 @@ the kit allows at most 5625 um2 in one. TANKP and TANKN leave on TopMetal2 for t
 =========  ============  ==============================================
 Block      Area (um2)    Own row, extracted
 =========  ============  ==============================================
-core       4245          negative conductance 11.5 mS at ss_hot (15.4 asked)
+core       34021         negative conductance 10.03 mS at ss_hot (15.4 asked)
 bank       33449         mean step 56.8 fF at ff_cold (53 asked)
 varactor   84828         capacitance ratio 2.71 at ss_hot (2.5 asked)
 =========  ============  ==============================================
@@ -392,30 +394,33 @@ Known limits
 
 * The C-V middle of the varactors sits near VTUNE 0.5 V, not the plan's 0.6 V, because an
   inversion-mode NMOS varactor would need its gate near 1.03 V at ss_cold, 50 mV under
-  VDD. The upper half window is therefore 1.67 to 2.99 band steps, short of the 2.5 that
-  the calibration budget assumes at tt, ss_hot and ss_cold, and the replica's feed still
-  has only 30 mV (ss_cold) and 50 mV (ss_hot) of margin against the 100 mV aimed at.
-* At ff_cold, code 0, the pair sees 1.625 V, above the kit's 1.6 V (``make stress``,
-  extracted). An amplitude limit is the cure.
+  VDD. The upper half window is therefore short of the 2.5 band steps that the calibration
+  budget assumes at ss_hot and ss_cold, and the replica's feed has less than the 100 mV of
+  margin aimed at (``signoff/pending``).
+* EN must wait 90 us after IREF, because the tail mirror's gate filter (100 kOhm, 113 pF)
+  that keeps the reference's noise out of the tank settles that slowly. A bypass that
+  charged it faster left the tail 3% high after EN and was removed.
+* While EN is low the core still draws its selected tail current, into its dump device.
+  IREF off is the power-down state.
+* At ss_hot the amplitude search ends at the top tail code, so there the loop has no
+  current left for a further loss. The swing still lies inside its rows.
+* The detector's threshold follows rppd. At the crossing ff, 1.32 V, -40 C with slow passives
+  its trip rises to about 1.13 V, the search keeps a high tail code and the swing reaches
+  1.40 V at code 8 and 1.61 V at code 0 (``make crossings``). The trip's mismatch is about
+  2.4% sigma, above the 2% at 3 sigma of its budget.
+* The temperature moves the swing after calibration, because the codes stay frozen. The
+  drift rows hold it inside 0.45 to 1.5 V over -40 to 125 C.
 * The coupling capacitors' bottom plates sit on the varactor gates, which lowers the
   varactor's capacitance ratio to 2.71 to 2.85 drawn.
-* Supply pushing is 47 to 138 MHz/V for slow supply changes and 278 to 431 MHz/V for a
-  step with the tank running, against the stretch aim of 100 MHz/V.
+* Supply pushing is well over the stretch aim of 100 MHz/V for a step with the tank running,
+  because the gates follow VDD through the coupling capacitors above about 20 kHz.
 * The gate shift and the bias noise are a balance set by the gates' capacitance. At two of
-  the corner crossings one of them misses (``signoff/pending``, ``corner_crossings``).
-* The larger coupling capacitors moved the coverage down. At the corner crossing ff,
-  1.32 V, -40 C with slow passives code 0 at 0.9 V reaches 2.602 GHz, 2 MHz above the
-  limit (``make crossings``).
-* Gate precharge needs the full 20 us from IREF to EN at ss_hot (8.9 mV of its 10 mV),
-  because VB now charges the larger coupling capacitors as well.
-* The pair's small-signal negative conductance is 1.5 times the tank loss at ss_hot, not
-  twice. Start-up still takes about 12 ns against the 50 ns allowed.
-* The phase-noise estimate is -112.9 dBc/Hz at 1 MHz, short of the stretch aim of
-  -115 dBc/Hz, because Leeson's formula takes the pair's own flicker corner (about 12 MHz)
-  as the corner of the phase noise. ngspice cannot say how far below that the real corner
-  lies.
-* The agreement row holds the model to the whole IP at VTUNE 0.6 V. Against the ``range``
-  points at 0.3 and 0.9 V it is off by up to 1.15% (ss_hot, code 15, 0.3 V), still inside
-  the 1.5% allowed, as ``tuning.png`` shows.
+  the corner crossings one of them missed (``signoff/pending``, ``corner_crossings``).
+* The pair's small-signal negative conductance at the reset tail code is 1.3 times the tank
+  loss at ss_hot, not twice. Start-up still takes far less than the 50 ns allowed.
+* The phase-noise estimate misses the stretch aim of -115 dBc/Hz at 1 MHz, because Leeson's
+  formula takes the pair's own flicker corner (about 10 MHz) as the corner of the phase
+  noise. ngspice cannot say how far below that the real corner lies.
+* The agreement row holds the model to the whole IP at VTUNE 0.6 V only.
 * ``nartune_cal`` has no reset synchroniser, so ``rst_n`` must be released synchronously to
   clk_ref. The flow times its release with a 4 ns input budget.

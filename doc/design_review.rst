@@ -363,14 +363,19 @@ left for the next piece of work and are not in this table. Figures come from the
      - The copy is three 11.8 um by 0.5 um devices in series (17.7 um2), on a reference diode of
        the tail's length, still 24.8 uA at tt. It stays on the fixed reference, never on a
        switched segment.
-     - @@J1COVER@@
+     - ``precharge`` at every corner and with 8 samples at ss_hot, read at 90 us when EN may
+       rise: @@PRE@@ mV worst against 10. ``range`` with 8 samples at ss_hot once outside CI
+       (``doc/design_notes.rst``): upper half window 1.79 to 2.07 band steps, VB's sigma
+       9.9 mV, about as before, so the half window stays listed.
    * - J2. The tail's noise current was 0.40 nA/rtHz at 1 MHz at tt, most of it the reference
        diode's multiplied by 57, and a 57 uA tail step moved the frequency by 0.98 MHz, so the
        term was about -106 dBc/Hz at 1 MHz, past the -108 of the phase-noise row.
      - the phase-noise row likely missed
      - The mirror gates sit behind 100 kOhm of rhigh and 113 pF of MOS capacitance (corner near
        14 kHz). The tail noise at 1 MHz fell from 400 to 58.7 pA/rtHz at tt, schematic.
-     - @@J2COVER@@
+     - Rows ``tail_noise``, @@TN@@ pA/rtHz at 1 MHz against 66.7 (derived from the measured
+       sensitivity so that the term lies 10 dB under -108 dBc/Hz), and ``tail_noise_term``,
+       @@TNT@@ dBc/Hz against -118, at tt. The model's own tail term is the next piece of work.
    * - J5. The flow's synthesis hung in the first ABC pass under ``env -i`` (3 of 3), so two
        clean-clone ``.ci/run`` s failed on the ``flow`` bench's 20 minutes.
      - blocks CI
@@ -388,7 +393,11 @@ left for the next piece of work and are not in this table. Figures come from the
        for the threshold, followers of 7.2 um2, a replica at three times their current density
        and at the tank's own mean, and the rounding rule stated: a bit is kept while the swing
        stays under the threshold.
-     - @@K1COVER@@
+     - ``ampsearch`` at every corner and over 8 samples at tt, @@AMP@@ V against 0.69 to
+       0.99. The budget's parts by run: rppd 0.943 to 1.073 of tt, detector gain -1.3 to
+       +2.7%, mismatch about 2.4% sigma (``trip_mismatch`` in ``signoff/pending``), one step
+       4.5% at ff_cold. At the crossing ff 1.32 V -40 C with slow passives the trip follows
+       rppd and the swing reaches 1.40 V (``corner_crossings`` in ``signoff/pending``).
    * - K2. A switched tail segment lifts its mirror drain by 0.4 to 0.7 V when it turns on and
        kicks the filtered mirror gate, so the tail ran 8 to 11% high for microseconds.
      - breaks the swing window and the 1.6 V rule at a mode change
@@ -397,25 +406,31 @@ left for the next piece of work and are not in this table. Figures come from the
        as planned made the core draw its whole 8 mA at any code (10.4 mA from the IP at tt), so
        a segment whose bit is low is open, and its turn-on kick is held down by the 113 pF on the
        filtered gate, as the review's second option allows.
-     - @@K2COVER@@
+     - Row ``tail_settle`` at every corner, EN and the search's path from the reset code,
+       each read 20 ns after its step and in the first band window: @@TS@@% worst against 1%.
    * - K3. No reset code serves both ends: 5.7 mA gives 1.625 V on the pair at ff_cold, code 0,
        0.9 V, and 4.9 mA leaves the pair's negative conductance at 1.36 to 1.43 times the loss at
        ss_hot against the core row's 2.
      - breaks the stress rule at ff_cold as planned
      - Reset code 11: 4.9 mA at ff_cold, 4.4 mA at ss_hot. The core's row stays listed with its
        figure at the reset code in ``signoff/pending``.
-     - @@K3COVER@@
+     - ``startup`` at the reset code, @@SU@@ ns worst against 50, and ``stress`` from EN at
+       the reset code through the search, @@ST@@ V worst against 1.6. The core's row, 10.03 mS
+       at ss_hot at the reset code, stays in ``signoff/pending``.
    * - K4. Adding the amplitude search in front of the band search would take the slowest
        ``cal`` to 30 minutes and CI past its 30.
      - breaks the CI limit
      - The amplitude search runs in the wait between ``hold`` and ``ready``, two reference
        cycles a bit after two cycles for VTUNE. With ``ready`` 150 ns after ``hold`` the search
        ends 60 ns later than before (logic bench, ``ready_150``).
-     - @@K4COVER@@
+     - The clean-clone ``.ci/run`` named in ``README.md``: ``make test`` took @@CIWALL@@
+       minutes and @@CICPU@@ user CPU minutes on 8 cores (``doc/sizing.rst``). ``cal`` at
+       ss_hot alone had taken 16.2 CPU minutes on the schematic before it.
    * - K5. The swing budget left out VTUNE and the drift case. Code 0 at 0.9 V swings 1.15
        times its 0.6 V swing, and an ss part over codes and temperature spans exactly the
        0.45 to 1.5 V of the two rows.
      - the swing rows could not both pass
      - The swing rows cover every corner at its own search (codes 0 and 15 at 0.3 and 0.9 V,
        ``range``) and the drift case (``drift``, the codes chosen at 27 C, at -40 and 125 C).
-     - @@K5COVER@@
+     - Rows ``swing_max`` and ``swing_min`` on ``range`` (@@SW@@) and ``drift_swing_max``
+       and ``drift_swing_min`` on ``drift`` (@@DSW@@), against 1.5 and 0.45 V.
