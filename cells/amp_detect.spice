@@ -9,7 +9,8 @@ XCH HOLD VSS cap_cmim w=28u l=28u                      ; 1.2 pF, the bleed droop
 
 * threshold, the bleed current through rppd
 XRT HOLD SHIFT VSS rppd w=2u l=53u                     ; 6.9 kohm, 0.35 V at 50 uA, trip near 0.83 V at tt
-XMB SHIFT IREF VSS VSS sg13_lv_nmos w=8u l=0.5u ng=4    ; 50 uA, half the reference diode at its L
+XMB SHIFT IREF MB1 VSS sg13_lv_nmos w=18u l=0.5u ng=9    ; two in series act as 18u by 1u, 56 uA, 18 um2 for matching at the diode's L
+XMBB MB1 IREF VSS VSS sg13_lv_nmos w=18u l=0.5u ng=9
 
 * Replica at the tank's common mode. The coil's centre tap drops up to 11 mV below VDD
 * at ss_hot, so the replica's gate takes the tank's own mean rather than VDD. The replica
@@ -20,7 +21,8 @@ XRA TANKP CM VSS rhigh w=0.5u l=7.4u                   ; 20 kohm, about 0.5% of 
 XRB TANKN CM VSS rhigh w=0.5u l=7.4u
 XCM CM VSS cap_cmim w=26u l=26u                        ; 1 pF, 10 ns with XRA and XRB
 XFR VDD CM REP VSS sg13_lv_nmos w=20u l=0.36u ng=4     ; same as XF1 and XF2
-XMR REP IREF VSS VSS sg13_lv_nmos w=24u l=0.5u ng=12    ; 150 uA, three times the followers' mean density
+XMR REP IREF MR1 VSS sg13_lv_nmos w=48u l=0.5u ng=24    ; two in series, 150 uA, three times the followers' mean density
+XMRB MR1 IREF VSS VSS sg13_lv_nmos w=48u l=0.5u ng=24
 
 * The comparator's inputs kick back charge at each decision. Both get the same
 * resistor and capacitor, so the kick is common mode and the ripple is filtered.

@@ -93,20 +93,32 @@ ac lin 41 1.8e9 3.0e9
 
 
 def core_deck(header, netlist):
-    """Tail current at every code, then the admittance at the reset code."""
-    codes = " ".join(str(code) for code in range(TAIL_CODES))
+    """Tail current at every code, then the admittance at the reset code.
+
+    The codes are stepped in Gray order by altering the bit sources without a reset, so that
+    each operating point starts from a neighbour's that differs by one segment. From scratch,
+    and also when two bits changed at once, code 2 at -40 C converged to a false state with
+    46 mA in the pair, its mirror gate at -3e12 V. A shunt of 1e12 ohm on every node (1 pA a
+    volt) lets that point converge.
+    """
+    steps = []
+    for step in range(TAIL_CODES):
+        code = step ^ (step >> 1)
+        alters = "\n".join(f"alter VT{bit} dc = {'$supply' if (code >> bit) & 1 else 0}" for bit in range(5))
+        steps.append(f"""{alters}
+op
+let tail = -i(VP) - i(VN)
+echo tail_current {code} $&tail""")
+    loop = "\n".join(steps)
     body = f"""{SUPPLY}{CORE}XCORE tankp tankn {CORE_PINS}
 * IVB into a load near the varactor replica's VB
 RIVB ivb 0 8k
+.option rshunt=1e12
 {PROBE}.control
-foreach code {codes}
-  alterparam tail = $code
-  reset
-  op
-  let tail = -i(VP) - i(VN)
-  echo tail_current $code $&tail
-  destroy all
-end
+op
+let supply = v(vdd)
+set supply = "$&supply"
+{loop}
 alterparam tail = {RESET_TAIL}
 reset
 op
