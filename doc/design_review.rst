@@ -364,7 +364,7 @@ left for the next piece of work and are not in this table. Figures come from the
        the tail's length, still 24.8 uA at tt. It stays on the fixed reference, never on a
        switched segment.
      - ``precharge`` at every corner and with 8 samples at ss_hot, read at 90 us when EN may
-       rise: @@PRE@@ mV worst against 10. ``range`` with 8 samples at ss_hot once outside CI
+       rise: 0.027 mV worst against 10. ``range`` with 8 samples at ss_hot once outside CI
        (``doc/design_notes.rst``): upper half window 1.79 to 2.07 band steps, VB's sigma
        9.9 mV, about as before, so the half window stays listed.
    * - J2. The tail's noise current was 0.40 nA/rtHz at 1 MHz at tt, most of it the reference
@@ -373,9 +373,9 @@ left for the next piece of work and are not in this table. Figures come from the
      - the phase-noise row likely missed
      - The mirror gates sit behind 100 kOhm of rhigh and 113 pF of MOS capacitance (corner near
        14 kHz). The tail noise at 1 MHz fell from 400 to 58.7 pA/rtHz at tt, schematic.
-     - Rows ``tail_noise``, @@TN@@ pA/rtHz at 1 MHz against 66.7 (derived from the measured
+     - Rows ``tail_noise``, 58.5 pA/rtHz at 1 MHz against 66.7 (derived from the measured
        sensitivity so that the term lies 10 dB under -108 dBc/Hz), and ``tail_noise_term``,
-       @@TNT@@ dBc/Hz against -118, at tt. The model's own tail term is the next piece of work.
+       -121.1 dBc/Hz against -118, at tt. The model's own tail term is the next piece of work.
    * - J5. The flow's synthesis hung in the first ABC pass under ``env -i`` (3 of 3), so two
        clean-clone ``.ci/run`` s failed on the ``flow`` bench's 20 minutes.
      - blocks CI
@@ -393,7 +393,7 @@ left for the next piece of work and are not in this table. Figures come from the
        for the threshold, followers of 7.2 um2, a replica at three times their current density
        and at the tank's own mean, and the rounding rule stated: a bit is kept while the swing
        stays under the threshold.
-     - ``ampsearch`` at every corner and over 8 samples at tt, @@AMP@@ V against 0.69 to
+     - ``ampsearch`` at every corner and over 8 samples at tt, 0.84 to 0.91 at the corners and 0.85 to 1.004 over the samples, one sample over in that run; after the threshold and replica copies were made two devices in series (commit after it, ``signoff sim`` of ``ampsearch`` only), 0.84 to 0.93 and 0.846 to 0.961 V against 0.69 to
        0.99. The budget's parts by run: rppd 0.943 to 1.073 of tt, detector gain -1.3 to
        +2.7%, mismatch about 2.4% sigma (``trip_mismatch`` in ``signoff/pending``), one step
        4.5% at ff_cold. At the crossing ff 1.32 V -40 C with slow passives the trip follows
@@ -407,15 +407,15 @@ left for the next piece of work and are not in this table. Figures come from the
        a segment whose bit is low is open, and its turn-on kick is held down by the 113 pF on the
        filtered gate, as the review's second option allows.
      - Row ``tail_settle`` at every corner, EN and the search's path from the reset code,
-       each read 20 ns after its step and in the first band window: @@TS@@% worst against 1%.
+       each read 20 ns after its step and in the first band window: 0.56% worst against 1%.
    * - K3. No reset code serves both ends: 5.7 mA gives 1.625 V on the pair at ff_cold, code 0,
        0.9 V, and 4.9 mA leaves the pair's negative conductance at 1.36 to 1.43 times the loss at
        ss_hot against the core row's 2.
      - breaks the stress rule at ff_cold as planned
      - Reset code 11: 4.9 mA at ff_cold, 4.4 mA at ss_hot. The core's row stays listed with its
        figure at the reset code in ``signoff/pending``.
-     - ``startup`` at the reset code, @@SU@@ ns worst against 50, and ``stress`` from EN at
-       the reset code through the search, @@ST@@ V worst against 1.6. The core's row, 10.03 mS
+     - ``startup`` at the reset code, 27.8 (ss_hot, code 15, 0.3 V) ns worst against 50, and ``stress`` from EN at
+       the reset code through the search, 1.580 (ff_cold, a TSPC prescaler device) V worst against 1.6. The core's row, 10.03 mS
        at ss_hot at the reset code, stays in ``signoff/pending``.
    * - K4. Adding the amplitude search in front of the band search would take the slowest
        ``cal`` to 30 minutes and CI past its 30.
@@ -423,8 +423,9 @@ left for the next piece of work and are not in this table. Figures come from the
      - The amplitude search runs in the wait between ``hold`` and ``ready``, two reference
        cycles a bit after two cycles for VTUNE. With ``ready`` 150 ns after ``hold`` the search
        ends 60 ns later than before (logic bench, ``ready_150``).
-     - The clean-clone ``.ci/run`` named in ``README.md``: ``make test`` took @@CIWALL@@
-       minutes and @@CICPU@@ user CPU minutes on 8 cores (``doc/sizing.rst``). ``cal`` at
+     - The clean-clone ``.ci/run`` named in ``README.md``: ``make test`` took 48.4
+       minutes and 342.7 user CPU minutes on 8 cores (``doc/sizing.rst``), far over the 30
+       minutes and 210 CPU minutes asked (``ci_time`` in ``signoff/pending``). ``cal`` at
        ss_hot alone had taken 16.2 CPU minutes on the schematic before it.
    * - K5. The swing budget left out VTUNE and the drift case. Code 0 at 0.9 V swings 1.15
        times its 0.6 V swing, and an ss part over codes and temperature spans exactly the
@@ -432,5 +433,5 @@ left for the next piece of work and are not in this table. Figures come from the
      - the swing rows could not both pass
      - The swing rows cover every corner at its own search (codes 0 and 15 at 0.3 and 0.9 V,
        ``range``) and the drift case (``drift``, the codes chosen at 27 C, at -40 and 125 C).
-     - Rows ``swing_max`` and ``swing_min`` on ``range`` (@@SW@@) and ``drift_swing_max``
-       and ``drift_swing_min`` on ``drift`` (@@DSW@@), against 1.5 and 0.45 V.
+     - Rows ``swing_max`` and ``swing_min`` on ``range`` (0.667 to 1.147 V) and ``drift_swing_max``
+       and ``drift_swing_min`` on ``drift`` (0.614 to 1.216 V), against 1.5 and 0.45 V.

@@ -267,3 +267,25 @@ The ``model`` bench takes 0.3 minutes and the ``logic`` bench, with its four mod
 0.5 minutes. ``make test`` thus stays inside 190 CPU minutes with 18 to spare in the
 slowest of the three runs, but over the 160 that was asked before the model and the flow
 were added.
+
+The amplitude loop took ``make test`` far over its budget of 210 CPU minutes and 30 minutes
+on 8 cores. A whole ``.ci/run`` on a clean clone of acbcb52, started as CI starts it
+(``env -i`` with an empty HOME), took 48.4 minutes and 342.7 user CPU minutes for
+``make test`` on 8 cores, about 170 minutes on 2 cores and past CI's 120 there. The wall time
+of the ``nartune`` benches' runs, from their folders' time stamps with every core busy:
+
+===========  =====  ==================
+Bench        Runs   Minutes, loaded
+===========  =====  ==================
+cal          4      112.9 (22.5 to 33.4 each)
+===========  =====  ==================
+
+The added work is the tail search of every bench that measures a frequency, a swing or a
+current (five short whole-IP runs each), the new rows (``stress``, ``tail_settle``,
+``tail_noise``, ``ampsearch`` with 8 samples, ``precharge`` with 8 samples) and a dearer
+whole-IP step. Three cures were made before the run. The tail drivers' twelve kit gates,
+which cost a third of every step, gave way to one EN steering pair (a 60 ns whole-IP run at
+tt from 41.5 to 28.6 s of analysis). ``precharge`` runs on the bias path alone with the
+comparator's clock held, 12 runs in 44 CPU seconds in place of about an hour. ``stress``
+records 100 ns cases at a 10 ps step, about 9 CPU minutes a corner in place of 19. The
+overrun stands in ``signoff/pending`` (``ci_time``).

@@ -26,68 +26,62 @@ to 1.32 V without a per-part retune. Both codes stay frozen while the PLL runs.
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of commit 1a5d505 on
-this machine (`make test`: pytest, the documents, then `signoff run` on `signoff/bank.toml`,
-`signoff/core.toml`, `signoff/nartune.toml` and `signoff/varactor.toml`). `make test` took
-26.6 minutes and 172.0 user CPU minutes on 8 cores, inside the 30 minutes and 190 CPU
-minutes aimed at, and would take about 86 minutes on 2 cores.
-Its verdicts were SIGNOFF PASS for the bank and the varactor and SIGNOFF OPEN for the core
-and nartune. The core, bank and varactor are drawn (`layout/vco_core.py`), DRC-clean and
-matched by LVS, and every whole-IP bench simulates their extracted netlists (capacitance
-only, fingers joined by `nartune/fingers.py`). The coil, buffer and prescaler are
-schematics. The model's parameters come from block runs on the same netlists at the same
-corner. Rows not met are in `signoff/pending`, which CI prints.
+The figures below come from one whole `.ci/run` on a clean clone of commit acbcb52 on this
+machine, started as CI starts it (`env -i` with an empty HOME, `../shared` beside it). Its
+verdicts were SIGNOFF PASS for the bank, SIGNOFF OPEN for the core, and SIGNOFF FAIL for
+nartune on two rows, so the varactor's configuration did not run. The two failures were
+mended in the commits after it and checked only by the benches concerned: the model bench
+stopped on a false operating point of its core run at -40 C, and one mismatch sample of
+`ampsearch` read 1.004 V against 0.99. `make test` took 48.4 minutes and 342.7 user CPU
+minutes on 8 cores, far over the 30 minutes and 210 CPU minutes aimed at, and about
+170 minutes on 2 cores (`signoff/pending`, `ci_time`). The core, bank and varactor are
+drawn, DRC-clean and matched by LVS, and every whole-IP bench simulates their extracted
+netlists. The coil, detector, buffer and prescaler are schematics. Rows not met are in
+`signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst, where | Source | Bench |
 |---|---|---|---|---|
-| function_typ, after the search at tt | >= 0 MHz | 74.2 MHz (code 6) | extracted, logic in d_cosim | `cal` |
-| calibration, every corner | >= 0 MHz | 62.6 MHz at ss_hot (code 5) | extracted, logic in d_cosim | `cal` |
-| range_low, code 15 at 0.3 V | <= 2.2 GHz | 2.085 GHz at ff_cold | extracted | `range` |
-| range_high, code 0 at 0.9 V | >= 2.6 GHz | 2.677 GHz at ss_cold | extracted | `range` |
-| band_overlap | >= 2 steps | 4.29 steps at ss_cold | extracted | `range` |
-| band_overlap_mismatch, 8 samples | >= 2 steps | 5.11 steps | extracted | `range` |
-| fine_range | >= 3 steps | 5.38 steps at ss_cold | extracted | `range` |
-| startup, EN to 300 mV | <= 50 ns | 11.7 ns at ss_hot, code 15, 0.3 V | extracted | `startup` |
-| startup_chain, EN to the first DIV8 edge after the tank runs | <= 100 ns | 12.5 ns at ss_hot, code 15, 0.3 V | extracted | `startup` |
+| function_typ, after both searches at tt | >= 0 MHz | 84.2 MHz (band 6, tail 14) | extracted, logic in d_cosim | `cal` |
+| calibration, every corner | >= 0 MHz | 51.1 MHz at ss_cold (band 5, tail 9) | extracted, logic in d_cosim | `cal` |
+| range_low, code 15 at 0.3 V | <= 2.2 GHz | 2.106 GHz at ff_cold | extracted | `range` |
+| range_high, code 0 at 0.9 V | >= 2.6 GHz | 2.662 GHz at ss_hot | extracted | `range` |
+| band_overlap, and over 8 samples | >= 2 steps | 4.37 steps at ss_hot, 4.75 over the samples | extracted | `range` |
+| fine_range | >= 3 steps | 5.47 steps at ss_cold | extracted | `range` |
+| startup, EN to 300 mV at the reset tail code | <= 50 ns | 27.8 ns at ss_hot, code 15, 0.3 V | extracted | `startup` |
+| startup_chain | <= 100 ns | 29.8 ns at ss_hot, code 15, 0.3 V | extracted | `startup` |
 | buffer_stability | >= 45 deg | 101.8 deg at ff_cold | schematic | `bufloop` |
-| drift, band frozen at 27 C, both count readings | >= 0 MHz | 52.9 MHz at ff_cold | extracted | `drift` |
-| current at 1.2 V, tt | <= 9 mA | 7.74 mA (code 0) | extracted | `current` |
-| phase_noise, 1 MHz at tt, estimate from `.noise` | <= -108 dBc/Hz | -112.9 dBc/Hz (code 6, 2.4 GHz) | model, extracted blocks | `model` |
-| agreement, model against the whole IP, 16 codes at 0.6 V | <= 1.5% | 0.93% at ss_cold | model, extracted | `agree` |
-| logic_bench, logic_reset | 0 | 0 failures (17 cases), 0 unknown outputs | RTL in Icarus, model tables | `logic` |
-| flow_setup, flow_hold, 5% derate | >= 0 ns | 0.758 ns setup (slow), 0.053 ns hold (fast) | OpenROAD, routed | `flow` |
+| drift, codes frozen at 27 C | >= 0 MHz | 35.3 MHz at ff_cold | extracted | `drift` |
+| current at 1.2 V, tt | <= 9 mA | 7.63 mA (code 0) | extracted | `current` |
+| phase_noise, 1 MHz at tt, estimate from `.noise` | <= -108 dBc/Hz | -114.1 dBc/Hz (after the fix, `signoff sim` of `model`) | model, extracted blocks | `model` |
+| agreement, 16 codes at 0.6 V | <= 1.5% | 1.44% at ff_cold | model, extracted | `agree` |
+| logic_bench, logic_reset | 0 | 0 failures (20 cases), 0 unknown outputs | RTL in Icarus, model tables | `logic` |
+| flow_setup, flow_hold, 5% derate | >= 0 ns | 0.648 ns setup, 0.123 ns hold | OpenROAD, routed | `flow` |
 | flow_derate, flow_routing | >= 5%, 0 | 5%, 0 violations | OpenROAD, routed | `flow` |
-| search_margin, search rule on the run's frequencies (own row) | >= 0 MHz | 68.3 MHz at ss_hot, 53.9 MHz over 8 samples | extracted | `range` |
-| buffer_division, 0.35 V at 2.0 and 3.0 GHz (own row) | <= 0.1 | 2e-5 | schematic | `buffer` |
-| bank_settle, off plates after code 8 to 4 (own row) | <= 10 mV | 3.2 mV at ss_cold | bank extracted | `bank_settle` |
-| gate_precharge, 20 us after IREF (own row) | <= 10 mV | 8.9 mV at ss_hot | extracted | `precharge` |
-| window_offset_from_zero, first window against VB before hold (own row) | <= 10 mV | 5.6 mV at tt | extracted, logic in d_cosim | `cal` |
-| window_offset_from_vdd, first window against VB before hold (own row) | <= 10 mV | 3.8 mV at ff_cold | extracted | `bias` |
-| gate_shift, code 0 at 0.3, 0.6 and 0.9 V (own row) | <= 10 mV | 5.7 mV at ff_cold, 0.3 V | extracted | `gate_shift` |
-| bias_noise, bias network at 1 MHz, estimate from `.noise` (own row) | <= -125 dBc/Hz | -126.6 dBc/Hz at ss_hot | extracted | `bias_noise` |
-| bias_margin (own row) | >= 100 mV | 30 mV at ss_cold, missed | extracted | `bias` |
-| phase_noise_stretch (stretch) | <= -115 dBc/Hz | -112.9 dBc/Hz, missed | model, extracted blocks | `model` |
-| pushing_stretch, worse of static and dynamic (stretch) | <= 100 MHz/V | 431.4 MHz/V at ss_hot, missed | extracted | `pushing` |
+| amp_swing, code 8 at 0.6 V after the tail search (own row) | 0.69 to 0.99 V | 0.841 to 0.908 V | extracted, detector schematic | `ampsearch` |
+| amp_swing_mismatch, 8 samples at tt (own row) | 0.69 to 0.99 V | 1.004 V in the run, missed; 0.846 to 0.961 V after the fix | extracted, detector schematic | `ampsearch` |
+| swing_max, swing_min, codes 0 and 15 at 0.3 and 0.9 V (own rows) | <= 1.5 V, >= 0.45 V | 1.147 V at ss_hot, 0.667 V at ss_cold | extracted | `range` |
+| drift_swing_max, drift_swing_min (own rows) | <= 1.5 V, >= 0.45 V | 1.216 V at ss_hot, 0.614 V at ff_cold | extracted | `drift` |
+| stress, every thin-oxide device (own row) | <= 1.6 V | 1.580 V at ff_cold (a prescaler device) | extracted | `stress` |
+| tail_settle, EN and each search step (own row) | <= 1% | 0.56% at tt | extracted | `tail_settle` |
+| tail_noise, 1 MHz at tt (own row) | <= 66.7 pA/rtHz | 58.5 pA/rtHz | core extracted | `tail_noise` |
+| tail_noise_term, 1 MHz at tt (own row) | <= -118 dBc/Hz | -121.1 dBc/Hz | extracted | `tail_noise` |
+| gate_precharge, 90 us after IREF, and 8 samples at ss_hot (own rows) | <= 10 mV | 0.027 mV at ss_cold, 0.005 mV over the samples | extracted | `precharge` |
+| search_margin (own row) | >= 0 MHz | 26.9 MHz at ff_cold, 43.8 MHz over 8 samples | extracted | `range` |
+| gate_shift (own row) | <= 10 mV | 1.21 mV at ff_cold | extracted | `gate_shift` |
+| bias_noise (own row) | <= -125 dBc/Hz | -127.4 dBc/Hz at ff_cold | extracted | `bias_noise` |
+| bias_margin (own row) | >= 100 mV | 55 mV at ss_cold, missed | extracted | `bias` |
+| phase_noise_stretch (stretch) | <= -115 dBc/Hz | -114.1 dBc/Hz, missed | model, extracted blocks | `model` |
+| pushing_stretch (stretch) | <= 100 MHz/V | 426.1 MHz/V at ff_cold, missed | extracted | `pushing` |
 
-The drawn blocks' own rows, on their extracted netlists: the varactor's capacitance ratio
-is 2.71 to 2.85 (at least 2.5), the bank's step is 56.8 to 71.9 fF (53 to 88), and the
-core's negative conductance is 11.5 mS at ss_hot against its 15.4 (missed). Supply pushing
-is 47 to 138 MHz/V for slow supply changes and 278 to 431 MHz/V for a step with the tank
-running. The `range` bench also prints the span of each half of the VTUNE window. The
-least is 1.67 band steps (0.6 to 0.9 V at ss_hot), against the 2.5 that the calibration
-budget assumes. The least amplitude is 429 mV peak differential (ss_hot, code 15). The
-stress run (`make stress`, outside CI, core, bank and varactor extracted) finds the pair at
-1.625 V at ff_cold, code 0, against the kit's 1.6 V. The datasheet's curves (`doc/*.png`)
-are made by `make plots` (`doc/curves.py`) from the run folder of the same CI run, and the
-drawn blocks are in `doc/layout.png`, made by `make layout-plot` on this design.
-
-![Core, bank and varactor](doc/layout.png)
+The drawn core's own row, negative conductance at the reset tail code, is 10.03 mS at
+ss_hot against 15.4 (missed, listed). The curves and the layout picture in `doc/` were made
+from the run of 1a5d505, before the amplitude loop, and have not been redrawn.
 
 ## Commands
 
 `make run` runs the whole IP at typical: the amplitude search and the band search on
 transistors with the logic in ngspice's d_cosim, then the frequency at VTUNE 0.3 and 0.9 V
-with both codes held, and prints them. Alone it takes about @@RUNTIME@@ minutes of CPU.
+with both codes held, and prints them. It took 22 to 33 minutes a corner in the CI run, with every core busy.
 
 `make test` runs what CI runs: pytest, a docutils rendering of every document under `doc/`
 that fails on any warning, then `signoff run` on every configuration in `signoff/`, and
