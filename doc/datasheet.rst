@@ -9,9 +9,13 @@ from 1.08 to 1.32 V and -40 to 125 C.
 
 The core, bank and varactor are drawn, and every whole-IP figure below is simulated on
 their extracted netlists (capacitance only) with the coil, detector, buffer and prescaler
-as schematics. A model in Python, whose parameters come from block runs at the same corner,
-gives the phase-noise estimate and the frequency of every code, and the band search logic
-goes through the kit's stock OpenROAD flow.
+as schematics. Each drawn multi-finger device is simulated as one kit device with its ``ng``
+fingers, as drawn, and the kit's model gives such a device the outer fringe capacitance of
+one finger. With every finger simulated as its own device, as Magic writes them, the tank
+carries more capacitance and code 0 at 0.9 V falls below 2.6 GHz at the slow corners. A
+model in Python, whose parameters come from block runs at the same corner, gives the
+phase-noise estimate and the frequency of every code, and the band search logic goes
+through the kit's stock OpenROAD flow.
 
 Operation
 ---------
@@ -59,8 +63,12 @@ Power-up and timing
 The supply comes first, then IREF. EN may rise once IREF has run for 90 us, because the
 mirror's gate filter settles to 1% of the tail in 52 to 87 us over the corners, and VB
 charges its 120 pF reservoir and the varactor gates from the 25 uA copy within the first
-20 us. The tank reaches its swing within about 12 ns of EN at the reset tail code, and DIV8
-runs from then on. The PLL's controller then releases ``rst_n`` and pulses ``start``,
+20 us. At the reset tail code the tank reaches 300 mV peak differential within 27.8 ns of EN
+at the slowest case (ss_hot, code 15, VTUNE 0.3 V, the ``startup`` row of the run in
+``README.md``), and from then on the tank drives DIV8. DIV8 also runs by itself while EN is
+low: with IREF on, the buffer's self-biased inverters hold CLKP at the prescaler's trip
+point and the TSPC prescaler runs on its own, so DIV8 activity does not show that the tank
+is running. The PLL's controller then releases ``rst_n`` and pulses ``start``,
 forces VTUNE while ``hold`` is high, and asserts ``ready`` once VTUNE has settled.
 When ``done`` rises, ``band`` holds the chosen code and the PLL may close its loop.
 
@@ -104,8 +112,8 @@ Each trial code is set on a rising edge of clk_ref, the comparator decides on th
 edge, and the logic reads AMP_HIGH on the edge after that, so a bit takes 2 cycles and the
 search 12 cycles in all. A bit is kept while AMP_HIGH is low, so the search ends on the
 largest code whose swing is still under the threshold. The search runs in the wait between
-``hold`` and ``ready``. With ``ready`` 150 ns after ``hold`` the band search ends 60 ns
-later than it would without it.
+``hold`` and ``ready``. With ``ready`` 150 ns after ``start`` (the logic bench's
+``ready_150``) the band search ends 60 ns later than it would without it.
 
 Before the first search, and after a reset, the tail code is 11 (4.9 mA at ff_cold). The
 reset code is chosen so that the swing from EN until the search is over stays within the
@@ -132,13 +140,21 @@ Band search
 -----------
 
 The PLL pulses ``start`` and then forces VTUNE to 0.6 V while ``hold`` is high. Once it
-asserts ``ready`` (VTUNE settled and DIV8 running), the search tries codes 8, then 4 or
-12, and so on. For each trial it waits 2 reference cycles, counts rising DIV8 edges over
-16 cycles of the 50 MHz reference (96 counts at 2.4 GHz), and keeps the bit when the
-count is 96 or more. At the end it takes whichever of c and c + 1 counted nearer 96, so
-four windows are enough, and a fifth is spent only when every trial was rejected. Then
-``hold`` falls and ``done`` rises. A typical search takes 1.66 us after ``start``, and
-2.06 us with the fifth window.
+asserts ``ready`` (VTUNE settled, and EN high so that the tank drives DIV8), the search
+tries codes 8, then 4 or 12, and so on. For each trial it waits 2 reference cycles, counts
+rising DIV8 edges over 16 cycles of the 50 MHz reference (96 counts at 2.4 GHz), and keeps
+the bit when the count is 96 or more. At the end it takes whichever of c and c + 1 counted
+nearer 96, so four windows are enough, and a fifth is spent only when every trial was
+rejected. Then ``hold`` falls and ``done`` rises. The logic bench (``tb/nartune_cal_tb.sv``
+in Icarus on the cases of ``tests/cases/search_cases.txt``, as ``tests/test_rtl.py`` runs
+it) gives ``done`` 1.88 us after ``start`` in a search of four windows and 2.28 us when the
+fifth window is spent, with ``ready`` high from ``start`` on (cases ``typical`` and
+``code0_answer``). The case ``ready_150``, with ``ready`` 150 ns after ``start`` (133 ns
+after ``hold`` rises), also ends 1.88 us after ``start``. A ``ready`` 150 ns after
+``hold``, the earliest that the table above allows, has passed its synchroniser before the
+amplitude search's 12 reference cycles after ``hold`` are over, and the logic then goes
+straight on to the first window, so it leaves these times as they are.
+A later ``ready`` only makes the search longer.
 
 The logic is synthesised and placed and routed by the kit's stock OpenROAD flow
 (``flow/``, ``make flow``, the ``flow`` bench) with the slow (1.08 V, 125 C) and fast
@@ -289,10 +305,15 @@ Results
 The figures of the design with the amplitude loop come from the clean-clone ``.ci/run`` of
 commit acbcb52 and are listed in ``README.md``, with the two rows mended after it. The table
 below is from the run of commit 1a5d505, before the loop, and is kept for comparison; it has
-not been redrawn for the loop, nor have the curves below. The source column says what was simulated: extracted
-means the whole IP on transistors with the core, bank and varactor from their extracted
-netlists and the coil, buffer and prescaler as schematics, and model means
-``nartune/model.py`` with parameters from block runs on those same netlists at that corner.
+not been redrawn for the loop, nor have the curves below. The source column says what was
+simulated: extracted means the whole IP on transistors with the core, bank and varactor
+from their extracted netlists and the coil, buffer and prescaler as schematics, and model
+means ``nartune/model.py`` with parameters from block runs on those same netlists at that
+corner. In both runs each drawn multi-finger device is simulated as one kit device with its
+``ng`` fingers, as drawn (``make extracted``), and the kit's model gives such a device the
+outer fringe capacitance of one finger. With every finger simulated as its own device, as
+Magic writes them, the tank carries more capacitance and code 0 at 0.9 V falls below
+2.6 GHz at the slow corners.
 The worst value over the corners is given with where it fell. The stress line comes from
 ``make stress``, run outside CI on the design before the varactor's 33 pF coupling.
 
@@ -404,6 +425,9 @@ Known limits
   charged it faster left the tail 3% high after EN and was removed.
 * While EN is low the core still draws its selected tail current, into its dump device.
   IREF off is the power-down state.
+* DIV8 runs by itself while EN is low. With IREF on, the buffer's self-biased inverters hold
+  CLKP at the prescaler's trip point and the TSPC prescaler runs on its own, so DIV8
+  activity does not show that the tank is running. EN, not DIV8, tells that it is.
 * At ss_hot the amplitude search ends at the top tail code, so there the loop has no
   current left for a further loss. The swing still lies inside its rows.
 * The detector's threshold follows rppd. At the crossing ff, 1.32 V, -40 C with slow passives

@@ -242,6 +242,15 @@ by 0.002 ns against the unjoined netlist. ``make extracted`` writes these netlis
 ``build/merged/``, and ``signoff/nartune.toml`` names them in ``extracted``, so the sign-off
 still matches them against the schematics.
 
+The join changes the circuit as well as the run time. The kit's sg13_lv models set the
+outer fringe capacitance as ``cfrw = 2e-16 / ng`` (NMOS) and ``1e-16 / ng`` (PMOS), read
+in the kit's model parameter file, so a joined device with ``ng`` fingers carries the outer
+fringe of one finger, while the same layout as Magic writes it, every finger its own device,
+carries the fringe of every finger. With every finger simulated as its own device the tank
+carries more capacitance, and code 0 at 0.9 V falls below 2.6 GHz at the slow corners. The
+joined device is how the kit models the drawn multi-finger PCell, so the whole-IP figures
+are taken on the joined netlists, and the README and the datasheet say so beside them.
+
 Varactor coupling plates
 ------------------------
 
@@ -979,8 +988,11 @@ the new core's copy left the gate 12.9 to 13.5 mV from its bias at ss_hot (8 sam
 90 us it is within 0.03 mV at every corner. A 90 us run of the whole front end took about ten
 CPU minutes, because the many slowly charging nodes held the step near 0.7 ns. The bench now
 holds only the blocks on the bias path (coil, core, varactor and their drivers), because with
-EN low the bank, detector and clock path sit still on the tank. All 12 runs then take
-44 CPU seconds.
+EN low the bank and detector sit still on the tank. The clock path does not sit still: with
+EN low its prescaler runs by itself (datasheet, Known limits). It is left out because the
+prescaler reaches the tank only back through the buffer's drivers and inverters and their
+coupling capacitors; no run with it in place was made. All 12 runs then take 44 CPU
+seconds.
 
 Comparator tail node floating
 -----------------------------

@@ -421,7 +421,7 @@ left for the next piece of work and are not in this table. Figures come from the
        ``cal`` to 30 minutes and CI past its 30.
      - breaks the CI limit
      - The amplitude search runs in the wait between ``hold`` and ``ready``, two reference
-       cycles a bit after two cycles for VTUNE. With ``ready`` 150 ns after ``hold`` the search
+       cycles a bit after two cycles for VTUNE. With ``ready`` 150 ns after ``start`` the search
        ends 60 ns later than before (logic bench, ``ready_150``).
      - The clean-clone ``.ci/run`` named in ``README.md``: ``make test`` took 48.4
        minutes and 342.7 user CPU minutes on 8 cores (``doc/sizing.rst``), far over the 30

@@ -3,7 +3,13 @@
 Magic writes every gate stripe as its own device, so a drawn 80-finger pair becomes 80
 instances and a whole-IP transient runs several times slower than the schematic. Fingers
 that share gate, bulk, drain and source nets, model, length and finger width are one device
-with ng fingers. Junction areas and perimeters are summed per net, so a finger drawn the
+with ng fingers, as the drawn PCell is. The joined netlist is not the same circuit as the
+one Magic writes: the kit's sg13_lv models set the outer fringe capacitance as
+cfrw = 2e-16 / ng (1e-16 / ng for the PMOS), so a joined device carries the outer fringe
+of one finger, where every finger as its own device carries its own. With every finger its
+own device the tank carries more capacitance and code 0 at 0.9 V falls below 2.6 GHz at the
+slow corners; the whole-IP figures of the README and the datasheet hold for the joined
+netlists. Junction areas and perimeters are summed per net, so a finger drawn the
 other way round adds its source area to the merged device's drain where the nets say so.
 Coupling capacitors below a floor (0.1 fF in the Makefile) are dropped, because the bank's
 dummy plates and crossings give hundreds of them among 75 nets and fill the matrix; they

@@ -63,7 +63,7 @@ def test_case_bench(tmp_path):
 
 
 def test_amplitude_search_costs_little_time(tmp_path):
-    # ready 150 ns after hold, as the PLL gives it
+    # ready 150 ns after start, 133 ns after hold rises
     output = run_cases(RTL, tmp_path)
     done_ns = float(re.search(r"^case ready_150\s.* done (\d+) ns after ready", output, re.MULTILINE).group(1))
     assert BAND_SEARCH_ALONE_NS < done_ns <= BAND_SEARCH_ALONE_NS + 100

@@ -36,7 +36,12 @@ stopped on a false operating point of its core run at -40 C, and one mismatch sa
 minutes on 8 cores, far over the 30 minutes and 210 CPU minutes aimed at, and about
 170 minutes on 2 cores (`signoff/pending`, `ci_time`). The core, bank and varactor are
 drawn, DRC-clean and matched by LVS, and every whole-IP bench simulates their extracted
-netlists. The coil, detector, buffer and prescaler are schematics. Rows not met are in
+netlists. In these netlists each drawn multi-finger device is simulated as one kit device
+with its `ng` fingers, as drawn (`make extracted`, `nartune/fingers.py`), and the kit's
+model gives such a device the outer fringe capacitance of one finger. With every finger
+simulated as its own device, as Magic writes them, the tank carries more capacitance and
+code 0 at 0.9 V falls below 2.6 GHz at the slow corners. The coil, detector, buffer and
+prescaler are schematics. Rows not met are in
 `signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst, where | Source | Bench |
