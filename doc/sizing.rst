@@ -289,3 +289,10 @@ tt from 41.5 to 28.6 s of analysis). ``precharge`` runs on the bias path alone w
 comparator's clock held, 12 runs in 44 CPU seconds in place of about an hour. ``stress``
 records 100 ns cases at a 10 ps step, about 9 CPU minutes a corner in place of 19. The
 overrun stands in ``signoff/pending`` (``ci_time``).
+
+A whole ``.ci/run`` on a clean clone of 90c0d97, which holds the model's core-run fix and
+the detector's two-device copies made after acbcb52, started as CI starts it and alone on
+the machine, passed with ``make test`` at 40.1 minutes and 279.6 user CPU minutes on
+8 cores, about 140 minutes on 2 cores. That is still over 210 CPU minutes and past CI's 120
+on 2 cores. The drop from 342.7 CPU minutes was not traced to a cause; the same benches
+have spread by over 20 CPU minutes between runs before.
