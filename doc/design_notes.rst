@@ -1004,6 +1004,21 @@ latch's other internal nodes are held. The bench then gave -127.4 dBc/Hz at ff_c
 ``ampsearch`` found codes 15, 31, 3 and 9 at tt, ss_hot, ff_cold and ss_cold with swings of
 0.84 to 0.91 V.
 
+DIV8 running while EN is low
+----------------------------
+
+The datasheet said that DIV8 runs once the tank swings. With IREF on and EN low, the
+buffer's self-biased inverters hold CLKP at the prescaler's trip point, and the TSPC
+prescaler runs by itself. A scratch copy of the ``startup`` deck that
+``signoff sim signoff/nartune.toml startup --corner tt --at code=0 --at vtune=0.9`` wrote
+(core, bank and varactor extracted), with EN raised at 305 ns in place of 5 ns, gave 36
+rising DIV8 edges between 50 and 305 ns, about 140 MHz, with CLKP at 0.60 to 0.63 V and the
+tank at 0.22 mV. From that state, with the prescaler running, the tank reached 300 mV
+5.04 ns after EN and the first DIV8 edge after it came at 6.05 ns, against 4.75 and
+6.13 ns in the stock run from the DC state. No circuit was changed: the datasheet now says
+that DIV8 activity does not show that the tank is running, and that EN does. The scratch
+deck is not part of the project, and no other corner was run.
+
 Runs outside CI
 ---------------
 

@@ -343,9 +343,10 @@ Review of the model, the flow and the repaired bias, and of the amplitude-loop p
 -----------------------------------------------------------------------------------
 
 A further reader worked cases through the landed design's netlists and model (J rows), and
-another through the plan of the amplitude loop before it was built (K rows). J3 and J4 are
-left for the next piece of work and are not in this table. Figures come from the whole
-``.ci/run`` named in ``README.md`` unless the row names another run.
+another through the plan of the amplitude loop before it was built (K rows); L1 came from
+reading the documents against a run. J3 and J4 are not built yet and stand in
+``signoff/pending`` (``review_J3``, ``review_J4``), not in this table. Figures come from the
+whole ``.ci/run`` named in ``README.md`` unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -435,3 +436,8 @@ left for the next piece of work and are not in this table. Figures come from the
        ``range``) and the drift case (``drift``, the codes chosen at 27 C, at -40 and 125 C).
      - Rows ``swing_max`` and ``swing_min`` on ``range`` (0.667 to 1.147 V) and ``drift_swing_max``
        and ``drift_swing_min`` on ``drift`` (0.614 to 1.216 V), against 1.5 and 0.45 V.
+   * - L1. DIV8 runs at 140 MHz with EN low (tt), yet the datasheet took DIV8 activity as a
+       running tank.
+     - misleads a user
+     - Datasheet: EN, not DIV8, shows it.
+     - Scratch ``startup`` run, EN at 305 ns (design notes).

@@ -29,12 +29,17 @@ to 1.32 V without a per-part retune. Both codes stay frozen while the PLL runs.
 The figures below come from one whole `.ci/run` on a clean clone of commit acbcb52 on this
 machine, started as CI starts it (`env -i` with an empty HOME, `../shared` beside it). Its
 verdicts were SIGNOFF PASS for the bank, SIGNOFF OPEN for the core, and SIGNOFF FAIL for
-nartune on two rows, so the varactor's configuration did not run. The two failures were
-mended in the commits after it and checked only by the benches concerned: the model bench
-stopped on a false operating point of its core run at -40 C, and one mismatch sample of
-`ampsearch` read 1.004 V against 0.99. `make test` took 48.4 minutes and 342.7 user CPU
-minutes on 8 cores, far over the 30 minutes and 210 CPU minutes aimed at, and about
-170 minutes on 2 cores (`signoff/pending`, `ci_time`). The core, bank and varactor are
+nartune on two rows, so the varactor's configuration did not run: the model bench stopped
+on a false operating point of its core run at -40 C, and one mismatch sample of `ampsearch`
+read 1.004 V against 0.99. Both were mended in the commits after it. A second whole
+`.ci/run`, on a clean clone of 90c0d97 (the same circuits and benches, documents changed),
+started the same way, passed: SIGNOFF PASS for the bank and the varactor, SIGNOFF OPEN for
+the core and for nartune, whose only missed row is `bias_margin` (55 mV at ss_cold, listed).
+The two mended rows were met in it; the phase-noise figure below is from its output, and
+its `ampsearch` mismatch figures were not kept. Its `make test` took 40.1 minutes and
+279.6 user CPU minutes on 8 cores, over the 30 minutes and 210 CPU minutes aimed at, and
+about 140 minutes on 2 cores, past CI's 120 (`signoff/pending`, `ci_time`; the run of
+acbcb52 took 48.4 and 342.7). The core, bank and varactor are
 drawn, DRC-clean and matched by LVS, and every whole-IP bench simulates their extracted
 netlists. In these netlists each drawn multi-finger device is simulated as one kit device
 with its `ng` fingers, as drawn (`make extracted`, `nartune/fingers.py`), and the kit's
@@ -57,13 +62,13 @@ prescaler are schematics. Rows not met are in
 | buffer_stability | >= 45 deg | 101.8 deg at ff_cold | schematic | `bufloop` |
 | drift, codes frozen at 27 C | >= 0 MHz | 35.3 MHz at ff_cold | extracted | `drift` |
 | current at 1.2 V, tt | <= 9 mA | 7.63 mA (code 0) | extracted | `current` |
-| phase_noise, 1 MHz at tt, estimate from `.noise` | <= -108 dBc/Hz | -114.1 dBc/Hz (after the fix, `signoff sim` of `model`) | model, extracted blocks | `model` |
+| phase_noise, 1 MHz at tt, estimate from `.noise` | <= -108 dBc/Hz | -114.1 dBc/Hz (run of 90c0d97) | model, extracted blocks | `model` |
 | agreement, 16 codes at 0.6 V | <= 1.5% | 1.44% at ff_cold | model, extracted | `agree` |
 | logic_bench, logic_reset | 0 | 0 failures (20 cases), 0 unknown outputs | RTL in Icarus, model tables | `logic` |
 | flow_setup, flow_hold, 5% derate | >= 0 ns | 0.648 ns setup, 0.123 ns hold | OpenROAD, routed | `flow` |
 | flow_derate, flow_routing | >= 5%, 0 | 5%, 0 violations | OpenROAD, routed | `flow` |
 | amp_swing, code 8 at 0.6 V after the tail search (own row) | 0.69 to 0.99 V | 0.841 to 0.908 V | extracted, detector schematic | `ampsearch` |
-| amp_swing_mismatch, 8 samples at tt (own row) | 0.69 to 0.99 V | 1.004 V in the run, missed; 0.846 to 0.961 V after the fix | extracted, detector schematic | `ampsearch` |
+| amp_swing_mismatch, 8 samples at tt (own row) | 0.69 to 0.99 V | 1.004 V in the run, missed; 0.846 to 0.961 V after the fix (`signoff sim`), met in the run of 90c0d97 | extracted, detector schematic | `ampsearch` |
 | swing_max, swing_min, codes 0 and 15 at 0.3 and 0.9 V (own rows) | <= 1.5 V, >= 0.45 V | 1.147 V at ss_hot, 0.667 V at ss_cold | extracted | `range` |
 | drift_swing_max, drift_swing_min (own rows) | <= 1.5 V, >= 0.45 V | 1.216 V at ss_hot, 0.614 V at ff_cold | extracted | `drift` |
 | stress, every thin-oxide device (own row) | <= 1.6 V | 1.580 V at ff_cold (a prescaler device) | extracted | `stress` |
