@@ -401,13 +401,20 @@ the EN steering pair lies in full-width rows under the pair, the bank's 15 units
 inside a ring of dummy units, and the varactor pair, its coupling capacitors and its bias
 are mirrored about the tank's axis. Each coupling capacitor is four MIM plates, because
 the kit allows at most 5625 um2 in one. TANKP and TANKN leave on TopMetal2 for the coil.
+Over each coupling plate they run as two TopMetal2 stripes 18.6 um wide, with 5.15 um
+between the two and 5.1 um across the gap between plates, which keeps the 5 um that the
+kit's recommended rule TM2.bR asks beside lines wider than 5 um that run side by side for
+more than 50 um. The kit's KLayout deck, which the sign-off runs, reported no TM2.bR gap
+when tried on two 21 um lines 3 um apart over 120 um, whether apart or joined at one end
+as these stripes are, so ``nartune/wide_space.py`` checks the rule in pytest: it finds no
+gap under 5 um in the three drawn blocks.
 
 =========  ============  ==============================================
 Block      Area (um2)    Own row, extracted
 =========  ============  ==============================================
 core       34021         negative conductance 10.03 mS at ss_hot (15.4 asked)
 bank       33449         mean step 56.8 fF at ff_cold (53 asked)
-varactor   84828         capacitance ratio 2.71 at ss_hot (2.5 asked)
+varactor   84828         capacitance ratio 2.73 at ss_hot (2.5 asked)
 =========  ============  ==============================================
 
 .. image:: layout.png
@@ -437,7 +444,7 @@ Known limits
 * The temperature moves the swing after calibration, because the codes stay frozen. The
   drift rows hold it inside 0.45 to 1.5 V over -40 to 125 C.
 * The coupling capacitors' bottom plates sit on the varactor gates, which lowers the
-  varactor's capacitance ratio to 2.71 to 2.85 drawn.
+  varactor's capacitance ratio to 2.73 to 2.86 drawn.
 * Supply pushing is well over the stretch aim of 100 MHz/V for a step with the tank running,
   because the gates follow VDD through the coupling capacitors above about 20 kHz.
 * The gate shift and the bias noise are a balance set by the gates' capacitance. At two of

@@ -895,6 +895,9 @@ BIAS_Y = 78.5
 VARACTOR_Y = 92.0
 COUPLING_Y = 96.5
 VARACTOR_NORTH = COUPLING_Y + COUPLING_L + 2.9
+# TopMetal2 stripes over each coupling plate, 18.6 um wide and 1.55 um in from the plate's edges:
+# 5.15 um between the two over a plate and 5.1 um across the 2 um gap between plates (TM2.bR)
+COUPLING_STRIPE, STRIPE_INSET = 18.6, 1.55
 
 
 def varactor_half(library, kit):
@@ -902,17 +905,18 @@ def varactor_half(library, kit):
     cell = library.new_cell("varactor_half")
 
     # Coupling plates, bottom plates (GATEP) joined on Metal5. TopMetal2 wider than 30 um needs
-    # slits (Slt.c), so each top plate gets two 21 um stripes, joined above the plates as TANKP.
+    # slits (Slt.c), so each top plate gets two stripes, joined above the plates as TANKP. The
+    # stripes are wider than 5 um and run 121 um side by side, so TM2.bR asks 5 um between them.
     coupling = kit("cmim", w=um(COUPLING_W), l=um(COUPLING_L))
     north = COUPLING_Y + COUPLING_L
     for plate in range(COUPLING_PLATES):
         right = -3.0 - plate * (COUPLING_W + 2.0)
         cell.add(gdstk.Reference(coupling, (right - COUPLING_W, COUPLING_Y)))
-        for left in (right - COUPLING_W + 0.5, right - 21.5):
-            box(cell, "TopMetal2", left, COUPLING_Y, left + 21.0, VARACTOR_NORTH)
-            via(cell, "TopMetal1", left, COUPLING_Y + 0.1, left + 21.0, north - 0.1)
+        for left in (right - COUPLING_W + STRIPE_INSET, right - STRIPE_INSET - COUPLING_STRIPE):
+            box(cell, "TopMetal2", left, COUPLING_Y, left + COUPLING_STRIPE, VARACTOR_NORTH)
+            via(cell, "TopMetal1", left, COUPLING_Y + 0.1, left + COUPLING_STRIPE, north - 0.1)
     outer = -3.0 - COUPLING_PLATES * COUPLING_W - (COUPLING_PLATES - 1) * 2.0
-    box(cell, "TopMetal2", outer + 0.5, north, -3.5, VARACTOR_NORTH)
+    box(cell, "TopMetal2", outer + STRIPE_INSET, north, -3.0 - STRIPE_INSET, VARACTOR_NORTH)
     box(cell, "Metal5", outer - 0.6, COUPLING_Y - 0.6, -2.4, north + 0.6)
 
     # varactor row: gates to a bar under the plates, sources and drains to VT below

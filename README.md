@@ -40,7 +40,9 @@ its `ampsearch` mismatch figures were not kept. Its `make test` took 40.1 minute
 279.6 user CPU minutes on 8 cores, over the 30 minutes and 210 CPU minutes aimed at, and
 about 140 minutes on 2 cores, past CI's 120 (`signoff/pending`, `ci_time`; the run of
 acbcb52 took 48.4 and 342.7). The core, bank and varactor are
-drawn, DRC-clean and matched by LVS, and every whole-IP bench simulates their extracted
+drawn, clean in the kit's KLayout deck and in the project's check of the kit's TM2.bR
+(`nartune/wide_space.py`, which the deck does not report), matched by LVS, and every
+whole-IP bench simulates their extracted
 netlists. In these netlists each drawn multi-finger device is simulated as one kit device
 with its `ng` fingers, as drawn (`make extracted`, `nartune/fingers.py`), and the kit's
 model gives such a device the outer fringe capacitance of one finger. With every finger
@@ -98,7 +100,8 @@ that fails on any warning, then `signoff run` on every configuration in `signoff
 prints `signoff/pending`. Each run also plants its configuration's faults
 (`tests/faults/`) in a copy of the project and expects a check to fail: two slips in the
 layout script (the core's pair drains, the bank's driver risers on the wrong tracks),
-caught by LVS, a decimal slip in the buffer's load resistors, caught by the `current` row,
+caught by LVS, the varactor's TopMetal2 stripes drawn 2.45 and 3.0 um apart, caught by
+`nartune/wide_space.py`, a decimal slip in the buffer's load resistors, caught by the `current` row,
 the coil's halves each given the whole coil's loss, caught by the model's `phase_noise`,
 and two slips in the logic (the band search's next trial code, and a tail bit kept on the
 wrong sense of AMP_HIGH), caught by the logic bench.
@@ -134,7 +137,7 @@ present state of the IP.
 | `cells/` | one subcircuit a file, the coil model and the top level `nartune_vco` |
 | `rtl/`, `tb/` | band search, its d_cosim wrapper and its Icarus testbenches |
 | `benches/` | ngspice decks |
-| `nartune/` | Python package: the model and its block runs, the agreement, drift and logic-case benches, measurements, band figures, sizing swarm, finger joining |
+| `nartune/` | Python package: the model and its block runs, the agreement, drift and logic-case benches, measurements, band figures, sizing swarm, finger joining, the space beside wide TopMetal2 lines |
 | `layout/` | gdstk script that draws the core, bank and varactor from the kit's PCells |
 | `signoff/` | configuration, the locked limits, `pending` |
 | `flow/` | the stock OpenROAD flow's configuration for `nartune_cal` and the script that runs it |
