@@ -125,14 +125,14 @@ Item                          Value               Source
 Tail code range               0 to 31             2.8 to 7.8 mA at tt, 3.0 to 8.3 at ff_cold
 Tail step                     0.16 mA (tt)        4.8% of the least searched current (ff_cold)
 Swing at code 8, 0.6 V        0.84 to 0.93 V      ``ampsearch``, every corner
-Swing, codes 0 and 15         0.67 to 1.15 V      ``range``, 0.3 and 0.9 V, every corner
-Largest device voltage        1.580 V             ``stress``, EN through the search
-Tail after a step             0.56% worst         ``tail_settle``, against 1%
+Swing, codes 0 and 15         0.69 to 1.15 V      ``range``, 0.3 and 0.9 V, every corner
+Largest device voltage        1.578 V             ``stress``, EN through the search
+Tail after a step             0.66% worst         ``tail_settle``, against 1%
 ============================  ==================  =============================================
 
 The temperature still moves the swing after calibration, because the codes stay frozen.
 The ``drift`` bench takes the codes that the searches find at 27 C and runs the chosen band
-at VTUNE 0.3 and 0.9 V at -40 and 125 C. The swing then spans 0.61 to 1.22 V, inside the
+at VTUNE 0.3 and 0.9 V at -40 and 125 C. The swing then spans 0.61 to 1.28 V, inside the
 0.45 to 1.5 V that the rows allow. A tail whose minimum part rose with temperature like the
 coil's loss would widen that margin, at the cost of a temperature-dependent reference.
 
@@ -303,7 +303,7 @@ Results
 -------
 
 The figures of the design with the amplitude loop come from the clean-clone ``.ci/run`` of
-commit acbcb52 and are listed in ``README.md``, with the two rows mended after it. The table
+commit 41fee0f and are listed in ``README.md``. The table
 below is from the run of commit 1a5d505, before the loop, and is kept for comparison; it has
 not been redrawn for the loop, nor have the curves below. The source column says what was
 simulated: extracted means the whole IP on transistors with the core, bank and varactor

@@ -257,8 +257,8 @@ otherwise, with the core, bank and varactor extracted.
      - None in the circuit yet. The bench prints static pushing and the frequency step
        across a 5% VDD step with the tank running (both edges), and its figure is the worse.
        The cure is a regulated supply for the centre tap and the bias branch.
-     - Row ``pushing_stretch`` (stretch): static 47 to 138 MHz/V, with the tank running 278
-       to 431 MHz/V, missed and in ``signoff/pending``. The datasheet gives both figures.
+     - Row ``pushing_stretch`` (stretch): static 70 to 111 MHz/V, with the tank running 313
+       to 427 MHz/V, missed and in ``signoff/pending``. The datasheet gives both figures.
    * - G3. ``gate_shift`` left out VTUNE 0.3 V, where gate tunnelling through Ra and Rb
        (504 kOhm) shifted the gates by -16.5 mV at ff_cold.
      - risks the shift row and the lock
@@ -268,9 +268,9 @@ otherwise, with the core, bank and varactor extracted.
        reaches the gate.
      - Rows ``gate_shift`` (code 0 at 0.3, 0.6 and 0.9 V) and the new ``bias_noise``
        (at most -125 dBc/Hz at 1 MHz, an estimate from ``.noise`` with the large-signal gate
-       gain), at every corner: at most 5.7 mV (ff_cold, 0.3 V) and -126.6 dBc/Hz (ss_hot).
+       gain), at every corner: at most 1.22 mV (ff_cold, 0.3 V) and -127.7 dBc/Hz (ff_cold).
        ``make settle`` followed the gates for 8 us at ff_cold, code 0,
-       0.3 V and ended 6.91 mV from VB against the bench's 6.89 mV. Both rows miss at one
+       0.3 V and ended 6.91 mV from VB against the bench's 6.89 mV (design of b783195). Both rows miss at one
        crossing each (``signoff/pending``, ``corner_crossings``).
    * - G4. The first-window offset was read against a VB that the VTUNE step at ``hold`` had
        displaced by about 9 mV, so ``cal`` read 0.5 to 1.7 mV where the gates sat 9.4 to
@@ -279,7 +279,7 @@ otherwise, with the core, bank and varactor extracted.
      - Both rows now read the gate against VB before ``hold``, with the tank running. No
        circuit change was needed.
      - Rows ``window_offset_from_vdd`` (``bias``) and ``window_offset_from_zero``
-       (``cal``), at most 10 mV at every corner: 3.8 mV at ff_cold and 5.6 mV at tt.
+       (``cal``), at most 10 mV at every corner: 2.6 mV at tt and 6.3 mV at ff_cold.
    * - G5. The IP's own 23 pF on VTUNE made the benches' loop filter (C2 = 2 pF, C1 = 20 pF)
        give at most 17 degrees of phase lead.
      - risks the PLL's stability
@@ -316,14 +316,14 @@ Figures come from the whole ``.ci/run`` named in ``README.md``.
        there).
      - a row that measured the wrong thing
      - The bench runs 2.5 ns past ``done`` and reads the code 2 ns after it.
-     - Rows ``function_typ`` and ``calibration``: code 6 at tt with 74.2 MHz, at least
-       62.6 MHz at every corner. The logic bench's model cases and the ``range`` bench's
+     - Rows ``function_typ`` and ``calibration``: code 6 at tt with 85.3 MHz, at least
+       58.5 MHz at every corner. The logic bench's model cases and the ``range`` bench's
        search-rule margin agree on the codes within one step.
    * - H2. At ss_hot, code 15, DIV8 rose 3.1 ns after EN from the prescaler's own settling,
        with the tank at a few mV, and ``startup_chain`` took that edge.
      - a row that measured the wrong thing
      - The first DIV8 edge counts only after the tank has reached 300 mV.
-     - Row ``startup_chain``: 12.5 ns at ss_hot, code 15, 0.3 V.
+     - Row ``startup_chain``: 29.8 ns at ss_hot, code 15, 0.3 V.
    * - H3. ``nartune_cal`` has no synchroniser on the release of ``rst_n``. An asynchronous
        release near a clk_ref edge can leave the sequencer's flip-flops in different states.
      - risks the search after reset
@@ -336,7 +336,7 @@ Figures come from the whole ``.ci/run`` named in ``README.md``.
      - weakens a check
      - None in CI, to keep its CPU time. The ``range`` points at 0.3 and 0.9 V of the same run
        were compared with the model of each corner.
-     - Up to 1.15% (ss_hot, code 15, 0.3 V) against the 1.5% allowed. ``tuning.png`` shows
+     - Up to 1.15% (ss_hot, code 15, 0.3 V) against the 1.5% allowed (run of 18dbdd8). ``tuning.png`` shows
        the model's lines through the ``range`` points.
 
 Review of the model, the flow and the repaired bias, and of the amplitude-loop plan
@@ -376,7 +376,7 @@ whole ``.ci/run`` named in ``README.md`` unless the row names another run.
        14 kHz). The tail noise at 1 MHz fell from 400 to 58.7 pA/rtHz at tt, schematic.
      - Rows ``tail_noise``, 58.5 pA/rtHz at 1 MHz against 66.7 (derived from the measured
        sensitivity so that the term lies 10 dB under -108 dBc/Hz), and ``tail_noise_term``,
-       -121.1 dBc/Hz against -118, at tt. The model's own tail term is the next piece of work.
+       -121.0 dBc/Hz against -118, at tt. The model's own tail term is the next piece of work.
    * - J5. The flow's synthesis hung in the first ABC pass under ``env -i`` (3 of 3), so two
        clean-clone ``.ci/run`` s failed on the ``flow`` bench's 20 minutes.
      - blocks CI
@@ -394,8 +394,8 @@ whole ``.ci/run`` named in ``README.md`` unless the row names another run.
        for the threshold, followers of 7.2 um2, a replica at three times their current density
        and at the tank's own mean, and the rounding rule stated: a bit is kept while the swing
        stays under the threshold.
-     - ``ampsearch`` at every corner and over 8 samples at tt, 0.84 to 0.91 at the corners and 0.85 to 1.004 over the samples, one sample over in that run; after the threshold and replica copies were made two devices in series (commit after it, ``signoff sim`` of ``ampsearch`` only), 0.84 to 0.93 and 0.846 to 0.961 V against 0.69 to
-       0.99. The budget's parts by run: rppd 0.943 to 1.073 of tt, detector gain -1.3 to
+     - ``ampsearch`` at every corner and over 8 samples at tt, 0.841 to 0.931 V at the corners
+       and 0.846 to 0.962 V over the samples, against 0.69 to 0.99. The budget's parts by run: rppd 0.943 to 1.073 of tt, detector gain -1.3 to
        +2.7%, mismatch about 2.4% sigma (``trip_mismatch`` in ``signoff/pending``), one step
        4.5% at ff_cold. At the crossing ff 1.32 V -40 C with slow passives the trip follows
        rppd and the swing reaches 1.40 V (``corner_crossings`` in ``signoff/pending``).
@@ -408,7 +408,7 @@ whole ``.ci/run`` named in ``README.md`` unless the row names another run.
        a segment whose bit is low is open, and its turn-on kick is held down by the 113 pF on the
        filtered gate, as the review's second option allows.
      - Row ``tail_settle`` at every corner, EN and the search's path from the reset code,
-       each read 20 ns after its step and in the first band window: 0.56% worst against 1%.
+       each read 20 ns after its step and in the first band window: 0.66% worst against 1%.
    * - K3. No reset code serves both ends: 5.7 mA gives 1.625 V on the pair at ff_cold, code 0,
        0.9 V, and 4.9 mA leaves the pair's negative conductance at 1.36 to 1.43 times the loss at
        ss_hot against the core row's 2.
@@ -416,7 +416,7 @@ whole ``.ci/run`` named in ``README.md`` unless the row names another run.
      - Reset code 11: 4.9 mA at ff_cold, 4.4 mA at ss_hot. The core's row stays listed with its
        figure at the reset code in ``signoff/pending``.
      - ``startup`` at the reset code, 27.8 (ss_hot, code 15, 0.3 V) ns worst against 50, and ``stress`` from EN at
-       the reset code through the search, 1.580 (ff_cold, a TSPC prescaler device) V worst against 1.6. The core's row, 10.03 mS
+       the reset code through the search, 1.578 (ff_cold, a detector device) V worst against 1.6. The core's row, 10.03 mS
        at ss_hot at the reset code, stays in ``signoff/pending``.
    * - K4. Adding the amplitude search in front of the band search would take the slowest
        ``cal`` to 30 minutes and CI past its 30.
@@ -424,9 +424,10 @@ whole ``.ci/run`` named in ``README.md`` unless the row names another run.
      - The amplitude search runs in the wait between ``hold`` and ``ready``, two reference
        cycles a bit after two cycles for VTUNE. With ``ready`` 150 ns after ``start`` the search
        ends 60 ns later than before (logic bench, ``ready_150``).
-     - The clean-clone ``.ci/run`` named in ``README.md``: ``make test`` took 48.4
-       minutes and 342.7 user CPU minutes on 8 cores (``doc/sizing.rst``), far over the 30
-       minutes and 210 CPU minutes asked (``ci_time`` in ``signoff/pending``). ``cal`` at
+     - The clean-clone ``.ci/run`` named in ``README.md``: ``make test`` took 30.9
+       minutes and 214.7 user CPU minutes on 8 cores (``doc/sizing.rst``), over the 30
+       minutes and 210 CPU minutes asked (``ci_time`` in ``signoff/pending``); that of acbcb52
+       took 48.4 and 342.7. ``cal`` at
        ss_hot alone had taken 16.2 CPU minutes on the schematic before it.
    * - K5. The swing budget left out VTUNE and the drift case. Code 0 at 0.9 V swings 1.15
        times its 0.6 V swing, and an ss part over codes and temperature spans exactly the
@@ -434,8 +435,8 @@ whole ``.ci/run`` named in ``README.md`` unless the row names another run.
      - the swing rows could not both pass
      - The swing rows cover every corner at its own search (codes 0 and 15 at 0.3 and 0.9 V,
        ``range``) and the drift case (``drift``, the codes chosen at 27 C, at -40 and 125 C).
-     - Rows ``swing_max`` and ``swing_min`` on ``range`` (0.667 to 1.147 V) and ``drift_swing_max``
-       and ``drift_swing_min`` on ``drift`` (0.614 to 1.216 V), against 1.5 and 0.45 V.
+     - Rows ``swing_max`` and ``swing_min`` on ``range`` (0.694 to 1.149 V) and ``drift_swing_max``
+       and ``drift_swing_min`` on ``drift`` (0.615 to 1.276 V), against 1.5 and 0.45 V.
    * - L1. DIV8 runs at 140 MHz with EN low (tt), yet the datasheet took DIV8 activity as a
        running tank.
      - misleads a user

@@ -296,3 +296,11 @@ the machine, passed with ``make test`` at 40.1 minutes and 279.6 user CPU minute
 8 cores, about 140 minutes on 2 cores. That is still over 210 CPU minutes and past CI's 120
 on 2 cores. The drop from 342.7 CPU minutes was not traced to a cause; the same benches
 have spread by over 20 CPU minutes between runs before.
+
+A whole ``.ci/run`` on a clean clone of 41fee0f, whose varactor has its TopMetal2 stripes
+5 um apart, started the same way and alone on the machine, passed with ``make test`` at
+30.9 minutes and 214.7 user CPU minutes on 8 cores. If the CPU time divides evenly over
+2 cores, that is about 107 minutes, inside CI's 120, but it is still over the 210 CPU
+minutes and the 30 minutes aimed at. The stripes change no bench's length; the drop from
+279.6 CPU minutes was not traced to a cause. The ``cal`` runs took 12 to 19 minutes a corner
+there, from their folders' time stamps.

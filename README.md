@@ -26,23 +26,16 @@ to 1.32 V without a per-part retune. Both codes stay frozen while the PLL runs.
 
 ## Results
 
-The figures below come from one whole `.ci/run` on a clean clone of commit acbcb52 on this
-machine, started as CI starts it (`env -i` with an empty HOME, `../shared` beside it). Its
-verdicts were SIGNOFF PASS for the bank, SIGNOFF OPEN for the core, and SIGNOFF FAIL for
-nartune on two rows, so the varactor's configuration did not run: the model bench stopped
-on a false operating point of its core run at -40 C, and one mismatch sample of `ampsearch`
-read 1.004 V against 0.99. Both were mended in the commits after it. A second whole
-`.ci/run`, on a clean clone of 90c0d97 (the same circuits and benches, documents changed),
-started the same way, passed: SIGNOFF PASS for the bank and the varactor, SIGNOFF OPEN for
-the core and for nartune, whose only missed row is `bias_margin` (55 mV at ss_cold, listed).
-The two mended rows were met in it; the phase-noise figure below is from its output, and
-its `ampsearch` mismatch figures were not kept. Its `make test` took 40.1 minutes and
-279.6 user CPU minutes on 8 cores, over the 30 minutes and 210 CPU minutes aimed at, and
-about 140 minutes on 2 cores, past CI's 120 (`signoff/pending`, `ci_time`; the run of
-acbcb52 took 48.4 and 342.7). The core, bank and varactor are
+The figures below come from one whole `.ci/run` on a clean clone of commit 41fee0f on this
+machine, started as CI starts it (`env -i` with an empty HOME, `../shared` beside it). It
+passed: SIGNOFF PASS for the bank and the varactor, SIGNOFF OPEN for the core (its own row,
+below) and for nartune, whose only missed row is `bias_margin` (55 mV at ss_cold, listed).
+Its `make test` took 30.9 minutes and 214.7 user CPU minutes on 8 cores, over the
+30 minutes and 210 CPU minutes aimed at; if the CPU time divides evenly, that is about
+107 minutes on 2 cores, inside CI's 120 (`signoff/pending`, `ci_time`). The core, bank and varactor are
 drawn, clean in the kit's KLayout deck and in the project's check of the kit's TM2.bR
-(`nartune/wide_space.py`, which the deck does not report), matched by LVS, and every
-whole-IP bench simulates their extracted
+(`nartune/wide_space.py`, 5 um beside TopMetal2 lines wider than 5 um, gaps that the deck
+does not report), matched by LVS, and every whole-IP bench simulates their extracted
 netlists. In these netlists each drawn multi-finger device is simulated as one kit device
 with its `ng` fingers, as drawn (`make extracted`, `nartune/fingers.py`), and the kit's
 model gives such a device the outer fringe capacitance of one finger. With every finger
@@ -53,37 +46,37 @@ prescaler are schematics. Rows not met are in
 
 | Row | Limit | Worst, where | Source | Bench |
 |---|---|---|---|---|
-| function_typ, after both searches at tt | >= 0 MHz | 84.2 MHz (band 6, tail 14) | extracted, logic in d_cosim | `cal` |
-| calibration, every corner | >= 0 MHz | 51.1 MHz at ss_cold (band 5, tail 9) | extracted, logic in d_cosim | `cal` |
-| range_low, code 15 at 0.3 V | <= 2.2 GHz | 2.106 GHz at ff_cold | extracted | `range` |
-| range_high, code 0 at 0.9 V | >= 2.6 GHz | 2.662 GHz at ss_hot | extracted | `range` |
-| band_overlap, and over 8 samples | >= 2 steps | 4.37 steps at ss_hot, 4.75 over the samples | extracted | `range` |
-| fine_range | >= 3 steps | 5.47 steps at ss_cold | extracted | `range` |
+| function_typ, after both searches at tt | >= 0 MHz | 85.3 MHz (band 6, tail 15) | extracted, logic in d_cosim | `cal` |
+| calibration, every corner | >= 0 MHz | 58.5 MHz at ss_hot (band 4, tail 31) | extracted, logic in d_cosim | `cal` |
+| range_low, code 15 at 0.3 V | <= 2.2 GHz | 2.107 GHz at ff_cold | extracted | `range` |
+| range_high, code 0 at 0.9 V | >= 2.6 GHz | 2.664 GHz at ss_hot | extracted | `range` |
+| band_overlap, and over 8 samples | >= 2 steps | 4.34 steps at ss_cold, 4.82 over the samples | extracted | `range` |
+| fine_range | >= 3 steps | 5.41 steps at ss_cold | extracted | `range` |
 | startup, EN to 300 mV at the reset tail code | <= 50 ns | 27.8 ns at ss_hot, code 15, 0.3 V | extracted | `startup` |
 | startup_chain | <= 100 ns | 29.8 ns at ss_hot, code 15, 0.3 V | extracted | `startup` |
 | buffer_stability | >= 45 deg | 101.8 deg at ff_cold | schematic | `bufloop` |
-| drift, codes frozen at 27 C | >= 0 MHz | 35.3 MHz at ff_cold | extracted | `drift` |
-| current at 1.2 V, tt | <= 9 mA | 7.63 mA (code 0) | extracted | `current` |
-| phase_noise, 1 MHz at tt, estimate from `.noise` | <= -108 dBc/Hz | -114.1 dBc/Hz (run of 90c0d97) | model, extracted blocks | `model` |
-| agreement, 16 codes at 0.6 V | <= 1.5% | 1.44% at ff_cold | model, extracted | `agree` |
+| drift, codes frozen at 27 C | >= 0 MHz | 37.1 MHz at ff_cold | extracted | `drift` |
+| current at 1.2 V, tt | <= 9 mA | 7.76 mA (code 0) | extracted | `current` |
+| phase_noise, 1 MHz at tt, estimate from `.noise` | <= -108 dBc/Hz | -114.1 dBc/Hz | model, extracted blocks | `model` |
+| agreement, 16 codes at 0.6 V | <= 1.5% | 1.29% at ff_cold | model, extracted | `agree` |
 | logic_bench, logic_reset | 0 | 0 failures (20 cases), 0 unknown outputs | RTL in Icarus, model tables | `logic` |
 | flow_setup, flow_hold, 5% derate | >= 0 ns | 0.648 ns setup, 0.123 ns hold | OpenROAD, routed | `flow` |
 | flow_derate, flow_routing | >= 5%, 0 | 5%, 0 violations | OpenROAD, routed | `flow` |
-| amp_swing, code 8 at 0.6 V after the tail search (own row) | 0.69 to 0.99 V | 0.841 to 0.908 V | extracted, detector schematic | `ampsearch` |
-| amp_swing_mismatch, 8 samples at tt (own row) | 0.69 to 0.99 V | 1.004 V in the run, missed; 0.846 to 0.961 V after the fix (`signoff sim`), met in the run of 90c0d97 | extracted, detector schematic | `ampsearch` |
-| swing_max, swing_min, codes 0 and 15 at 0.3 and 0.9 V (own rows) | <= 1.5 V, >= 0.45 V | 1.147 V at ss_hot, 0.667 V at ss_cold | extracted | `range` |
-| drift_swing_max, drift_swing_min (own rows) | <= 1.5 V, >= 0.45 V | 1.216 V at ss_hot, 0.614 V at ff_cold | extracted | `drift` |
-| stress, every thin-oxide device (own row) | <= 1.6 V | 1.580 V at ff_cold (a prescaler device) | extracted | `stress` |
-| tail_settle, EN and each search step (own row) | <= 1% | 0.56% at tt | extracted | `tail_settle` |
+| amp_swing, code 8 at 0.6 V after the tail search (own row) | 0.69 to 0.99 V | 0.841 to 0.931 V | extracted, detector schematic | `ampsearch` |
+| amp_swing_mismatch, 8 samples at tt (own row) | 0.69 to 0.99 V | 0.846 to 0.962 V | extracted, detector schematic | `ampsearch` |
+| swing_max, swing_min, codes 0 and 15 at 0.3 and 0.9 V (own rows) | <= 1.5 V, >= 0.45 V | 1.149 V at ss_hot, 0.694 V at ff_cold | extracted | `range` |
+| drift_swing_max, drift_swing_min (own rows) | <= 1.5 V, >= 0.45 V | 1.276 V at ss_hot, 0.615 V at ff_cold | extracted | `drift` |
+| stress, every thin-oxide device (own row) | <= 1.6 V | 1.578 V at ff_cold (a detector device) | extracted | `stress` |
+| tail_settle, EN and each search step (own row) | <= 1% | 0.66% at tt | extracted | `tail_settle` |
 | tail_noise, 1 MHz at tt (own row) | <= 66.7 pA/rtHz | 58.5 pA/rtHz | core extracted | `tail_noise` |
-| tail_noise_term, 1 MHz at tt (own row) | <= -118 dBc/Hz | -121.1 dBc/Hz | extracted | `tail_noise` |
+| tail_noise_term, 1 MHz at tt (own row) | <= -118 dBc/Hz | -121.0 dBc/Hz | extracted | `tail_noise` |
 | gate_precharge, 90 us after IREF, and 8 samples at ss_hot (own rows) | <= 10 mV | 0.027 mV at ss_cold, 0.005 mV over the samples | extracted | `precharge` |
-| search_margin (own row) | >= 0 MHz | 26.9 MHz at ff_cold, 43.8 MHz over 8 samples | extracted | `range` |
-| gate_shift (own row) | <= 10 mV | 1.21 mV at ff_cold | extracted | `gate_shift` |
-| bias_noise (own row) | <= -125 dBc/Hz | -127.4 dBc/Hz at ff_cold | extracted | `bias_noise` |
+| search_margin (own row) | >= 0 MHz | 28.7 MHz at ff_cold, 45.9 MHz over 8 samples | extracted | `range` |
+| gate_shift (own row) | <= 10 mV | 1.22 mV at ff_cold | extracted | `gate_shift` |
+| bias_noise (own row) | <= -125 dBc/Hz | -127.7 dBc/Hz at ff_cold | extracted | `bias_noise` |
 | bias_margin (own row) | >= 100 mV | 55 mV at ss_cold, missed | extracted | `bias` |
 | phase_noise_stretch (stretch) | <= -115 dBc/Hz | -114.1 dBc/Hz, missed | model, extracted blocks | `model` |
-| pushing_stretch (stretch) | <= 100 MHz/V | 426.1 MHz/V at ff_cold, missed | extracted | `pushing` |
+| pushing_stretch (stretch) | <= 100 MHz/V | 426.8 MHz/V at ff_cold, missed | extracted | `pushing` |
 
 The drawn core's own row, negative conductance at the reset tail code, is 10.03 mS at
 ss_hot against 15.4 (missed, listed). The curves and the layout picture in `doc/` were made
@@ -93,7 +86,8 @@ from the run of 1a5d505, before the amplitude loop, and have not been redrawn.
 
 `make run` runs the whole IP at typical: the amplitude search and the band search on
 transistors with the logic in ngspice's d_cosim, then the frequency at VTUNE 0.3 and 0.9 V
-with both codes held, and prints them. It took 22 to 33 minutes a corner in the CI run, with every core busy.
+with both codes held, and prints them. It took 12 to 19 minutes a corner in the CI run above, with every core busy
+(from its run folders' time stamps).
 
 `make test` runs what CI runs: pytest, a docutils rendering of every document under `doc/`
 that fails on any warning, then `signoff run` on every configuration in `signoff/`, and
