@@ -1019,6 +1019,22 @@ tank at 0.22 mV. From that state, with the prescaler running, the tank reached 3
 that DIV8 activity does not show that the tank is running, and that EN does. The scratch
 deck is not part of the project, and no other corner was run.
 
+TopMetal2 stripes over the coupling plates
+------------------------------------------
+
+The kit's recommended rule TM2.bR asks 5 um beside a TopMetal2 line wider than 5 um where
+the two run side by side for more than 50 um. The stripes over the varactor's coupling
+plates had been 21 um wide and 0.5 um in from each plate's edge, 2.45 um apart on a plate
+and 3.0 um across the 2 um gap between plates: 14 gaps under the rule. The cause of the
+miss is that the kit's KLayout deck, which the sign-off runs, reports no TM2.bR gap in
+them, nor for two 21 um lines 3 um apart over 120 um drawn to try it, apart or joined at
+one end. The fix: the stripes are 18.6 um wide and 1.55 um in, 5.15 um apart on a plate
+and 5.1 um across plates, and ``nartune/wide_space.py`` checks the rule in pytest on every
+drawn block, with the old stripes planted as a fault of ``signoff/varactor.toml``. The
+varactor's own run (``signoff run signoff/varactor.toml``) reads a capacitance ratio of
+2.731 at ss_hot against 2.715 with the old stripes, and 2297.96 fF of wiring against
+2302.11 fF.
+
 Runs outside CI
 ---------------
 
@@ -1029,6 +1045,20 @@ search margin 89.6 to 97.2 MHz and the least swing 0.71 to 0.74 V, and the ampli
 ended at the top code, 31, in every sample. VB spread with a sigma of 9.9 mV over the 8
 ``precharge`` samples at ss_hot, about what it was with the small copy (9.7 mV), so the copy
 is not what sets VB's spread.
+
+The varactor gates are the varactor's slowest nodes. ``make settle`` (core, bank and
+varactor extracted, design of 41fee0f with the stripes above) followed them for 8 us at
+ff_cold, code 0, VTUNE 0.3 V, from EN at the DC state; it took 46 minutes and 46.5 user CPU
+minutes on one thread. The TANKP gate sat 7.58 mV below VB's DC value at 0.2 us, 5.50 mV at
+4 us and 4.41 mV at 8 us, and the TANKN gate 4.44 mV at 8 us. VB itself had moved 0.77 mV
+down by then, so the gate stood 3.64 mV from VB and was still closing. A single exponential
+through the readings at 4, 6 and 7.98 us has a time constant of 6.0 us, near the 5.9 us
+that ``gate_shift`` fits at ff_cold, and ends about 2.5 mV from VB if VB stays at its 8 us
+value, against the 1.22 mV that ``gate_shift`` reads in the CI run of 41fee0f; both are
+under the row's 10 mV, and the gap between them was not traced. The first attempt stopped
+at once with an unknown subcircuit ``amp_detect``: ``sweeps/settle.toml`` listed the cells
+from before the amplitude loop, and now lists the detector as ``signoff/nartune.toml``
+does. ``sweeps/vtune.toml`` lists the same older cells and was not run.
 
 The mirror gate's filter is the core's slowest node, with a time constant near 11 us. One
 run of the core alone, its tank driven at 0.9 V peak differential, followed the tail for

@@ -269,9 +269,11 @@ otherwise, with the core, bank and varactor extracted.
      - Rows ``gate_shift`` (code 0 at 0.3, 0.6 and 0.9 V) and the new ``bias_noise``
        (at most -125 dBc/Hz at 1 MHz, an estimate from ``.noise`` with the large-signal gate
        gain), at every corner: at most 1.22 mV (ff_cold, 0.3 V) and -127.7 dBc/Hz (ff_cold).
-       ``make settle`` followed the gates for 8 us at ff_cold, code 0,
-       0.3 V and ended 6.91 mV from VB against the bench's 6.89 mV (design of b783195). Both rows miss at one
-       crossing each (``signoff/pending``, ``corner_crossings``).
+       ``make settle`` followed the gates for 8 us at ff_cold, code 0, 0.3 V (design of
+       41fee0f): 3.64 mV from VB at 8 us, still closing with a time constant near 6 us, as
+       ``gate_shift``'s 5.9 us, and heading for about 2.5 mV against the bench's 1.22 mV
+       (design notes). Both rows miss at one crossing each (``signoff/pending``,
+       ``corner_crossings``).
    * - G4. The first-window offset was read against a VB that the VTUNE step at ``hold`` had
        displaced by about 9 mV, so ``cal`` read 0.5 to 1.7 mV where the gates sat 9.4 to
        10.5 mV from their settled bias.
@@ -344,7 +346,8 @@ Review of the model, the flow and the repaired bias, and of the amplitude-loop p
 
 A further reader worked cases through the landed design's netlists and model (J rows), and
 another through the plan of the amplitude loop before it was built (K rows); L1 came from
-reading the documents against a run. J3 and J4 are not built yet and stand in
+reading the documents against a run, and L2 from a check of the kit's rules that the
+sign-off does not show. J3 and J4 are not built yet and stand in
 ``signoff/pending`` (``review_J3``, ``review_J4``), not in this table. Figures come from the
 whole ``.ci/run`` named in ``README.md`` unless the row names another run.
 
@@ -442,3 +445,10 @@ whole ``.ci/run`` named in ``README.md`` unless the row names another run.
      - misleads a user
      - Datasheet: EN, not DIV8, shows it.
      - Scratch ``startup`` run, EN at 305 ns (design notes).
+   * - L2. The TopMetal2 stripes over the varactor's coupling plates stood 2.45 and 3.0 um
+       apart over 121 um, under the 5 um of the kit's TM2.bR, and the kit's deck reported none
+       of the 14 gaps.
+     - breaks a kit rule
+     - Stripes 18.6 um wide, 1.55 um in from the plate's edges: 5.15 and 5.1 um apart.
+     - ``nartune/wide_space.py`` in pytest, 0 gaps in the three drawn blocks; the old stripes
+       planted as a fault of ``signoff/varactor.toml``, caught with all 14 gaps.
